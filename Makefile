@@ -1,0 +1,31 @@
+CARGO ?= cargo
+MESQUITE := target/release/mesquite
+SIZING := sizing/provisional.toml
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
+
+.PHONY: all views netlists signoff test clean
+
+all: signoff
+
+$(MESQUITE): $(SOURCES)
+	$(CARGO) build --release --locked
+
+# VIEWS
+views: $(MESQUITE)
+	$(MESQUITE) layout --sizing $(SIZING) --out build/gds
+	$(MESQUITE) netlist --sizing $(SIZING) --out build/cells
+
+# Rewrites the committed subcircuits after a change of sizes or generators.
+netlists: $(MESQUITE)
+	$(MESQUITE) netlist --sizing $(SIZING) --out cells
+
+# SIGN-OFF
+signoff: views
+	signoff run signoff/ldo.toml
+
+test: $(MESQUITE)
+	$(CARGO) test --release --locked
+	$(MAKE) signoff
+
+clean:
+	rm -rf build

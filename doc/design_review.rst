@@ -1,0 +1,218 @@
+=======================================
+Findings on the first plan of the LDO
+=======================================
+
+The regulator is the low-quiescent LDO of the implant supply, built after the one in
+"A Design of Telemetry System for Small Animals", section III.B.2. It takes the rectifier
+output of 1.5 to 3.3 V and holds VOUT at 1.2 V for loads up to 1 mA, with a 100 pF output
+capacitor and at most 15 uA of quiescent current. An sg13_hv_pmos pass device MP carries the
+load, and two paths in parallel drive its gate VG. The fast path is a single-stage PMOS-input
+folded cascode. Its pair compares FB with VREF, its cascoded mirror load delivers the full
+gm of the pair at VG, and Cc from VOUT to VG splits the poles. The slow path is a two-stage
+Miller control section of about 60 dB. It steers current into the mirror's diode branch
+through MNX and sets the output accuracy and the line and load regulation at DC. A
+load-tracking bias copies a share of the load current from a sense finger beside the pass
+into the tail and both folding sinks. The unity-gain frequency then follows the output pole
+from a low floor at no load up to 1 mA.
+
+This note holds the twenty findings on the first plan of the regulator. For each one we give
+the failing case, its severity, the fix that the present plan carries and the test or run
+that covers it. Ten findings are serious and ten are minor. Every finding has a fix in the
+plan, and none of the fixes eases a limit of the specification.
+
+The fixes add four binding rows to the locked limits.
+
+- ``output_noload_v`` holds the output at no load in the same window as the loaded output.
+- ``pm_noload_deg`` asks for at least 45 degrees of phase margin at no load.
+- ``load_release_peak_v`` caps VOUT at 1.32 V after the load falls from 1 mA to 50 uA.
+- ``line_step_peak_v`` caps VOUT at 1.32 V after a line step out of dropout.
+
+How coverage is named
+---------------------
+
+The last column of the table names the covering test in the plan's own terms.
+
+- A ``spec:`` name is a row of the locked limits, judged by signoff at the three corners.
+  Rows ending in ``_mc`` are the twins over 30 fixed-seed mismatch samples at the typical
+  corner.
+- A ``[[fault]]`` name is a fault planted in the design, which must make the named row or
+  check fail.
+- The solver's tests and our own tests are tests of the tool itself.
+- ``mesquite compare`` holds the solver's predictions within a factor of 1.5 of the
+  simulated figures.
+
+Findings and their coverage
+---------------------------
+
+The covering tests below are the ones that the plan assigns, and most of them are not built
+yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 29 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 1
+     - FB drove MD2 on the output side, so a rise of VOUT lowered VG and turned the pass
+       harder on. The fast path was positive feedback from the handover to the crossover at
+       every corner and load.
+     - serious
+     - FB now drives MD1 on the diode side and VREF drives MD2. The solver rejects any path
+       whose DC loop gain has the wrong sign.
+     - The solver's test with FB and VREF swapped, which must fail. ``spec:pm_deg`` and
+       ``spec:pm_noload_deg``.
+   * - 2
+     - MP2 was driven by the control section instead of mirrored from MP1, so only gm(MD)/2
+       reached VG. The predicted UGF of 0.45 MHz stood against about 0.22 MHz in simulation,
+       a ratio of 2.0 that ``mesquite compare`` rejects.
+     - serious
+     - The pair works into a cascoded PMOS mirror, and the control section adds current into
+       its diode branch.
+     - ``mesquite compare`` on ``ugf_hz`` at every corner and load, and an independent
+       calculation of the UGF at the typical corner.
+   * - 3
+     - The control output sat on the gate of MP2 and had to follow VIN. At fast_hot and 3.3 V
+       it slewed at about 0.025 V/us against a 0.33 V/us ramp, which kept VOUT near 0 V for
+       about 110 us and gave 8 to 14 dB of supply gain from 40 kHz up.
+     - serious
+     - The control output drives MNX, an NMOS referred to VSS that adds current into the
+       mirror's diode branch, so the mirror gates follow VIN through the diode.
+     - ``spec:startup_settle_us`` and the stretch row ``spec:psrr_db``.
+   * - 4
+     - On a load step from 50 uA to 1 mA, a charge model with the ngspice pass curves gave
+       193 to 261 mV of undershoot against the 200 mV limit. Only 0.5 uA pulled VG down, and
+       the adaptive tail fed the pair but not the sinks, so the cascode branches ran dry at
+       1 mA.
+     - serious
+     - A load-tracking bias sets the tail and both folding sinks together, each sink at 0.75
+       of the tail or more. A capacitively coupled pull-down on VG with no static current and
+       a smaller pass complete the fix, and the solver predicts the undershoot from charge.
+     - ``spec:undershoot_mv`` and ``spec:undershoot_mv_mc``, with the solver's predicted
+       undershoot printed beside the bench figure.
+   * - 5
+     - With a 400 um pass and VG close to 0 V in dropout, the half-width copy still carried
+       1 mA at 83 to 194 mV. A solver that took the best corner chose about 212 um (190 mV),
+       so neither dropout fault was caught and signoff's fault check failed.
+     - serious
+     - The pass is sized from the real VG floor at the worst corner with a margin below 1.6,
+       which we expect to give 130 to 200 um. The solver prints the half-width dropout and
+       requires at least 230 mV.
+     - ``[[fault]] pass_half_width`` on ``spec:dropout_mv``, and ``[[fault]]
+       solver_best_corner`` on the solver's worst-corner test.
+   * - 6
+     - At no load the pass carried only the divider current of 0.7 to 1.6 uA, so the output
+       pole sat at 20 to 28 kHz and the loop crossed at 70 to 110 kHz with 5 to 21 degrees of
+       margin. At fast_hot the swing stopped at VIN - 0.3 V, so the pass carried 3.1 uA and
+       VOUT drifted to about 2.2 V with no row to catch it.
+     - serious
+     - A bias floor near 0.1 uA keeps the no-load UGF below the output pole, and a wide-swing
+       cascode lets VG reach VIN - 0.2 V. Two new rows hold the no-load case.
+     - ``spec:output_noload_v`` and ``spec:pm_noload_deg``.
+   * - 7
+     - At slow_cold the pair works only from VIN of about 1.40 V, when VOUT already follows
+       VIN at 1.39 V. With the control section wound up and nothing pulling VG up, VOUT
+       followed VIN to 1.49 V (and towards 3.3 V at fast_hot), and a line step out of
+       dropout failed the same way with no bench to show it.
+     - serious
+     - We add a start-up hold on the amplifier bias, a clamp on the control output and a
+       class-AB pull-up on VG. A new line_step bench from 1.3 V to 3.3 V feeds a new peak
+       row, and the solver predicts the start-up peak.
+     - ``spec:startup_peak_v``, ``spec:startup_settle_us`` and ``spec:line_step_peak_v``.
+   * - 8
+     - Cells broke the 50 KB file limit. A flat 8 pF MIM unit needs about 3,100 vias
+       (200 KB), and the flat pass array about 1,200 contacts plus vias (170 KB).
+     - serious
+     - Contact and via fields are AREFs of one-via cells, and the MIM units are placements of
+       one unit cell.
+     - Our file-size test, in which a unit drawn flat must fail.
+   * - 9
+     - CI needed 62 to 70 minutes on 2 cores against a 60 minute limit. The load came from
+       about 550 runs with 30-sample twins at every condition, two whole configurations,
+       transients of 20 to 40 s and six fault rebuilds.
+     - serious
+     - Mismatch twins stay only where matching matters, and the comparison variant runs
+       without transients. Transients start from the operating point and end 10 us after the
+       last edge, and each bench is timed once.
+     - The CI wall time printed by .ci/run, and the bench times written into the plan.
+   * - 10
+     - The comparison variant is expected to miss the output row. Under binding rows it
+       would fail CI when run whole, or block every release from the pending list.
+     - serious
+     - The variant has a limits file of its own in which every row is stretch.
+     - ``signoff run signoff/ldo_stack.toml`` in CI.
+   * - 11
+     - On a load release from 1 mA to 50 uA with 0.5 uA of pull-up, VOUT overshot by about
+       230 mV to 1.43 V, and no row held it.
+     - minor
+     - We add a class-AB pull-up on VG and a new row ``load_release_peak_v`` with a limit of
+       1.32 V.
+     - ``spec:load_release_peak_v``.
+   * - 12
+     - A control-section pair of minimum size had 12.7 mV of offset sigma, which reaches VOUT
+       as 30 mV sigma. The worst of 30 samples then lands near 70 mV.
+     - minor
+     - The control pair has at least 3 um2 per device and is laid out in common centroid.
+     - ``spec:output_v_mc``.
+   * - 13
+     - With the handover two decades below the UGF, Cm at a tenth still left 52 degrees, so
+       the Miller fault went uncaught. At one decade the same fault drops the margin to about
+       36 degrees.
+     - minor
+     - The doublet sits one decade below the UGF, and the solver prints the margin with Cm at
+       a tenth.
+     - ``[[fault]] miller_tenth`` on ``spec:pm_deg``.
+   * - 14
+     - ``mesquite compare`` reads report.json, which does not exist before ``signoff run``.
+       Its tests had no case of a missing or garbled report.
+     - minor
+     - CI runs compare after ``signoff run``. New tests cover a missing report, a missing
+       figure and a number that does not parse.
+     - Our tests of ``mesquite compare`` and the order of the steps in CI.
+   * - 15
+     - Counted from the end of the ramp, settle_us is negative when VOUT settles during the
+       ramp. signoff refuses a figure that meets a lone maximum only by its sign.
+     - minor
+     - settle_us counts from the start of the ramp, and the row allows 30 us from there.
+     - ``spec:startup_settle_us``.
+   * - 16
+     - Below about 1 V the ideal 1 mA sink of the dropout sweep pulls VOUT towards large
+       negative values. ngspice may then abort, which voids the run.
+     - minor
+     - The sweep stops just past the 12 mV point.
+     - ``spec:dropout_mv``.
+   * - 17
+     - The start-up bench used an ideal IBIAS that forces 1 uA even at VIN = 0.
+     - minor
+     - In the startup bench the bias source follows VIN.
+     - ``spec:startup_peak_v``.
+   * - 18
+     - spec/ldo.toml and the locked limits are two copies of one table, and they can drift
+       apart.
+     - minor
+     - ``mesquite size`` checks its specification against the locked limits and stops on any
+       difference.
+     - Our test with one limit changed, which must fail.
+   * - 19
+     - The output pole was written as gm(MP) / CL without the gate node. That gives 1.6 MHz,
+       where the full expression with C1 gives about 0.9 MHz at 50 uA.
+     - minor
+     - The plan and the solver use the full expression gm(MP) Cc / (C1 CL + Cc (C1 + CL)).
+     - ``mesquite compare``, and an independent calculation of p2.
+   * - 20
+     - The ratio mismatch of the divider was stated as 0.3 %, while twelve units 1 um wide
+       give 0.36 %.
+     - minor
+     - The figure is corrected to 0.36 %, about 2.5 mV sigma on VOUT.
+     - ``spec:output_v_mc``.
+
+Where a planted fault is still not caught, it stays in the list as a miss, and we do not make
+the design weaker to catch it.
+
+Second review
+-------------
+
+The cases of the second review are entered below as they are checked.

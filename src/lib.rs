@@ -1,0 +1,27 @@
+pub mod draw;
+pub mod kit;
+pub mod layout;
+pub mod netlist;
+pub mod pass;
+pub mod sizing;
+
+use anyhow::{bail, Result};
+
+/// What a generator drew: the layout and the subcircuit with the sizes that the layout holds.
+pub struct Drawn {
+    pub library: layout::Library,
+    pub subcircuit: netlist::Subcircuit,
+}
+
+/// The cells that the generators draw, in the order that `mesquite layout` writes them.
+pub const CELLS: [&str; 1] = [pass::CELL];
+
+/// Draws one cell from the sizing on the kit.
+pub fn generate(cell: &str, sizing: &sizing::Sizing, kit: &kit::Kit) -> Result<Drawn> {
+    let layers = draw::Layers::of(kit)?;
+    let rules = draw::Rules::of(kit)?;
+    match cell {
+        pass::CELL => pass::draw(sizing, &layers, &rules),
+        _ => bail!("no generator for cell {cell:?}; the cells are {}", CELLS.join(", ")),
+    }
+}

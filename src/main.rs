@@ -1,0 +1,128 @@
+use anyhow::{bail, Context, Result};
+use clap::{Parser, Subcommand};
+use mesquite::kit::Kit;
+use mesquite::layout::{check_file_size, write_atomically};
+use mesquite::sizing::Sizing;
+use mesquite::{generate, Drawn, CELLS};
+use std::path::{Path, PathBuf};
+
+#[derive(Parser)]
+#[command(name = "mesquite", about = "Sizing tool for analog blocks on IHP SG13G2")]
+struct Cli {
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// Build gm/ID tables with ngspice on the installed kit
+    Tables,
+    /// Size the regulator from its specification and the tables
+    Size { spec: PathBuf },
+    /// Write each cell's SPICE subcircuit
+    Netlist {
+        #[command(flatten)]
+        cells: CellArgs,
+        #[arg(long, default_value = "cells")]
+        out: PathBuf,
+    },
+    /// Draw each cell into its own GDS file
+    Layout {
+        #[command(flatten)]
+        cells: CellArgs,
+        #[arg(long, default_value = "build/gds")]
+        out: PathBuf,
+    },
+    /// Merge the cells' GDS files into the regulator's
+    Merge,
+    /// Write each cell's LEF abstract
+    Lef,
+    /// Write the regulator's Verilog-A model
+    Veriloga,
+    /// Write the regulator's datasheet
+    Datasheet,
+    /// Hold the predictions against the sign-off figures
+    Compare,
+}
+
+#[derive(clap::Args)]
+struct CellArgs {
+    /// Sizing to draw from, until the solver writes its own
+    #[arg(long, default_value = "sizing/provisional.toml")]
+    sizing: PathBuf,
+    /// Cell to draw; every cell when none is named
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+}
+
+fn main() {
+    let cli = Cli::parse();
+    if let Err(error) = run(cli.command) {
+        eprintln!("mesquite: error: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn run(command: Command) -> Result<()> {
+    match command {
+        Command::Layout { cells, out } => layout(&cells, &out),
+        Command::Netlist { cells, out } => netlist(&cells, &out),
+        Command::Tables => not_built("tables", "table_builder"),
+        Command::Size { .. } => not_built("size", "solver"),
+        Command::Merge => not_built("merge", "layout_generator"),
+        Command::Lef => not_built("lef", "lef_writer"),
+        Command::Veriloga => not_built("veriloga", "veriloga_model"),
+        Command::Datasheet => not_built("datasheet", "datasheet"),
+        Command::Compare => not_built("compare", "compare"),
+    }
+}
+
+fn not_built(step: &str, part: &str) -> Result<()> {
+    bail!("`mesquite {step}` is not built yet (signoff/pending, build:part:{part})")
+}
+
+/// Draws every requested cell in memory, so that a bad request writes nothing.
+fn draw_all(args: &CellArgs) -> Result<Vec<Drawn>> {
+    let sizing = Sizing::read(&args.sizing)?;
+    let kit = Kit::open(&sizing.kit)?;
+    let names: Vec<String> = if args.cells.is_empty() {
+        CELLS.iter().map(|c| c.to_string()).collect()
+    } else {
+        args.cells.clone()
+    };
+    let mut drawn = Vec::new();
+    for name in &names {
+        let cell = generate(name, &sizing, &kit).with_context(|| format!("drawing {name}"))?;
+        let off = cell.library.off_grid(kit.grid_nm);
+        if !off.is_empty() {
+            bail!("{name} has {} coordinates off the {} nm grid, first {}", off.len(), kit.grid_nm, off[0]);
+        }
+        drawn.push(cell);
+    }
+    Ok(drawn)
+}
+
+fn layout(args: &CellArgs, out: &Path) -> Result<()> {
+    let drawn = draw_all(args)?;
+    let mut files = Vec::new();
+    for cell in &drawn {
+        let bytes = cell.library.to_bytes()?;
+        check_file_size(&cell.library.top.name, &bytes)?;
+        files.push((out.join(format!("{}.gds", cell.library.top.name)), bytes));
+    }
+    for (path, bytes) in files {
+        write_atomically(&path, &bytes)?;
+        println!("wrote {} ({} bytes)", path.display(), bytes.len());
+    }
+    Ok(())
+}
+
+fn netlist(args: &CellArgs, out: &Path) -> Result<()> {
+    let drawn = draw_all(args)?;
+    for cell in &drawn {
+        let path = out.join(format!("{}.spice", cell.subcircuit.name));
+        write_atomically(&path, cell.subcircuit.to_spice().as_bytes())?;
+        println!("wrote {}", path.display());
+    }
+    Ok(())
+}
