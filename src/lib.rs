@@ -1,6 +1,8 @@
+pub mod current;
 pub mod draw;
 pub mod kit;
 pub mod layout;
+pub mod mos;
 pub mod netlist;
 pub mod pass;
 pub mod sizing;

@@ -184,3 +184,13 @@ fn narrower_sense_or_shorter_gate_is_refused() {
         assert!(generate("ldo_pass", &sizing, &kit).is_err(), "{to} was drawn");
     }
 }
+
+#[test]
+fn stripes_carry_the_full_load_within_their_limit() {
+    // 2 mA / fingers per inner strip against 360 uA for a 0.26 um Metal1 stripe
+    let kit = kit();
+    let with = |fingers: &str| Sizing::parse(&PROVISIONAL.replacen("fingers = 15", fingers, 1)).unwrap();
+    assert!(generate("ldo_pass", &with("fingers = 6"), &kit).is_ok());
+    let error = generate("ldo_pass", &with("fingers = 5"), &kit).err().unwrap();
+    assert!(format!("{error:#}").contains("over its limit"), "{error:#}");
+}

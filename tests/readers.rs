@@ -79,3 +79,16 @@ fn spice_numbers() {
     assert!(parse_value("nan").is_err());
     assert!(parse_value("").is_err());
 }
+
+#[test]
+fn metal_current_limits_follow_the_process_table() {
+    use mesquite::current::{check, metal_ua};
+    assert_eq!(metal_ua(1, 160).unwrap(), 360.0);
+    assert_eq!(metal_ua(1, 360).unwrap(), 360.0);
+    assert!((metal_ua(1, 1000).unwrap() - 1000.0).abs() < 1e-9);
+    assert_eq!(metal_ua(2, 300).unwrap(), 600.0);
+    assert!((metal_ua(2, 1200).unwrap() - 2400.0).abs() < 1e-9);
+    assert!(metal_ua(6, 1000).is_err());
+    check("edge", 360.0, 360.0).unwrap();
+    assert!(check("edge", 360.5, 360.0).is_err());
+}
