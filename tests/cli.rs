@@ -58,44 +58,24 @@ fn garbled_sizing_is_refused() {
 }
 
 #[test]
-fn wrong_type_is_refused() {
-    let text = PROVISIONAL.replace("fingers = 15", "fingers = \"fifteen\"");
-    let (output, out) = layout_with("wrong_type", &text, &[]);
-    assert_refused(&output, &out, "fingers");
-}
-
-#[test]
-fn unknown_key_is_refused() {
-    let text = PROVISIONAL.replace("fingers = 15", "fingers = 15\nfinger_count = 15");
-    let (output, out) = layout_with("unknown_key", &text, &[]);
-    assert_refused(&output, &out, "finger_count");
-}
-
-#[test]
-fn zero_fingers_are_refused() {
-    let text = PROVISIONAL.replace("fingers = 15", "fingers = 0");
-    let (output, out) = layout_with("zero", &text, &[]);
-    assert_refused(&output, &out, "pass.fingers is 0");
-}
-
-#[test]
-fn length_off_the_grid_is_refused() {
-    let text = PROVISIONAL.replace("length_um = 0.4", "length_um = 0.402");
-    let (output, out) = layout_with("off_grid", &text, &[]);
-    assert_refused(&output, &out, "not on the 5 nm grid");
+fn bad_sizes_and_names_are_refused() {
+    let cases = [
+        ("wrong_type", "fingers = 15", "fingers = \"fifteen\"", "fingers"),
+        ("unknown_key", "fingers = 15", "fingers = 15\nfinger_count = 15", "finger_count"),
+        ("zero", "fingers = 15", "fingers = 0", "pass.fingers is 0"),
+        ("off_grid", "length_um = 0.4", "length_um = 0.402", "not on the 5 nm grid"),
+        ("nokit", "kit = \"ihp-sg13g2\"", "kit = \"nokit\"", "kit nokit is not installed"),
+    ];
+    for (name, from, to, says) in cases {
+        let (output, out) = layout_with(name, &PROVISIONAL.replacen(from, to, 1), &[]);
+        assert_refused(&output, &out, says);
+    }
 }
 
 #[test]
 fn unknown_cell_is_refused() {
     let (output, out) = layout_with("unknown_cell", PROVISIONAL, &["--cell", "ldo_nosuch"]);
     assert_refused(&output, &out, "no generator for cell \"ldo_nosuch\"");
-}
-
-#[test]
-fn kit_not_installed_is_refused() {
-    let text = PROVISIONAL.replace("kit = \"ihp-sg13g2\"", "kit = \"nokit\"");
-    let (output, out) = layout_with("nokit", &text, &[]);
-    assert_refused(&output, &out, "kit nokit is not installed");
 }
 
 #[test]
