@@ -215,4 +215,53 @@ the design weaker to catch it.
 Second review
 -------------
 
-The cases of the second review are entered below as they are checked.
+Four more cases were raised by reading the plan. We ran the shortest simulation that would show
+each one. The decks are in studies/review2, and ``make -C studies/review2`` runs them into
+build/studies/review2. Cases 2 and 4 use a behavioural macro model of the amplifiers around the
+kit's pass device (150 um, L = 0.4 um, tt, 27 C, 1.8 V), so their figures are feasibility
+figures and not a design. None of the parts that these cases concern is built yet, so each rule
+below stands in the reason of the pending row of that part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 32 30
+
+   * - #
+     - failing case
+     - what the run showed
+     - rule for the part
+   * - 1
+     - The planned transient pull-down couples VOUT to the gate of an NMOS. A fall of VOUT turns
+       it off, and a rise turns it on and pulls VG down, which is positive feedback on a load
+       release.
+     - It holds. With a 1 pF coupling capacitor and 100 mV steps, the NMOS sink fell by 20 nA on
+       the fall and rose by 24 nA on the rise (case1/nmos_pulldown.cir, tt, 27 C). A PMOS coupled
+       to VOUT feeding an NMOS mirror rose by 201 nA on the fall and fell by 183 nA on the rise
+       (case1/pmos_mirror_pulldown.cir).
+     - The pull-down senses a fall of VOUT through a PMOS held just below threshold and sinks
+       from VG through an NMOS mirror. The solver's sign check covers this path too.
+   * - 2
+     - A control section whose Miller zero is fixed cannot follow the load-tracking loop, and
+       after a release from 1 mA its stale correction can shut the pass off.
+     - It holds. A zero at 44 kHz left minus 3 degrees of margin at no load, and one at 3.1 kHz
+       left 42 degrees (case2/loop_gain.cir). After a release with the 3.1 kHz zero, VOUT fell
+       to 0.32 V and took 31 us to settle within 10 mV (case2/release_settling.cir).
+     - The control section's input stage and the MNX current scale with the load-tracking bias,
+       its zero leaves 45 degrees at no load, and the load-step bench also reports the lowest
+       VOUT after the release.
+   * - 4
+     - The pole at FB is missing from the stability budget. FB sees 292 kohm, so 0.1 to 0.2 pF
+       there takes most of the margin at 1 mA.
+     - It holds. At 1 mA the margin fell from 47 degrees to 10 degrees with 0.1 pF at FB and to
+       3 degrees with 0.2 pF. A capacitor across R1 of R2/R1 times the FB capacitance gave the
+       47 degrees back (case4/fb_pole.cir).
+     - The divider carries a capacitor across R1 of about R2/R1 times the capacitance at FB,
+       and the solver's pole list holds the FB pole and this zero.
+
+Case 3 did not hold as stated. It said that no single release threshold of the start-up hold
+can serve both start-up and the dropout reading at slow_cold. With a 4/1 um pair at gm/ID of
+about 20 and a weak-inversion tail, the tail kept 95 % of 0.5 uA down to VIN = 1.33 V and 99 %
+down to 1.40 V (case3/pair_headroom.cir, ss, -20 C). A threshold between 1.33 and 1.388 V
+therefore serves both at that corner. The window is 58 mV wide and must also hold the
+threshold's own spread over corners and mismatch, so the hold is drawn with that window as its
+target, or with hysteresis where the spread does not fit.
