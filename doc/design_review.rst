@@ -128,7 +128,9 @@ yet.
      - serious
      - Contact and via fields are AREFs of one-via cells, and the MIM units are placements of
        one unit cell.
-     - Our file-size test, in which a unit drawn flat must fail.
+     - Our file-size test, in which a unit drawn flat must fail. For ldo_pass it passes with
+       arrays (6,442 bytes) and refuses the contact field drawn flat (55,634 bytes), as
+       ``cargo test --release --test pass_layout -- --nocapture`` prints.
    * - 9
      - CI needed 62 to 70 minutes on 2 cores against a 60 minute limit. The load came from
        about 550 runs with 30-sample twins at every condition, two whole configurations,

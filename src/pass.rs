@@ -57,10 +57,15 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
     let strap_height = r.Cnt_a + 2 * r.Cnt_d;
     let bottom_strap = (-strap_gap - strap_height, -strap_gap);
     let top_strap = (width + strap_gap, width + strap_gap + strap_height);
+    // Each bus carries twice the load or more on Metal2, and the sense pad holds two vias.
     let bus_height = 1200;
-    let vout_bus = Rect::new(0, top_strap.1 + 300, array_right, top_strap.1 + 300 + bus_height);
-    let sense_pad_y0 = vout_bus.y1 + r.M2_e + 60;
-    let sense_pad_y1 = sense_pad_y0 + 700;
+    let clearance = 300;
+    let vout_bus = Rect::new(0, top_strap.1 + clearance, array_right, top_strap.1 + clearance + bus_height);
+    let sense_pad_y0 = vout_bus.y1 + clearance;
+    let sense_pad_y1 = sense_pad_y0 + 2 * r.V1_a + r.V1_b + 2 * r.M2_c1;
+    if clearance < r.M2_e {
+        bail!("the sense pad sits closer than M2.e to the VOUT bus");
+    }
 
     // Gate bars run on Metal1 beside the array, one M1.e from the outer stripes.
     let (stripe_left, _) = rows[0].0.stripe_x(0, &pitch, r);

@@ -139,6 +139,7 @@ fn file_stays_under_the_limit_with_arrays() {
     let kit = kit();
     let cell = drawn(&kit);
     let bytes = cell.library.to_bytes().unwrap();
+    eprintln!("ldo_pass with arrays: {} bytes", bytes.len());
     assert!(bytes.len() < FILE_LIMIT_BYTES, "{} bytes", bytes.len());
     check_file_size("ldo_pass", &bytes).unwrap();
 }
@@ -149,6 +150,7 @@ fn flat_contact_field_exceeds_the_limit() {
     let cell = drawn(&kit);
     let flat = drawn_flat(&cell.library);
     let bytes = flat.to_bytes().unwrap();
+    eprintln!("ldo_pass drawn flat: {} bytes", bytes.len());
     let error = check_file_size("ldo_pass", &bytes).unwrap_err().to_string();
     assert!(error.contains("over the limit"), "{error}");
 }
