@@ -96,6 +96,11 @@ pub fn tap_ring_width(rules: &Rules) -> i32 {
     rules.Cnt_a + 2 * rules.Cnt_c
 }
 
+/// Largest distance from a point inside a closed tap ring to the ring, for the rule LU.a.
+pub fn farthest_from_ring(inner: &Rect) -> i32 {
+    inner.width().min(inner.height()) / 2
+}
+
 /// Draws a closed ring of n-tap diffusion and Metal1 around `inner`, contacted on all four
 /// sides, and returns its outer edge. The bottom side can be widened on Metal1 by the caller.
 pub fn tap_ring(cell: &mut Cell, inner: Rect, layers: &Layers, rules: &Rules) -> Result<Rect> {

@@ -1,7 +1,7 @@
 use crate::current;
 use crate::draw::{contact_cell, cut_array, via1_cell, Layers, Rules, CONTACT_CELL, VIA1_CELL};
 use crate::layout::{Cell, Library, Rect};
-use crate::mos::{tap_ring, tap_ring_width, Pitch, Row};
+use crate::mos::{farthest_from_ring, tap_ring, tap_ring_width, Pitch, Row};
 use crate::netlist::{Device, Subcircuit};
 use crate::sizing::{on_grid, Sizing};
 use crate::Drawn;
@@ -177,7 +177,7 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
     if -gate_contact_right < r.Cnt_e || strap_x0 - ring_inner.x0 < r.Gat_d {
         bail!("gate contacts or straps crowd the diffusion");
     }
-    if well.width().max(well.height()) / 2 > r.LU_a {
+    if farthest_from_ring(&ring_inner) > r.LU_a {
         bail!("part of the array lies further than LU.a from the ring");
     }
     let strip_ua = 2.0 * LOAD_UA / fingers as f64;

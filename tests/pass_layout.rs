@@ -196,3 +196,15 @@ fn stripes_carry_the_full_load_within_their_limit() {
     let error = generate("ldo_pass", &with("fingers = 5"), &kit).err().unwrap();
     assert!(format!("{error:#}").contains("over its limit"), "{error:#}");
 }
+
+#[test]
+fn array_too_far_from_its_ring_is_refused() {
+    // 60 fingers of 40 um put the centre more than LU.a from every side of the ring
+    let kit = kit();
+    let text = PROVISIONAL.replacen("fingers = 15", "fingers = 60", 1);
+    let wide_short = Sizing::parse(&text.replacen("finger_width_um = 10.0", "finger_width_um = 30.0", 1)).unwrap();
+    let wide_tall = Sizing::parse(&text.replacen("finger_width_um = 10.0", "finger_width_um = 40.0", 1)).unwrap();
+    assert!(generate("ldo_pass", &wide_short, &kit).is_ok());
+    let error = generate("ldo_pass", &wide_tall, &kit).err().unwrap();
+    assert!(format!("{error:#}").contains("LU.a"), "{error:#}");
+}

@@ -92,3 +92,11 @@ fn metal_current_limits_follow_the_process_table() {
     check("edge", 360.0, 360.0).unwrap();
     assert!(check("edge", 360.5, 360.0).is_err());
 }
+
+#[test]
+fn latch_up_reach_is_half_the_shorter_side() {
+    use mesquite::layout::Rect;
+    use mesquite::mos::farthest_from_ring;
+    assert_eq!(farthest_from_ring(&Rect::new(0, 0, 50_000, 30_000)), 15_000);
+    assert_eq!(farthest_from_ring(&Rect::new(0, 0, 30_000, 50_000)), 15_000);
+}
