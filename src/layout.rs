@@ -52,13 +52,12 @@ impl Rect {
         self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
     }
 
-    pub fn union(&self, other: &Rect) -> Rect {
-        Rect::new(
-            self.x0.min(other.x0),
-            self.y0.min(other.y0),
-            self.x1.max(other.x1),
-            self.y1.max(other.y1),
-        )
+    /// Whether this rectangle holds `inner` with at least `margin` on every side.
+    pub fn encloses(&self, inner: &Rect, margin: i32) -> bool {
+        self.x0 <= inner.x0 - margin
+            && self.y0 <= inner.y0 - margin
+            && self.x1 >= inner.x1 + margin
+            && self.y1 >= inner.y1 + margin
     }
 }
 
@@ -105,10 +104,6 @@ impl Cell {
 
     pub fn boxes_on(&self, layer: Layer) -> impl Iterator<Item = &Rect> {
         self.boxes.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| r)
-    }
-
-    pub fn bounding_box(&self) -> Option<Rect> {
-        self.boxes.iter().map(|(_, r)| *r).reduce(|a, b| a.union(&b))
     }
 }
 

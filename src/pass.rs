@@ -177,6 +177,16 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
     if -gate_contact_right < r.Cnt_e || strap_x0 - ring_inner.x0 < r.Gat_d {
         bail!("gate contacts or straps crowd the diffusion");
     }
+    let p_diffusion = Rect::new(0, 0, array_right, width);
+    if !well.encloses(&p_diffusion, r.NW_c1) || !well.encloses(&p_diffusion, r.TGO_c) {
+        bail!("the well and thick oxide enclose the gates by less than NW.c1 or TGO.c");
+    }
+    if !well.encloses(&ring_outer, r.TGO_a) {
+        bail!("the thick oxide encloses the ring by less than TGO.a");
+    }
+    if pitch.stripe < r.M1_a.max(r.M2_a) || pitch.gate - pitch.stripe < r.M1_b {
+        bail!("stripes break M1.a, M2.a or M1.b");
+    }
     if farthest_from_ring(&ring_inner) > r.LU_a {
         bail!("part of the array lies further than LU.a from the ring");
     }

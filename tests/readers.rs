@@ -100,3 +100,12 @@ fn latch_up_reach_is_half_the_shorter_side() {
     assert_eq!(farthest_from_ring(&Rect::new(0, 0, 50_000, 30_000)), 15_000);
     assert_eq!(farthest_from_ring(&Rect::new(0, 0, 30_000, 50_000)), 15_000);
 }
+
+#[test]
+fn enclosure_needs_the_margin_on_every_side() {
+    use mesquite::layout::Rect;
+    let inner = Rect::new(0, 0, 1000, 1000);
+    assert!(Rect::new(-620, -620, 1620, 1620).encloses(&inner, 620));
+    assert!(!Rect::new(-615, -620, 1620, 1620).encloses(&inner, 620));
+    assert!(!Rect::new(-620, -620, 1620, 1615).encloses(&inner, 620));
+}
