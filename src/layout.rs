@@ -52,6 +52,11 @@ impl Rect {
         self.x0 <= x && x <= self.x1 && self.y0 <= y && y <= self.y1
     }
 
+    /// The rectangle turned by 180 degrees about the point (twice_x / 2, twice_y / 2).
+    pub fn turned(&self, twice_x: i32, twice_y: i32) -> Rect {
+        Rect::new(twice_x - self.x1, twice_y - self.y1, twice_x - self.x0, twice_y - self.y0)
+    }
+
     /// Whether this rectangle holds `inner` with at least `margin` on every side.
     pub fn encloses(&self, inner: &Rect, margin: i32) -> bool {
         self.x0 <= inner.x0 - margin
@@ -71,6 +76,15 @@ pub struct Array {
     pub rows: i16,
     pub pitch_x: i32,
     pub pitch_y: i32,
+}
+
+impl Array {
+    /// The array turned by 180 degrees, for a subcell that is a square of `cut` at its origin.
+    pub fn turned(&self, twice_x: i32, twice_y: i32, cut: i32) -> Array {
+        let span_x = (self.columns as i32 - 1) * self.pitch_x + cut;
+        let span_y = (self.rows as i32 - 1) * self.pitch_y + cut;
+        Array { x: twice_x - self.x - span_x, y: twice_y - self.y - span_y, ..self.clone() }
+    }
 }
 
 #[derive(Clone, Debug)]

@@ -4,6 +4,7 @@ pub mod kit;
 pub mod layout;
 pub mod mos;
 pub mod netlist;
+pub mod pair;
 pub mod pass;
 pub mod sizing;
 
@@ -16,7 +17,7 @@ pub struct Drawn {
 }
 
 /// The cells that the generators draw, in the order that `mesquite layout` writes them.
-pub const CELLS: [&str; 1] = [pass::CELL];
+pub const CELLS: [&str; 2] = [pass::CELL, pair::CELL];
 
 /// Draws one cell from the sizing on the kit.
 pub fn generate(cell: &str, sizing: &sizing::Sizing, kit: &kit::Kit) -> Result<Drawn> {
@@ -24,6 +25,7 @@ pub fn generate(cell: &str, sizing: &sizing::Sizing, kit: &kit::Kit) -> Result<D
     let rules = draw::Rules::of(kit)?;
     match cell {
         pass::CELL => pass::draw(sizing, &layers, &rules),
+        pair::CELL => pair::draw(sizing, &layers, &rules),
         _ => bail!("no generator for cell {cell:?}; the cells are {}", CELLS.join(", ")),
     }
 }

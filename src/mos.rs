@@ -2,11 +2,37 @@ use crate::draw::{cut_array, Layers, Rules, CONTACT_CELL};
 use crate::layout::{Cell, Rect};
 use anyhow::{bail, Result};
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+impl Polarity {
+    /// The kit's thick-oxide device of this polarity.
+    pub fn model(&self) -> &'static str {
+        match self {
+            Polarity::N => "sg13_hv_nmos",
+            Polarity::P => "sg13_hv_pmos",
+        }
+    }
+
+    /// Shortest gate of the 3.3 V device, Gat.a3 or Gat.a4.
+    pub fn least_length(&self, rules: &Rules) -> i32 {
+        match self {
+            Polarity::N => rules.Gat_a3,
+            Polarity::P => rules.Gat_a4,
+        }
+    }
+}
+
 /// One multi-finger row of thick-oxide transistors on a shared diffusion, its lower left corner
-/// at (x0, 0). Strips between the gates alternate source and drain, starting with a source.
+/// at (x0, y0). Strips between the gates alternate source and drain, starting with a source.
 #[derive(Clone, Copy, Debug)]
 pub struct Row {
+    pub polarity: Polarity,
     pub x0: i32,
+    pub y0: i32,
     pub fingers: i32,
     pub finger_width: i32,
     pub length: i32,
@@ -44,7 +70,7 @@ impl Row {
     }
 
     pub fn active(&self, pitch: &Pitch) -> Rect {
-        Rect::new(self.x0, 0, self.x0 + self.diffusion_width(pitch), self.finger_width)
+        Rect::new(self.x0, self.y0, self.x0 + self.diffusion_width(pitch), self.y0 + self.finger_width)
     }
 
     pub fn gate_x(&self, gate: i32, pitch: &Pitch) -> i32 {
@@ -54,7 +80,7 @@ impl Row {
     /// The contact column of strip `strip`, 0 to fingers.
     pub fn strip_contacts(&self, strip: i32, pitch: &Pitch, rules: &Rules) -> Rect {
         let x = self.x0 + rules.Cnt_c + strip * pitch.gate;
-        Rect::new(x, rules.Cnt_c, x + rules.Cnt_a, self.finger_width - rules.Cnt_c)
+        Rect::new(x, self.y0 + rules.Cnt_c, x + rules.Cnt_a, self.y0 + self.finger_width - rules.Cnt_c)
     }
 
     /// Left and right edges of the Metal1 stripe on strip `strip`.
@@ -69,13 +95,14 @@ impl Row {
 
     /// Draws the diffusion, the gates from poly_y0 to poly_y1 and a contact column on each strip.
     pub fn draw(&self, cell: &mut Cell, poly_y0: i32, poly_y1: i32, layers: &Layers, rules: &Rules) -> Result<()> {
-        if self.length < rules.Gat_a4 {
-            bail!("gate length {} nm is under Gat.a4 ({} nm)", self.length, rules.Gat_a4);
+        let least = self.polarity.least_length(rules);
+        if self.length < least {
+            bail!("gate length {} nm of {} is under its least of {least} nm", self.length, self.polarity.model());
         }
         if self.contacts_per_strip(rules) < 2 {
             bail!("a finger of {} nm holds fewer than two contacts", self.finger_width);
         }
-        if poly_y0 > -rules.Gat_c || poly_y1 < self.finger_width + rules.Gat_c {
+        if poly_y0 > self.y0 - rules.Gat_c || poly_y1 < self.y0 + self.finger_width + rules.Gat_c {
             bail!("gates end closer than Gat.c to the diffusion");
         }
         let pitch = Pitch::of(self.length, rules);
@@ -101,16 +128,32 @@ pub fn farthest_from_ring(inner: &Rect) -> i32 {
     inner.width().min(inner.height()) / 2
 }
 
-/// Draws a closed ring of n-tap diffusion and Metal1 around `inner`, contacted on all four
-/// sides, and returns its outer edge. The bottom side can be widened on Metal1 by the caller.
-pub fn tap_ring(cell: &mut Cell, inner: Rect, layers: &Layers, rules: &Rules) -> Result<Rect> {
-    let outer = inner.grow(tap_ring_width(rules));
-    let sides = [
+/// The four sides of a ring between `inner` and `outer`: bottom, top, left, right.
+pub fn ring_sides(inner: &Rect, outer: &Rect) -> [Rect; 4] {
+    [
         Rect::new(outer.x0, outer.y0, outer.x1, inner.y0),
         Rect::new(outer.x0, inner.y1, outer.x1, outer.y1),
         Rect::new(outer.x0, outer.y0, inner.x0, outer.y1),
         Rect::new(inner.x1, outer.y0, outer.x1, outer.y1),
-    ];
+    ]
+}
+
+/// Draws a closed ring of tap diffusion and Metal1 around `inner`, contacted on all four sides,
+/// and returns its outer edge. An n-tap (Polarity::N) ties the n-well that the caller draws
+/// around it. A p-tap ties the substrate and gets its own pSD ring, which encloses the
+/// diffusion by pSD.c1 and so each contact by Cnt.c + pSD.c1, past Cnt.g2.
+pub fn tap_ring(cell: &mut Cell, tap: Polarity, inner: Rect, layers: &Layers, rules: &Rules) -> Result<Rect> {
+    let outer = inner.grow(tap_ring_width(rules));
+    if tap == Polarity::P {
+        if rules.Cnt_c + rules.pSD_c1 < rules.Cnt_g2 {
+            bail!("the p-tap's implant overlaps its contacts by less than Cnt.g2");
+        }
+        let implant_inner = inner.grow(-rules.pSD_c1);
+        for side in ring_sides(&implant_inner, &outer.grow(rules.pSD_c1)) {
+            cell.rect(layers.psd, side);
+        }
+    }
+    let sides = ring_sides(&inner, &outer);
     for side in sides {
         cell.rect(layers.activ, side);
         cell.rect(layers.metal1, side);

@@ -1,3 +1,4 @@
+use crate::mos::Polarity;
 use anyhow::{anyhow, bail, Context, Result};
 
 #[derive(Clone, Debug, PartialEq)]
@@ -12,10 +13,10 @@ pub struct Device {
 }
 
 impl Device {
-    pub fn hv_pmos(name: &str, nets: [&str; 4], w_nm: i32, l_nm: i32, fingers: i32) -> Device {
+    pub fn new(polarity: Polarity, name: &str, nets: [&str; 4], w_nm: i32, l_nm: i32, fingers: i32) -> Device {
         Device {
             name: name.to_string(),
-            model: "sg13_hv_pmos".to_string(),
+            model: polarity.model().to_string(),
             nets: nets.map(str::to_string),
             w_nm,
             l_nm,

@@ -1,7 +1,7 @@
 use crate::current;
 use crate::draw::{contact_cell, cut_array, via1_cell, Layers, Rules, CONTACT_CELL, VIA1_CELL};
 use crate::layout::{Cell, Library, Rect};
-use crate::mos::{farthest_from_ring, tap_ring, tap_ring_width, Pitch, Row};
+use crate::mos::{farthest_from_ring, tap_ring, tap_ring_width, Pitch, Polarity, Row};
 use crate::netlist::{Device, Subcircuit};
 use crate::sizing::{on_grid, Sizing};
 use crate::Drawn;
@@ -45,7 +45,7 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
         if count == 0 {
             continue;
         }
-        let row = Row { x0: x, fingers: count, finger_width, length };
+        let row = Row { polarity: Polarity::P, x0: x, y0: 0, fingers: count, finger_width, length };
         x += row.diffusion_width(&pitch) + gap;
         rows.push((row, drain));
     }
@@ -154,7 +154,7 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
     cell.label(layers.metal2_text, "VOUT", r.snap_down(x), r.snap_down(y));
 
     // N-TAP RING AND VIN BUS
-    tap_ring(&mut cell, ring_inner, layers, r)?;
+    tap_ring(&mut cell, Polarity::N, ring_inner, layers, r)?;
     cell.rect(m1, vin_bus);
     cell.rect(m2, vin_bus);
     let vias = Rect::new(vin_bus.x0 + r.M2_c1, vin_bus.y0 + r.M2_c1, vin_bus.x1 - r.M2_c1, vin_bus.y1 - r.M2_c1);
@@ -206,8 +206,8 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
         name: CELL.to_string(),
         ports: PORTS.iter().map(|p| p.to_string()).collect(),
         devices: vec![
-            Device::hv_pmos("MP", ["VOUT", "VG", "VIN", "VIN"], width * pass_gates, length, pass_gates),
-            Device::hv_pmos("MS", ["SENSE", "VG", "VIN", "VIN"], sense_width * sense_gates, length, sense_gates),
+            Device::new(Polarity::P, "MP", ["VOUT", "VG", "VIN", "VIN"], width * pass_gates, length, pass_gates),
+            Device::new(Polarity::P, "MS", ["SENSE", "VG", "VIN", "VIN"], sense_width * sense_gates, length, sense_gates),
         ],
     };
     Ok(Drawn { library, subcircuit })

@@ -8,6 +8,7 @@ pub struct Sizing {
     pub kit: String,
     pub pass: PassSizing,
     pub sense: SenseSizing,
+    pub pair: PairSizing,
 }
 
 #[derive(Debug, Clone, Deserialize)]
@@ -23,6 +24,13 @@ pub struct PassSizing {
 pub struct SenseSizing {
     pub fingers: u32,
     pub finger_width_um: f64,
+}
+
+#[derive(Debug, Clone, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct PairSizing {
+    pub finger_width_um: f64,
+    pub length_um: f64,
 }
 
 impl Sizing {
@@ -49,6 +57,8 @@ impl Sizing {
             ("pass.finger_width_um", self.pass.finger_width_um),
             ("pass.length_um", self.pass.length_um),
             ("sense.finger_width_um", self.sense.finger_width_um),
+            ("pair.finger_width_um", self.pair.finger_width_um),
+            ("pair.length_um", self.pair.length_um),
         ] {
             if !value.is_finite() || value <= 0.0 || value > 100.0 {
                 bail!("{name} is {value}, outside 0 to 100 um");
