@@ -6,6 +6,7 @@ pub const CONTACT_CELL: &str = "ldo_contact";
 pub const VIA1_CELL: &str = "ldo_via1";
 
 /// The kit's layers that the generators draw on.
+#[derive(Clone, Copy, Debug)]
 pub struct Layers {
     pub activ: Layer,
     pub gatpoly: Layer,

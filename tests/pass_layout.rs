@@ -1,33 +1,16 @@
+mod common;
+
+use common::{gates, kit, PROVISIONAL};
 use mesquite::draw::{Layers, Rules};
 use mesquite::kit::Kit;
-use mesquite::layout::{check_file_size, Cell, Library, Rect, FILE_LIMIT_BYTES};
+use mesquite::layout::{check_file_size, Cell, Library, FILE_LIMIT_BYTES};
 use mesquite::netlist::Subcircuit;
 use mesquite::sizing::Sizing;
 use mesquite::{generate, Drawn};
 use std::collections::BTreeSet;
 
-const PROVISIONAL: &str = include_str!("../sizing/provisional.toml");
-
-fn kit() -> Kit {
-    Kit::open("ihp-sg13g2").expect("the kit is installed under PDK_ROOT")
-}
-
 fn drawn(kit: &Kit) -> Drawn {
-    let sizing = Sizing::parse(PROVISIONAL).unwrap();
-    generate("ldo_pass", &sizing, kit).unwrap()
-}
-
-/// Gates as the intersections of poly and diffusion, sorted by x.
-fn gates(kit: &Kit, library: &Library) -> Vec<Rect> {
-    let layers = Layers::of(kit).unwrap();
-    let flat = library.flat_boxes().unwrap();
-    let on = |layer| flat.iter().filter(move |(l, _)| *l == layer).map(|(_, r)| *r);
-    let mut found: Vec<Rect> = on(layers.gatpoly)
-        .flat_map(|poly| on(layers.activ).filter_map(move |active| poly.intersection(&active)))
-        .collect();
-    found.sort_by_key(|g| (g.x0, g.y0));
-    found.dedup();
-    found
+    common::drawn(kit, "ldo_pass")
 }
 
 // Replaces every array by its shapes, as a generator without arrays would draw it.
