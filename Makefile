@@ -1,9 +1,10 @@
 CARGO ?= cargo
+PYTHON_EXE ?= python3
 MESQUITE := target/release/mesquite
 SIZING := sizing/provisional.toml
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all views netlists signoff test clean
+.PHONY: all views netlists guard-ring signoff test clean
 
 all: signoff
 
@@ -19,8 +20,12 @@ views: $(MESQUITE)
 netlists: $(MESQUITE)
 	$(MESQUITE) netlist --sizing $(SIZING) --out cells
 
+# OWN CHECKS
+guard-ring: views
+	$(PYTHON_EXE) checks/guard_ring.py build/gds/ldo_pair.gds --cell ldo_pair
+
 # SIGN-OFF
-signoff: views
+signoff: views guard-ring
 	signoff run signoff/ldo.toml
 
 test: $(MESQUITE)

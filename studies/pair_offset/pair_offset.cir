@@ -12,10 +12,9 @@ VDRAIN1 d1 0 0.5
 VDRAIN2 d2 0 0.5
 
 * NULLING LOOP
-* BNULL moves INN by 1 mV for each pA of difference between the drain currents.
-* Start INN at VREF, because from 0 V the op settles on a false solution with INN hundreds of volts high.
-BNULL inn 0 V = v(inp) + 1e9 * (i(vdrain1) - i(vdrain2))
-.nodeset v(inn)=0.5
+* BNULL moves INN by 1 mV for each pA of difference between the drain currents, within 100 mV of VREF.
+* Keep the tanh bound, because an unbounded loop starting from 0 V settles on a false solution with INN hundreds of volts high.
+BNULL inn 0 V = v(inp) + 0.1 * tanh(1e10 * (i(vdrain1) - i(vdrain2)))
 
 XPAIR tail inn inp d1 d2 0 ldo_pair
 
@@ -29,6 +28,7 @@ set rndseed=1
 setseed
 mc_source
 
+* OFFSET AT BALANCE
 op
 let offset_uv = 1e6 * (v(inn) - v(inp))
 let residual_pa = 1e12 * (i(vdrain1) - i(vdrain2))
