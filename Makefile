@@ -2,9 +2,10 @@ CARGO ?= cargo
 PYTHON_EXE ?= python3
 MESQUITE := target/release/mesquite
 SIZING := sizing/provisional.toml
+SAMPLES := sample_hv_nmos
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all views netlists guard-ring signoff test clean
+.PHONY: all views netlists samples guard-ring signoff test clean
 
 all: signoff
 
@@ -20,6 +21,12 @@ views: $(MESQUITE)
 netlists: $(MESQUITE)
 	$(MESQUITE) netlist --sizing $(SIZING) --out cells
 
+# Generator samples that no cell of the regulator uses yet, judged for layout alone.
+samples: $(MESQUITE)
+	$(MESQUITE) layout --sizing $(SIZING) $(addprefix --cell ,$(SAMPLES)) --out build/samples
+	$(MESQUITE) netlist --sizing $(SIZING) $(addprefix --cell ,$(SAMPLES)) --out build/samples
+	signoff run signoff/samples.toml --only drc,lvs,pex
+
 # OWN CHECKS
 guard-ring: views
 	$(PYTHON_EXE) checks/guard_ring.py build/gds/ldo_pair.gds --cell ldo_pair
@@ -30,6 +37,7 @@ signoff: views guard-ring
 
 test: $(MESQUITE)
 	$(CARGO) test --release --locked
+	$(MAKE) samples
 	$(MAKE) signoff
 
 clean:

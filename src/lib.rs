@@ -7,6 +7,7 @@ pub mod netlist;
 pub mod pair;
 pub mod pass;
 pub mod sizing;
+pub mod transistor;
 
 use anyhow::{bail, Result};
 
@@ -26,6 +27,7 @@ pub fn generate(cell: &str, sizing: &sizing::Sizing, kit: &kit::Kit) -> Result<D
     match cell {
         pass::CELL => pass::draw(sizing, &layers, &rules),
         pair::CELL => pair::draw(sizing, &layers, &rules),
+        transistor::SAMPLE => transistor::sample(&layers, &rules),
         _ => bail!("no generator for cell {cell:?}; the cells are {}", CELLS.join(", ")),
     }
 }

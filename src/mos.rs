@@ -17,6 +17,15 @@ impl Polarity {
         }
     }
 
+    /// The tap that ties the body: a p-tap to the substrate for an NMOS, an n-tap to its
+    /// well for a PMOS.
+    pub fn body_tap(&self) -> Polarity {
+        match self {
+            Polarity::N => Polarity::P,
+            Polarity::P => Polarity::N,
+        }
+    }
+
     /// Shortest gate of the 3.3 V device, Gat.a3 or Gat.a4.
     pub fn least_length(&self, rules: &Rules) -> i32 {
         match self {

@@ -14,6 +14,7 @@ gm_over_id: $(RUNS)/gm_over_id.log
 
 offset: $(RUNS)/offset_$(SAMPLES).log
 
+# GM/ID OF ONE DEVICE
 # One folder and one thread per run, with the kit's .spiceinit beside the deck.
 $(RUNS)/gm_over_id.log: gm_over_id.cir
 	mkdir -p $(RUNS)/gm_over_id
@@ -23,6 +24,7 @@ $(RUNS)/gm_over_id.log: gm_over_id.cir
 	grep -E '^[a-z_0-9]+ *= ' $(RUNS)/gm_over_id/run.out | grep -vE '^(tnom|temp|doanalyses)' > $@
 	@cat $@
 
+# MONTE CARLO SEEDS
 # One seed per run. Stop if the seed line was not found, since the run would then repeat seed 1.
 $(RUNS)/seed_%.log: pair_offset.cir $(CELL)
 	mkdir -p $(RUNS)/seed_$*

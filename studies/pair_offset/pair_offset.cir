@@ -22,8 +22,8 @@ XPAIR tail inn inp d1 d2 0 ldo_pair
 set num_threads=1
 
 * DRAW THIS SEED
-* The circuit is parsed before this block runs, so setting rndseed alone changes nothing.
-* setseed takes the seed from rndseed, and mc_source parses the circuit again to redraw every agauss.
+* Reseed from rndseed with setseed and parse again with mc_source, because the circuit was parsed
+* before this block ran and setting rndseed alone redraws nothing.
 set rndseed=1
 setseed
 mc_source

@@ -12,6 +12,7 @@ function magnitude(value) {
     return value < 0 ? -value : value
 }
 
+# OFFSET AND LOOP RESIDUAL
 $1 == "offset_uv" {
     add("offset", $3)
     if (count["offset"] == 1 || $3 < lowest) lowest = $3
@@ -28,6 +29,7 @@ $1 == "factuo_md1_ppm" { factuo_md1 = $3; add("factuo", $3) }
 $1 == "factuo_md2_ppm" { add("factuo", $3); add("factuo_difference", factuo_md1 - $3) }
 $1 ~ /^length_md[12]_nm$/ { add("length", $3) }
 
+# SUMMARY
 END {
     offset_sigma = sigma("offset")
     printf "samples = %d\n", count["offset"]

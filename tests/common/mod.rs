@@ -35,3 +35,65 @@ pub fn gates(kit: &Kit, library: &Library) -> Vec<Rect> {
     found.dedup();
     found
 }
+
+fn touch(a: &Rect, b: &Rect) -> bool {
+    a.x0 <= b.x1 && b.x0 <= a.x1 && a.y0 <= b.y1 && b.y0 <= a.y1
+}
+
+/// The conductors of each labelled net, found from its label through Metal2, Via1 and Metal1
+/// down to the contacts, which end the search.
+pub struct Nets {
+    pub flat: Vec<(Layer, Rect)>,
+    pub of_box: Vec<Option<String>>,
+    layers: Layers,
+}
+
+impl Nets {
+    pub fn trace(library: &Library, layers: Layers) -> Nets {
+        let flat = library.flat_boxes().unwrap();
+        let mut of_box: Vec<Option<String>> = vec![None; flat.len()];
+        let conducts = |layer: Layer| [layers.metal1, layers.via1, layers.metal2, layers.cont].contains(&layer);
+        let joins = |a: Layer, b: Layer| {
+            a == b
+                || matches!((a, b), (x, y) | (y, x) if x == layers.via1 && (y == layers.metal1 || y == layers.metal2))
+                || matches!((a, b), (x, y) | (y, x) if x == layers.cont && y == layers.metal1)
+        };
+        for label in &library.top.labels {
+            let mut stack: Vec<usize> = (0..flat.len())
+                .filter(|&i| flat[i].0 == layers.metal2 && flat[i].1.contains(label.x, label.y))
+                .collect();
+            assert!(!stack.is_empty(), "label {} is on no Metal2", label.text);
+            while let Some(i) = stack.pop() {
+                match &of_box[i] {
+                    Some(net) if net == &label.text => continue,
+                    Some(net) => panic!("{} and {net} are shorted at {:?}", label.text, flat[i].1),
+                    None => of_box[i] = Some(label.text.clone()),
+                }
+                if flat[i].0 == layers.cont {
+                    continue;
+                }
+                for j in 0..flat.len() {
+                    if of_box[j].is_none() && conducts(flat[j].0) && joins(flat[i].0, flat[j].0) && touch(&flat[i].1, &flat[j].1) {
+                        stack.push(j);
+                    }
+                }
+            }
+        }
+        Nets { flat, of_box, layers }
+    }
+
+    pub fn net_at(&self, layer: Layer, inside: &Rect) -> Option<&str> {
+        (0..self.flat.len())
+            .find(|&i| self.flat[i].0 == layer && inside.encloses(&self.flat[i].1, 0))
+            .and_then(|i| self.of_box[i].as_deref())
+    }
+
+    /// Length of the net's Metal1 and Metal2 wires, each shape counted along its longer side.
+    pub fn wire_length(&self, net: &str) -> i64 {
+        (0..self.flat.len())
+            .filter(|&i| self.of_box[i].as_deref() == Some(net))
+            .filter(|&i| [self.layers.metal1, self.layers.metal2].contains(&self.flat[i].0))
+            .map(|i| self.flat[i].1.width().max(self.flat[i].1.height()) as i64)
+            .sum()
+    }
+}

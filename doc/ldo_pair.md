@@ -1,0 +1,154 @@
+# ldo_pair, the input pair of the error amplifier
+
+ldo_pair is the PMOS input pair of the fast-path error amplifier in the implant LDO, the regulator
+built after "A Design of Telemetry System for Small Animals", section III.B.2. MD1 takes FB on INN
+and works on the diode side of the mirror load. MD2 takes VREF on INP. `mesquite layout` draws the
+cell, and `mesquite netlist` writes its subcircuit, cells/ldo_pair.spice, from the drawn sizes.
+
+In the regulator a 1 uA tail feeds the pair, each device carries 0.5 uA, and INP sits at
+VREF = 0.5 V. An offset at the input reaches VOUT multiplied by VOUT/VREF = 1.2/0.5 = 2.4.
+
+## Ports
+
+| port | net in the regulator | inside the cell |
+| --- | --- | --- |
+| TAIL | tail current, 1 uA | sources and bulks of MD1 and MD2, every terminal of the dummies, n-tap guard ring |
+| INN | FB | gate of MD1 |
+| INP | VREF, 0.5 V | gate of MD2 |
+| D1 | diode side of the mirror load | drain of MD1 |
+| D2 | output side of the mirror load | drain of MD2 |
+| VSS | ground | p-tap ring only, no device terminal |
+
+## Sizes
+
+| device | d g s b | type | w | l | ng | finger width | gate area |
+| --- | --- | --- | --- | --- | --- | --- | --- |
+| MD1 | D1 INN TAIL TAIL | sg13_hv_pmos | 24 um | 2 um | 8 | 3 um | 48 um2 |
+| MD2 | D2 INP TAIL TAIL | sg13_hv_pmos | 24 um | 2 um | 8 | 3 um | 48 um2 |
+| MDUMMY1 to MDUMMY4 | all on TAIL | sg13_hv_pmos | 6 um | 2 um | 2 | 3 um | 12 um2 each |
+
+Each of MD1 and MD2 is drawn as four units of two 3 um fingers. The upper row reads dummy, A, B,
+B, A, dummy. The lower row is the upper one turned by 180 degrees with A and B exchanged, so the
+rows read ABBA over BAAB and both devices share one centroid. The four dummy units close the ends
+of the rows.
+
+## Operating point
+
+We take gm/ID from one device of the pair at 0.5 uA, tt, 27 C, with source and bulk at 1.5 V
+and the drain tied to the gate. The deck reads gm through the inner PSP instance,
+`@n.xm1.nsg13_hv_pmos[gm]`. The figures come from `make -C studies/pair_offset gm_over_id`, which
+writes build/studies/pair_offset/gm_over_id.log.
+
+| quantity | value |
+| --- | --- |
+| ID | 0.500 uA |
+| gm | 9.87 uS |
+| gm/ID | 19.74 1/V |
+| source-gate voltage | 0.640 V |
+| threshold (PSP vth) | 0.680 V |
+
+The gate sits 40 mV short of the threshold, so the pair works near weak inversion.
+
+## Mismatch model of the kit
+
+cornerMOShv.lib holds a mismatch twin of each of the five corners, named with a `_mismatch` suffix.
+`mos_tt_mismatch` sets the same typical parameters as `mos_tt` and then includes
+sg13g2_moshv_mismatch.lib for the parameters and sg13g2_moshv_mod_mismatch.lib for the
+subcircuits that apply them. The switch `mm_ok` is 1 by default, so every instance draws its own
+values.
+
+| parameter | draw per instance | sg13_hv_pmos value |
+| --- | --- | --- |
+| delvto | agauss, mean 0, sigma delvto_mm / sqrt(m w l), w l in um2 | delvto_mm = 4.5 mV |
+| factuo | agauss, mean 1, sigma factuo_mm / sqrt(m w l), w l in um2 | factuo_mm = 0.004 |
+| w | agauss, mean w, sigma dw_mm, not scaled by area | dw_mm = 3 nm |
+| l | agauss, mean l, sigma dl_mm, not scaled by area | dl_mm = 3 nm |
+
+The third argument of every agauss is 1, so the sigma of each draw equals its second argument.
+The instance parameter w is the total width of all eight fingers, so the area is 24 um times
+2 um, 48 um2, with m = 1. factuo scales the mobility and so the current factor. MD1 and MD2 draw
+independently, so the pair difference of each parameter is sqrt(2) times the sigma of one device.
+
+## Hand calculation
+
+The input-referred offset has a threshold term and a current-factor term. The current-factor term
+is the relative current difference divided by gm/ID. The two draws are independent, so the terms
+add as the root of the sum of their squares.
+
+| term | one device | pair difference | at the input |
+| --- | --- | --- | --- |
+| threshold, delvto | 4.5 mV / sqrt(48) = 0.650 mV | 0.919 mV | 0.919 mV |
+| current factor, factuo | 0.004 / sqrt(48) = 577 ppm | 817 ppm | 817 ppm / 19.74 1/V = 41 uV |
+| sum of both | | | 0.919 mV |
+| at VOUT, times 2.4 | | | 2.21 mV |
+
+The threshold term carries the offset. The current-factor term adds 0.1 % to the sum.
+
+The hand calculation leaves out the variation of w and l. We estimate its size with ID taken as
+proportional to W/L.
+
+- 3 nm on L = 2 um is 1500 ppm of current per device and 2120 ppm for the pair. Divided by gm/ID
+  that is 107 uV at the input.
+- 3 nm on the total W of 24 um is 125 ppm per device and 177 ppm for the pair, 9 uV at the input.
+- With both in, the sum rises from 0.919 mV to 0.926 mV, under 1 %.
+
+The Monte Carlo below keeps the w and l draws in.
+
+## Monte Carlo of the pair alone
+
+The deck is studies/pair_offset/pair_offset.cir, and studies/pair_offset/Makefile runs it.
+
+- ldo_pair comes from cells/ldo_pair.spice, copied beside each deck, on `mos_tt_mismatch` at
+  27 C.
+- An ideal 1 uA source feeds TAIL, and INP sits at 0.5 V.
+- Voltage sources hold both drains at 0.5 V, so VDS equals VGS as in the gm/ID run.
+- A behavioural source drives INN until the two drain currents are equal, with 1 mV per pA of
+  difference near balance. The offset is V(INN) minus V(INP) at balance.
+- The loop leaves at most 2.9 pA between the drains over all 1000 seeds, which is 0.3 uV at the
+  input.
+- Each seed is one ngspice run with one thread in its own folder under
+  build/studies/pair_offset, with the kit's .spiceinit beside the deck and `set rndseed=N`.
+- The circuit is parsed before the control block runs, so the deck follows `set rndseed=N` with
+  `setseed` and `mc_source` to draw the circuit again from that seed.
+- statistics.awk gathers the seed logs into offset_SAMPLES.log. SAMPLES sets the count of seeds,
+  1 to 200 by default.
+
+A clean rerun of the 200 seeds gave the same figures, and the 1000-seed run reuses seeds 1 to 200.
+
+| figure | hand calculation | Monte Carlo, 200 seeds | Monte Carlo, 1000 seeds |
+| --- | --- | --- | --- |
+| offset sigma at the input | 0.919 mV | 0.885 mV | 0.923 mV |
+| ratio to the hand calculation | 1 | 0.963 | 1.003 |
+| offset sigma at VOUT | 2.21 mV | 2.13 mV | 2.21 mV |
+| mean offset at the input | 0 | 57 uV | 7 uV |
+| pair difference of the drawn delvto | 0.919 mV | 0.874 mV | 0.907 mV |
+
+| run | command | log |
+| --- | --- | --- |
+| 200 seeds | `make -C studies/pair_offset -j8 offset` | build/studies/pair_offset/offset_200.log |
+| 1000 seeds | `make -C studies/pair_offset -j8 SAMPLES=1000 offset` | build/studies/pair_offset/offset_1000.log |
+
+The 200-seed sigma lies 3.7 % below the hand calculation, inside the 20 % that we allow. A sigma
+taken from 200 samples has a standard error of about 5 %. The 200 draws themselves came out with
+a delvto difference 4.8 % below the model's 0.919 mV, which accounts for the shortfall. Over 1000
+seeds the simulated sigma lies within 0.4 % of the hand calculation. The mean stays within one
+standard error of zero in both runs, since the netlist holds no systematic difference between MD1
+and MD2.
+
+These figures come from the netlist of the drawn sizes and the kit's mismatch model. Gradients,
+stress and well proximity in the real layout lie outside that model and outside these figures.
+
+## Budget line for the worst of 30 samples
+
+The `_mc` rows of the specification judge 30 fixed-seed samples at the typical corner. The worst
+of 30 samples is expected near 2.5 sigma. The output window of 1.15 to 1.25 V leaves 50 mV on each
+side of 1.2 V.
+
+| source | sigma at VOUT | worst of 30, 2.5 sigma | half of the window | share |
+| --- | --- | --- | --- | --- |
+| ldo_pair offset, hand calculation | 2.21 mV | 5.5 mV | 50 mV | 11 % |
+| ldo_pair offset, Monte Carlo of 200 seeds | 2.13 mV | 5.3 mV | 50 mV | 11 % |
+
+This line is the share of the pair alone. The reference, the divider, the folding sinks, the
+mirror load and the control section take their own shares, and this note makes no claim that the
+regulator holds its window.
