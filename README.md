@@ -10,8 +10,9 @@ Telemetry System for Small Animals" (section III.B.2).
 
 | step | state |
 | --- | --- |
-| `mesquite layout` | draws `ldo_pass`, the pass array with its sense finger, into build/gds/ |
+| `mesquite layout` | draws `ldo_pass`, the pass array with its sense finger, and `ldo_pair`, the error pair in common centroid inside its guard ring, into build/gds/ |
 | `mesquite netlist` | writes the subcircuit of each drawn cell, with the sizes that the layout holds |
+| `mesquite layout --cell sample_hv_nmos` | draws a sample of the multi-finger thick-oxide transistor generator, which the amplifier cells will use |
 | `mesquite tables`, `size`, `merge`, `lef`, `veriloga`, `datasheet`, `compare` | not built yet; each says so and exits non-zero |
 
 Sizes come from sizing/provisional.toml until the solver writes its own. signoff/pending lists
@@ -22,8 +23,10 @@ every row, cell, part and fault of the specification that is not built or not me
 | command | what it does |
 | --- | --- |
 | `make` | builds the tool, draws every view from source and runs `signoff run signoff/ldo.toml` |
-| `make test` | runs the tool's own tests, then the same views and the whole sign-off run; fails when signoff says FAIL or ERROR |
+| `make test` | runs the tool's own tests, then the generator samples, the same views, the guard-ring check and the whole sign-off run; fails when any of them fails or signoff says FAIL or ERROR |
 | `make netlists` | rewrites the committed subcircuits in cells/ after a change of sizes or generators |
+| `make guard-ring` | runs our guard-ring check on ldo_pair, which fails when the n-tap ring around the pair is missing, open or outside the pair's well |
+| `make samples` | draws the generator samples and runs signoff's DRC, LVS and extraction on them alone |
 
 CI runs `bash .ci/run`, which installs what it needs, calls `make test` and prints the open items.
 
@@ -36,3 +39,4 @@ CI runs `bash .ci/run`, which installs what it needs, calls `make test` and prin
   failed is still on the pending list.
 - The IHP SG13G2 kit under `$PDK_ROOT/ihp-sg13g2`, with Magic, netgen, KLayout and ngspice 45.
 - Rust (cargo) to build the tool.
+- Python with KLayout's `klayout` module, for the guard-ring check (`PYTHON_EXE`, python3 by default).

@@ -32,6 +32,54 @@ B, A, dummy. The lower row is the upper one turned by 180 degrees with A and B e
 rows read ABBA over BAAB and both devices share one centroid. The four dummy units close the ends
 of the rows.
 
+## Layout
+
+The two rows share one diffusion each, twelve gates of 2 um on a 2.38 um pitch. Every unit has
+its drain strip between its two gates, and its source strips are shared with the neighbours, so
+all source strips sit on TAIL. A poly bar above the upper row, and below the lower row, joins the
+two gates of a unit and carries its gate contact.
+
+- Sources run outward on Metal1 into the n-tap ring, which is TAIL.
+- Drains run inward on Metal1 to four Metal2 tracks in the channel between the rows. The upper
+  row reaches the two upper tracks and the lower row the two lower ones, so no stripe crosses a
+  stripe of the other row. A Metal1 jumper at the left joins the two D1 tracks, and its turned
+  copy at the right joins the two D2 tracks.
+- Gates rise on Metal1 to two Metal2 tracks above the upper row and two below the lower row.
+  A riser at the left joins the two INN tracks, and its turned copy at the right the two INP
+  tracks.
+- The upper half of the routing is drawn once and turned by 180 degrees about the centre of the
+  cell, with D1 and D2, and INN and INP, exchanged. Both sides therefore carry the same wire and
+  the same crossings.
+
+The pair sits in one n-well, tied to TAIL by a closed n-tap guard ring contacted on all four
+sides. A p-tap ring outside the well ties the substrate to VSS. Thick oxide covers the cell.
+
+Our tests (tests/pair_layout.rs) trace each labelled net through Metal2, Via1 and Metal1 down to
+its contacts. They read the unit order back from the drawn connectivity as DABBAD over DBAABD,
+find the gate centroids of MD1 and MD2 equal, and find the wire of D1 equal to that of D2, and of
+INN equal to that of INP, within one 5 nm grid step. A track made two grid steps longer on either
+side is caught.
+
+### Guard-ring check
+
+checks/guard_ring.py reads the GDS with KLayout and fails with a message when the n-tap ring
+around the pair's PMOS gates is missing, open, outside the pair's well or without a contact. It
+exits 2 when it cannot read the file or the cell. `make guard-ring` runs it on ldo_pair before
+every sign-off run, and the fault `guard_ring_missing` in signoff/ldo.toml drops the ring from the
+generator and expects the check to print "no n-tap guard ring". tests/guard_ring.rs runs the check
+on the drawn pair, on a ring with one gap, on a pair without a ring, on a ring outside the
+well, on a missing file, on a cut and a garbled file, and on a file without the cell.
+
+### Sign-off figures
+
+| figure | value |
+| --- | --- |
+| ldo_pair.area_um2 | 589.06 |
+| ldo_pair.wiring_fF | 67.82 |
+
+Both come from `signoff run signoff/ldo.toml` in `make test`, where DRC, LVS and extraction of
+ldo_pair passed and netgen matched MD1 and MD2 with the four dummies dropped.
+
 ## Operating point
 
 We take gm/ID from one device of the pair at 0.5 uA, tt, 27 C, with source and bulk at 1.5 V
