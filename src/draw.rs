@@ -171,3 +171,19 @@ pub fn cut_array(
     });
     Ok((columns as i16, rows as i16))
 }
+
+/// Via1 where a Metal1 stripe spanning `x` crosses a Metal2 track spanning `y`, kept M2.c1
+/// inside the track.
+pub fn via1_on_track(cell: &mut Cell, x: (i32, i32), y: (i32, i32), rules: &Rules) -> Result<(i16, i16)> {
+    let region = Rect::new(x.0, y.0 + rules.M2_c1, x.1, y.1 - rules.M2_c1);
+    cut_array(cell, VIA1_CELL, rules.V1_a, rules.V1_b, region, rules)
+}
+
+/// A Metal2 pad over Metal1, joined to it by Via1 and labelled as the port `name`.
+pub fn port_pad(cell: &mut Cell, pad: Rect, name: &str, layers: &Layers, rules: &Rules) -> Result<()> {
+    cell.rect(layers.metal2, pad);
+    via1_on_track(cell, (pad.x0, pad.x1), (pad.y0, pad.y1), rules)?;
+    let (x, y) = pad.centre();
+    cell.label(layers.metal2_text, name, rules.snap_down(x), rules.snap_down(y));
+    Ok(())
+}

@@ -1,4 +1,4 @@
-use crate::draw::{contact_cell, cut_array, via1_cell, Layers, Rules, CONTACT_CELL, VIA1_CELL};
+use crate::draw::{contact_cell, cut_array, port_pad, via1_cell, via1_on_track, Layers, Rules, CONTACT_CELL};
 use crate::layout::{Cell, Label, Library, Rect};
 use crate::mos::{farthest_from_ring, tap_ring, tap_ring_width, Pitch, Polarity, Row};
 use crate::netlist::{Device, Subcircuit};
@@ -83,9 +83,7 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
     let mut half = Cell::new("half");
     let m1 = layers.metal1;
     let m2 = layers.metal2;
-    let via = |cell: &mut Cell, x: (i32, i32), y: (i32, i32)| {
-        cut_array(cell, VIA1_CELL, r.V1_a, r.V1_b, Rect::new(x.0, y.0 + r.M2_c1, x.1, y.1 - r.M2_c1), r)
-    };
+    let via = |cell: &mut Cell, x: (i32, i32), y: (i32, i32)| via1_on_track(cell, x, y, r);
     probe.draw(&mut half, row_y0 - r.Gat_c, bar.1, layers, r)?;
 
     for strip in (0..=fingers).step_by(2) {
@@ -160,10 +158,12 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
     let ring_inner = Rect::new(ring_left, -ring_top, mirror(ring_left), ring_top);
     let ring_outer = tap_ring(&mut cell, Polarity::N, ring_inner, layers, r)?;
     let tail_pad = Rect::new(centre - 1000, ring_inner.y1, centre + 1000, ring_outer.y1);
-    cell.rect(m2, tail_pad);
-    via(&mut cell, (tail_pad.x0, tail_pad.x1), (tail_pad.y0, tail_pad.y1))?;
-    let (x, y) = tail_pad.centre();
-    cell.label(layers.metal2_text, "TAIL", r.snap_down(x), r.snap_down(y));
+    port_pad(&mut cell, tail_pad, "TAIL", layers, r)?;
+    // The pad's turned twin carries no label. It gives the far gate track at the bottom the
+    // same neighbour as the one at the top, so INN and INP see the same capacitance.
+    let twin = tail_pad.turned(twice_x, 0);
+    cell.rect(m2, twin);
+    via(&mut cell, (twin.x0, twin.x1), (twin.y0, twin.y1))?;
 
     // IMPLANT AND WELL
     let implant_x = r.pSD_c.max(r.pSD_i1 - pitch.edge_to_gate);
@@ -176,10 +176,7 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
     let substrate_inner = well.grow(r.NW_f1);
     let substrate_outer = tap_ring(&mut cell, Polarity::P, substrate_inner, layers, r)?;
     let vss_pad = Rect::new(centre - 1000, substrate_outer.y0, centre + 1000, substrate_inner.y0);
-    cell.rect(m2, vss_pad);
-    via(&mut cell, (vss_pad.x0, vss_pad.x1), (vss_pad.y0, vss_pad.y1))?;
-    let (x, y) = vss_pad.centre();
-    cell.label(layers.metal2_text, "VSS", r.snap_down(x), r.snap_down(y));
+    port_pad(&mut cell, vss_pad, "VSS", layers, r)?;
     cell.rect(layers.thick_gate_ox, substrate_outer.grow(r.TGO_a.max(r.pSD_c1)));
 
     // PLAN CHECKS

@@ -1,4 +1,4 @@
-use crate::draw::{contact_cell, cut_array, via1_cell, Layers, Rules, CONTACT_CELL, VIA1_CELL};
+use crate::draw::{contact_cell, cut_array, port_pad, via1_cell, via1_on_track, Layers, Rules, CONTACT_CELL};
 use crate::layout::{Cell, Library, Rect};
 use crate::mos::{farthest_from_ring, tap_ring, Pitch, Polarity, Row};
 use crate::netlist::{Device, Subcircuit};
@@ -69,9 +69,7 @@ impl Transistor {
         let strap_x1 = last_gate.max(row.strip_contacts(self.fingers, &pitch, r).x1 + r.Cnt_d);
         cell.rect(layers.gatpoly, Rect::new(strap_x0, strap.0, strap_x1, strap.1));
         let rail = |(y0, y1): (i32, i32)| Rect::new(left - track_end, y0, right + track_end, y1);
-        let via = |cell: &mut Cell, x: (i32, i32), y: (i32, i32)| {
-            cut_array(cell, VIA1_CELL, r.V1_a, r.V1_b, Rect::new(x.0, y.0 + r.M2_c1, x.1, y.1 - r.M2_c1), r)
-        };
+        let via = |cell: &mut Cell, x: (i32, i32), y: (i32, i32)| via1_on_track(cell, x, y, r);
         for strip in 0..=self.fingers {
             let (x0, x1) = row.stripe_x(strip, &pitch, r);
             let cuts = row.strip_contacts(strip, &pitch, r);
@@ -143,11 +141,7 @@ pub fn sample(layers: &Layers, rules: &Rules) -> Result<Drawn> {
         terminals.outline.y1 + margin,
     );
     let outer = tap_ring(&mut cell, device.polarity.body_tap(), inner, layers, r)?;
-    let pad = Rect::new(inner.x0, outer.y0, inner.x1, inner.y0);
-    cell.rect(layers.metal2, pad);
-    cut_array(&mut cell, VIA1_CELL, r.V1_a, r.V1_b, Rect::new(pad.x0, pad.y0 + r.M2_c1, pad.x1, pad.y1 - r.M2_c1), r)?;
-    let (x, y) = pad.centre();
-    cell.label(layers.metal2_text, "VSS", r.snap_down(x), r.snap_down(y));
+    port_pad(&mut cell, Rect::new(inner.x0, outer.y0, inner.x1, inner.y0), "VSS", layers, r)?;
     cell.rect(layers.thick_gate_ox, outer.grow(r.TGO_a.max(r.pSD_c1)));
 
     if farthest_from_ring(&inner) > r.LU_b {

@@ -75,10 +75,15 @@ well, on a missing file, on a cut and a garbled file, and on a file without the 
 | figure | value |
 | --- | --- |
 | ldo_pair.area_um2 | 589.06 |
-| ldo_pair.wiring_fF | 67.82 |
+| ldo_pair.wiring_fF | 68.21 |
 
 Both come from `signoff run signoff/ldo.toml` in `make test`, where DRC, LVS and extraction of
 ldo_pair passed and netgen matched MD1 and MD2 with the four dummies dropped.
+
+Summed over the capacitors of the extracted netlist of the same run
+(build/signoff/ldo/netlists/ldo_pair.spice), D1 and D2 carry 21.40 fF each and INN and INP
+29.83 fF each. The TAIL pad on the top side of the ring has an unlabelled twin on the bottom
+side for this reason. Without the twin, INP read 29.83 fF against 29.49 fF on INN.
 
 ## Operating point
 
