@@ -3,7 +3,7 @@ mod common;
 use common::{drawn, gates, kit, on, Nets};
 use mesquite::draw::{Layers, Rules};
 use mesquite::layout::{Cell, Rect};
-use mesquite::mos::Polarity;
+use mesquite::mos::{tap_ring, Polarity};
 use mesquite::netlist::Subcircuit;
 use mesquite::transistor::{Transistor, SAMPLE};
 
@@ -94,4 +94,23 @@ fn no_fingers_or_a_narrow_finger_is_refused() {
     assert!(drawn_alone(device(0, 2000)).is_err());
     assert!(drawn_alone(device(1, 640)).is_ok(), "two contacts fit in 0.64 um");
     assert!(drawn_alone(device(1, 635)).is_err(), "a finger with one contact was drawn");
+}
+
+#[test]
+fn p_tap_ring_carries_its_implant_and_n_tap_ring_none() {
+    let kit = kit();
+    let (layers, rules) = (Layers::of(&kit).unwrap(), Rules::of(&kit).unwrap());
+    let inner = Rect::new(0, 0, 10_000, 6000);
+    let mut substrate = Cell::new("p");
+    tap_ring(&mut substrate, Polarity::P, inner, &layers, &rules).unwrap();
+    let implants: Vec<&Rect> = substrate.boxes_on(layers.psd).collect();
+    assert_eq!(implants.len(), 4);
+    for side in substrate.boxes_on(layers.activ) {
+        let enclosed = |margin| implants.iter().any(|implant| implant.encloses(side, margin));
+        assert!(enclosed(rules.pSD_c1), "{side:?} is not enclosed by pSD.c1");
+        assert!(!enclosed(rules.pSD_c1 + rules.grid), "{side:?} is enclosed by more than pSD.c1");
+    }
+    let mut well = Cell::new("n");
+    tap_ring(&mut well, Polarity::N, inner, &layers, &rules).unwrap();
+    assert_eq!(well.boxes_on(layers.psd).count(), 0);
 }
