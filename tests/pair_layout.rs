@@ -178,3 +178,14 @@ fn short_gate_or_width_off_the_grid_is_refused() {
     let least = PROVISIONAL.replace(drawn_pair, "[pair]\nfinger_width_um = 3.0\nlength_um = 0.4");
     assert!(generate("ldo_pair", &Sizing::parse(&least).unwrap(), &kit).is_ok(), "the least length is refused");
 }
+
+#[test]
+#[should_panic(expected = "are shorted")]
+fn a_bridge_between_the_drain_tracks_is_found() {
+    let (mut cell, layers) = pair();
+    let at = |net: &str| cell.library.top.labels.iter().find(|l| l.text == net).unwrap().clone();
+    let (d1, d2) = (at("D1"), at("D2"));
+    let bridge = Rect::new(d1.x - 130, d2.y, d1.x + 130, d1.y);
+    cell.library.top.rect(layers.metal2, bridge);
+    Nets::trace(&cell.library, layers);
+}

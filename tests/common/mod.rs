@@ -73,7 +73,8 @@ impl Nets {
                     continue;
                 }
                 for j in 0..flat.len() {
-                    if of_box[j].is_none() && conducts(flat[j].0) && joins(flat[i].0, flat[j].0) && touch(&flat[i].1, &flat[j].1) {
+                    let other = of_box[j].as_deref() != Some(label.text.as_str());
+                    if other && conducts(flat[j].0) && joins(flat[i].0, flat[j].0) && touch(&flat[i].1, &flat[j].1) {
                         stack.push(j);
                     }
                 }
