@@ -172,6 +172,11 @@ pub fn cut_array(
     Ok((columns as i16, rows as i16))
 }
 
+/// Height of a Metal2 track that holds one Via1 with M2.c1 above and below.
+pub fn track_height(rules: &Rules) -> i32 {
+    rules.V1_a + 2 * rules.M2_c1
+}
+
 /// Via1 where a Metal1 stripe spanning `x` crosses a Metal2 track spanning `y`, kept M2.c1
 /// inside the track.
 pub fn via1_on_track(cell: &mut Cell, x: (i32, i32), y: (i32, i32), rules: &Rules) -> Result<(i16, i16)> {

@@ -67,6 +67,11 @@ impl Pitch {
         }
     }
 
+    /// How far a Metal2 track runs past a stripe that it meets, so that its via keeps M2.c1.
+    pub fn track_end(&self, rules: &Rules) -> i32 {
+        rules.M2_c1 - (self.stripe - rules.V1_a) / 2
+    }
+
     /// Gap between two rows that keeps one gate pitch across them, one gate left out.
     pub fn row_gap(&self, length: i32) -> i32 {
         2 * self.gate - length - 2 * self.edge_to_gate
@@ -100,6 +105,13 @@ impl Row {
 
     pub fn contacts_per_strip(&self, rules: &Rules) -> i32 {
         (self.finger_width - 2 * rules.Cnt_c + rules.Cnt_b) / (rules.Cnt_a + rules.Cnt_b)
+    }
+
+    /// The pSD of a PMOS row: pSD.c around the diffusion and pSD.i1 around the gates.
+    pub fn implant(&self, pitch: &Pitch, rules: &Rules) -> Rect {
+        let active = self.active(pitch);
+        let x = rules.pSD_c.max(rules.pSD_i1 - pitch.edge_to_gate);
+        Rect::new(active.x0 - x, active.y0 - rules.pSD_i1, active.x1 + x, active.y1 + rules.pSD_i1)
     }
 
     /// Draws the diffusion, the gates from poly_y0 to poly_y1 and a contact column on each strip.

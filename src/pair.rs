@@ -1,4 +1,4 @@
-use crate::draw::{contact_cell, cut_array, port_pad, via1_cell, via1_on_track, Layers, Rules, CONTACT_CELL};
+use crate::draw::{contact_cell, cut_array, port_pad, track_height, via1_cell, via1_on_track, Layers, Rules, CONTACT_CELL};
 use crate::layout::{Cell, Label, Library, Rect};
 use crate::mos::{farthest_from_ring, tap_ring, tap_ring_width, Pitch, Polarity, Row};
 use crate::netlist::{Device, Subcircuit};
@@ -24,15 +24,6 @@ pub enum Unit {
 /// A and B exchanged, which reads BAAB under ABBA, and the routing turns with it.
 pub const UPPER_ROW: [Unit; 6] = [Unit::Dummy, Unit::A, Unit::B, Unit::B, Unit::A, Unit::Dummy];
 
-/// Drain and gate nets of a unit in the upper row.
-fn nets(unit: Unit) -> Option<(&'static str, &'static str)> {
-    match unit {
-        Unit::A => Some(("D1", "INN")),
-        Unit::B => Some(("D2", "INP")),
-        Unit::Dummy => None,
-    }
-}
-
 /// The net that a shape of the upper half carries once it is turned into the lower half.
 fn exchanged(net: &str) -> &str {
     match net {
@@ -51,9 +42,8 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
     let pitch = Pitch::of(length, r);
     let fingers = UNIT_FINGERS * UPPER_ROW.len() as i32;
     let stripe = pitch.stripe;
-    let track = r.V1_a + 2 * r.M2_c1;
-    // A track reaches this far past the stripe that it meets, so that its via keeps M2.c1.
-    let track_end = r.M2_c1 - (stripe - r.V1_a) / 2;
+    let track = track_height(r);
+    let track_end = pitch.track_end(r);
 
     // VERTICAL PLAN OF THE UPPER HALF
     // The channel between the rows holds four drain tracks, and the centre of the cell is the
@@ -100,16 +90,18 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
         let gate_cut = Rect::new(cuts.x0, bar.0 + r.Cnt_d, cuts.x1, bar.1 - r.Cnt_d);
         cut_array(&mut half, CONTACT_CELL, r.Cnt_a, r.Cnt_b, gate_cut, r)?;
 
-        // A dummy's drain stripe runs up over its gate contact into the ring, so that every
-        // terminal sits on TAIL.
-        let Some((_, gate_net)) = nets(*unit) else {
-            half.rect(m1, Rect::new(x0, cuts.y0 - r.M1_c1, x1, ring_top + ring_width));
-            continue;
+        // A in the upper row is MD1 (D1, INN) and B is MD2 (D2, INP). A dummy's drain stripe
+        // runs up over its gate contact into the ring, so that every terminal sits on TAIL.
+        let (drain_track, gate_track) = match unit {
+            Unit::A => (upper_track, near_track),
+            Unit::B => (lower_track, far_track),
+            Unit::Dummy => {
+                half.rect(m1, Rect::new(x0, cuts.y0 - r.M1_c1, x1, ring_top + ring_width));
+                continue;
+            }
         };
-        let drain_track = if *unit == Unit::A { upper_track } else { lower_track };
         half.rect(m1, Rect::new(x0, drain_track.0, x1, cuts.y1 + r.M1_c1));
         via(&mut half, (x0, x1), drain_track)?;
-        let gate_track = if gate_net == "INN" { near_track } else { far_track };
         half.rect(m1, Rect::new(x0, gate_cut.y0 - r.M1_c1, x1, gate_track.1));
         via(&mut half, (x0, x1), gate_track)?;
     }
@@ -166,8 +158,8 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
     via(&mut cell, (twin.x0, twin.x1), (twin.y0, twin.y1))?;
 
     // IMPLANT AND WELL
-    let implant_x = r.pSD_c.max(r.pSD_i1 - pitch.edge_to_gate);
-    let implant = Rect::new(-implant_x, -(active.y1 + r.pSD_i1), mirror(-implant_x), active.y1 + r.pSD_i1);
+    let upper_implant = probe.implant(&pitch, r);
+    let implant = Rect::new(upper_implant.x0, -upper_implant.y1, upper_implant.x1, upper_implant.y1);
     cell.rect(layers.psd, implant);
     let well = ring_outer.grow(r.NW_e1);
     cell.rect(layers.nwell, well);
@@ -206,6 +198,7 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
 
 /// MD1 and MD2 with every unit of theirs, then each dummy unit with all four terminals on TAIL.
 fn subcircuit(finger_width: i32, length: i32) -> Subcircuit {
+    // Each kind of unit stands as often in the lower row as in the upper one.
     let units = |wanted: Unit| UPPER_ROW.iter().filter(|u| **u == wanted).count() as i32 * 2;
     let device = |name: &str, nets: [&str; 4], units: i32| {
         let fingers = units * UNIT_FINGERS;

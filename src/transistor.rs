@@ -1,4 +1,4 @@
-use crate::draw::{contact_cell, cut_array, port_pad, via1_cell, via1_on_track, Layers, Rules, CONTACT_CELL};
+use crate::draw::{contact_cell, cut_array, port_pad, track_height, via1_cell, via1_on_track, Layers, Rules, CONTACT_CELL};
 use crate::layout::{Cell, Library, Rect};
 use crate::mos::{farthest_from_ring, tap_ring, Pitch, Polarity, Row};
 use crate::netlist::{Device, Subcircuit};
@@ -45,8 +45,8 @@ impl Transistor {
         };
         let pitch = Pitch::of(self.length, r);
         let active = row.active(&pitch);
-        let track = r.V1_a + 2 * r.M2_c1;
-        let track_end = r.M2_c1 - (pitch.stripe - r.V1_a) / 2;
+        let track = track_height(r);
+        let track_end = pitch.track_end(r);
 
         // VERTICAL PLAN
         // A PMOS strap sits outside its implant, which encloses the gates by pSD.i1.
@@ -98,8 +98,7 @@ impl Transistor {
 
         // IMPLANT
         if self.polarity == Polarity::P {
-            let implant_x = r.pSD_c.max(r.pSD_i1 - pitch.edge_to_gate);
-            cell.rect(layers.psd, Rect::new(active.x0 - implant_x, active.y0 - r.pSD_i1, active.x1 + implant_x, active.y1 + r.pSD_i1));
+            cell.rect(layers.psd, row.implant(&pitch, r));
         }
 
         // PLAN CHECKS
