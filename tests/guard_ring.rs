@@ -119,3 +119,31 @@ fn file_without_the_pair_cell_fails() {
     let path = write("pass_only", &drawn(&kit, "ldo_pass").library);
     assert_fails(&path, 2, "holds no cell ldo_pair");
 }
+
+#[test]
+fn ring_without_contacts_fails() {
+    let (mut library, _, ring) = pair_and_ring();
+    let sides: Vec<Rect> = ring.iter().map(|&i| library.top.boxes[i].1).collect();
+    let before = library.top.arrays.len();
+    library.top.arrays.retain(|a| !(a.cell == mesquite::draw::CONTACT_CELL && sides.iter().any(|s| s.contains(a.x, a.y))));
+    assert!(library.top.arrays.len() < before - 3, "the ring's contact rows were found");
+    assert_fails(&write("no_contact", &library), 1, "carries no contact");
+}
+
+#[test]
+fn pair_split_over_two_wells_fails() {
+    let (mut library, layers, _) = pair_and_ring();
+    let index = library.top.boxes.iter().position(|(layer, _)| *layer == layers.nwell).unwrap();
+    let well = library.top.boxes[index].1;
+    let (x, _) = well.centre();
+    library.top.boxes[index].1 = Rect::new(well.x0, well.y0, x - 1000, well.y1);
+    library.top.boxes.push((layers.nwell, Rect::new(x + 1000, well.y0, well.x1, well.y1)));
+    assert_fails(&write("two_wells", &library), 1, "do not lie in one n-well");
+}
+
+#[test]
+fn cell_without_pmos_gates_fails() {
+    let (mut library, layers, _) = pair_and_ring();
+    library.top.boxes.retain(|(layer, _)| *layer != layers.gatpoly);
+    assert_fails(&write("no_gates", &library), 1, "has no PMOS gate");
+}

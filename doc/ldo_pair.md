@@ -68,7 +68,7 @@ exits 2 when it cannot read the file or the cell. `make guard-ring` runs it on l
 every sign-off run, and the fault `guard_ring_missing` in signoff/ldo.toml drops the ring from the
 generator and expects the check to print "no n-tap guard ring". tests/guard_ring.rs runs the check
 on the drawn pair, on a ring with one gap, on a pair without a ring, on a ring outside the
-well, on a missing file, on a cut and a garbled file, and on a file without the cell.
+well, on a ring without contacts, on a pair split over two wells, on a cell without PMOS gates, on a missing file, on a cut and a garbled file, and on a file without the cell.
 
 ### Sign-off figures
 
