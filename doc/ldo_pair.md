@@ -64,12 +64,12 @@ side is caught.
 
 checks/guard_ring.py reads the GDS with KLayout and fails with a message when the n-tap ring around
 the pair's PMOS gates is missing, open, outside the pair's well or without a contact. It exits 2
-when it cannot read the file or the cell. `make guard-ring` runs it on ldo_pair before every sign-
-off run, and the fault `guard_ring_missing` in signoff/ldo.toml drops the ring from the generator
-and expects the check to print "no n-tap guard ring". tests/guard_ring.rs runs the check on the
-drawn pair, on a ring with one gap, on a pair without a ring, on a ring outside the well, on a ring
-without contacts, on a pair split over two wells, on a cell without PMOS gates, on a missing file,
-on a cut and a garbled file, and on a file without the cell.
+when it cannot read the file or the cell. `make guard-ring` runs it on ldo_pair before every
+sign-off run, and the fault `guard_ring_missing` in signoff/ldo.toml drops the ring from the
+generator and expects the check to print "no n-tap guard ring". tests/guard_ring.rs runs the check
+on the drawn pair, on a ring with one gap, on a pair without a ring, on a ring outside the well, on
+a ring without contacts, on a pair split over two wells, on a cell without PMOS gates, on a missing
+file, on a cut and a garbled file, and on a file without the cell.
 
 ### Sign-off figures
 
