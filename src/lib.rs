@@ -2,11 +2,13 @@ pub mod current;
 pub mod draw;
 pub mod kit;
 pub mod layout;
+pub mod lookup;
 pub mod mos;
 pub mod netlist;
 pub mod pair;
 pub mod pass;
 pub mod sizing;
+pub mod tables;
 pub mod transistor;
 
 use anyhow::{bail, Result};

@@ -16,7 +16,18 @@ struct Cli {
 #[derive(Subcommand)]
 enum Command {
     /// Build gm/ID tables with ngspice on the installed kit
-    Tables,
+    Tables {
+        #[arg(long, default_value = "ihp-sg13g2")]
+        kit: String,
+        #[arg(long, default_value = "tests/cases/tables")]
+        out: PathBuf,
+        /// Folder that holds one folder for each ngspice run
+        #[arg(long, default_value = "build/tables")]
+        runs: PathBuf,
+        /// Concurrent ngspice runs; every core when not given
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
     /// Size the regulator from its specification and the tables
     Size { spec: PathBuf },
     /// Write each cell's SPICE subcircuit
@@ -67,7 +78,7 @@ fn run(command: Command) -> Result<()> {
     match command {
         Command::Layout { cells, out } => layout(&cells, &out),
         Command::Netlist { cells, out } => netlist(&cells, &out),
-        Command::Tables => not_built("tables", "table_builder"),
+        Command::Tables { kit, out, runs, jobs } => tables(&kit, &out, &runs, jobs),
         Command::Size { .. } => not_built("size", "solver"),
         Command::Merge => not_built("merge", "layout_generator"),
         Command::Lef => not_built("lef", "lef_writer"),
@@ -124,5 +135,22 @@ fn netlist(args: &CellArgs, out: &Path) -> Result<()> {
         write_atomically(&path, cell.subcircuit.to_spice().as_bytes())?;
         println!("wrote {}", path.display());
     }
+    Ok(())
+}
+
+fn tables(kit: &str, out: &Path, runs: &Path, jobs: Option<usize>) -> Result<()> {
+    let kit = Kit::open(kit)?;
+    let jobs = match jobs {
+        Some(0) => bail!("--jobs must be at least 1"),
+        Some(jobs) => jobs,
+        None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
+    };
+    let start = std::time::Instant::now();
+    let count = mesquite::tables::build(&kit, out, runs, jobs)?;
+    println!(
+        "wrote {count} tables into {} from {count} ngspice runs on {jobs} workers in {:.1} s",
+        out.display(),
+        start.elapsed().as_secs_f64()
+    );
     Ok(())
 }

@@ -2,7 +2,7 @@ use crate::draw::{cut_array, Layers, Rules, CONTACT_CELL};
 use crate::layout::{Cell, Rect};
 use anyhow::{bail, Result};
 
-#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
 pub enum Polarity {
     N,
     P,

@@ -96,9 +96,71 @@ fn unknown_argument_is_refused() {
 
 #[test]
 fn steps_not_built_say_so() {
-    for step in ["tables", "merge", "lef", "veriloga", "datasheet", "compare"] {
+    for step in ["merge", "lef", "veriloga", "datasheet", "compare"] {
         let output = mesquite(&[step]);
         assert!(!output.status.success(), "{step} succeeded");
         assert!(stderr(&output).contains("is not built yet"), "{step}: {}", stderr(&output));
     }
+}
+
+// TABLES
+/// A stand-in for ngspice on PATH: it leaves a mark of every run, fails the decks that hold
+/// `fails`, and hands the others to the real ngspice.
+fn stand_in_ngspice(folder: &Path, fails: &str) -> String {
+    let real = Command::new("sh").args(["-c", "command -v ngspice"]).output().unwrap();
+    let real = String::from_utf8_lossy(&real.stdout).trim().to_string();
+    assert!(!real.is_empty(), "ngspice is not on PATH");
+    let bin = folder.join("bin");
+    std::fs::create_dir_all(&bin).unwrap();
+    let script = format!(
+        "#!/bin/sh\necho run >> {marks}\nif grep -q '{fails}' deck.cir; then echo 'Error: planted failure'; exit 1; fi\nexec {real} \"$@\"\n",
+        marks = folder.join("runs.txt").display()
+    );
+    let path = bin.join("ngspice");
+    std::fs::write(&path, script).unwrap();
+    Command::new("chmod").args(["+x", path.to_str().unwrap()]).status().unwrap();
+    format!("{}:{}", bin.display(), std::env::var("PATH").unwrap())
+}
+
+fn tables_with(path: &str, args: &[&str]) -> Output {
+    Command::new(env!("CARGO_BIN_EXE_mesquite")).arg("tables").args(args).env("PATH", path).output().unwrap()
+}
+
+#[test]
+fn unknown_kit_fails_before_any_run() {
+    let folder = scratch("tables_nokit");
+    let path = stand_in_ngspice(&folder, "nothing fails");
+    let (out, runs) = (folder.join("tables"), folder.join("runs"));
+    let output = tables_with(&path, &["--kit", "nokit", "--out", out.to_str().unwrap(), "--runs", runs.to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("kit nokit is not installed"), "{}", stderr(&output));
+    assert!(!folder.join("runs.txt").exists(), "ngspice was started");
+    assert!(!out.exists() && !runs.exists());
+}
+
+#[test]
+fn failed_run_voids_its_table() {
+    let folder = scratch("tables_failed_run");
+    let path = stand_in_ngspice(&folder, "mos_ff, 85 C");
+    let (out, runs) = (folder.join("tables"), folder.join("runs"));
+    std::fs::create_dir_all(&out).unwrap();
+    std::fs::write(out.join("sg13_hv_pmos_ff_85.csv"), "an old table\n").unwrap();
+    let output = tables_with(&path, &["--out", out.to_str().unwrap(), "--runs", runs.to_str().unwrap(), "--jobs", "2"]);
+    assert!(!output.status.success());
+    let says = stderr(&output);
+    assert!(says.contains("2 of 27 ngspice runs failed"), "{says}");
+    assert!(says.contains("run sg13_hv_nmos_ff_85 failed") && says.contains("run sg13_hv_pmos_ff_85 failed"), "{says}");
+    assert!(says.contains("planted failure") || says.contains("exited with"), "{says}");
+    assert!(!out.join("sg13_hv_pmos_ff_85.csv").exists(), "the old table was kept");
+    assert!(!out.join("sg13_hv_nmos_ff_85.csv").exists());
+    assert!(out.join("sg13_hv_nmos_ff_27.csv").exists() && out.join("passives_ff_85.csv").exists());
+    assert_eq!(std::fs::read_to_string(folder.join("runs.txt")).unwrap().lines().count(), 27);
+}
+
+#[test]
+fn zero_workers_are_refused() {
+    let folder = scratch("tables_no_workers");
+    let output = mesquite(&["tables", "--jobs", "0", "--out", folder.join("tables").to_str().unwrap()]);
+    assert!(!output.status.success());
+    assert!(stderr(&output).contains("--jobs must be at least 1"), "{}", stderr(&output));
 }
