@@ -7,6 +7,7 @@ pub mod netlist;
 pub mod pair;
 pub mod pass;
 pub mod sizing;
+pub mod spec;
 pub mod transistor;
 
 use anyhow::{bail, Result};
