@@ -8,6 +8,7 @@ pub mod netlist;
 pub mod pair;
 pub mod pass;
 pub mod sizing;
+pub mod spec;
 pub mod tables;
 pub mod transistor;
 
