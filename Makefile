@@ -3,14 +3,21 @@ PYTHON_EXE ?= python3
 MESQUITE := target/release/mesquite
 SIZING := sizing/provisional.toml
 SAMPLES := sample_hv_nmos
+TABLES := tests/cases/tables
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
 
-.PHONY: all views netlists samples guard-ring signoff test clean
+.PHONY: all tables views netlists samples guard-ring signoff test clean
 
 all: signoff
 
 $(MESQUITE): $(SOURCES)
 	$(CARGO) build --release --locked
+
+# TABLES
+# Built from nothing each time, one ngspice run per table, on every core.
+tables: $(MESQUITE)
+	rm -rf $(TABLES) build/tables
+	$(MESQUITE) tables --out $(TABLES) --runs build/tables
 
 # VIEWS
 views: $(MESQUITE)
@@ -36,9 +43,10 @@ signoff: views guard-ring
 	signoff run signoff/ldo.toml
 
 test: $(MESQUITE)
+	$(MAKE) tables
 	$(CARGO) test --release --locked
 	$(MAKE) samples
 	$(MAKE) signoff
 
 clean:
-	rm -rf build
+	rm -rf build $(TABLES)

@@ -36,7 +36,7 @@ pub struct Table {
     values: Vec<[f64; QUANTITIES]>,
 }
 
-fn parse_field(field: &str, line: usize, column: &str) -> Result<f64> {
+fn parse_field(field: &str, line: u64, column: &str) -> Result<f64> {
     let value: f64 = field
         .trim()
         .parse()
@@ -82,9 +82,9 @@ impl Table {
 
         // ROWS
         let mut rows: Vec<Vec<f64>> = Vec::new();
-        for (number, record) in reader.records().enumerate() {
-            let line = number + 2;
-            let record = record.with_context(|| format!("line {line}"))?;
+        for record in reader.records() {
+            let record = record?;
+            let line = record.position().map_or(0, |p| p.line());
             let row = record
                 .iter()
                 .zip(COLUMNS)
@@ -249,9 +249,9 @@ impl Passives {
             bail!("the columns are {header:?}, not quantity, value, meaning");
         }
         let mut found: HashMap<String, f64> = HashMap::new();
-        for (number, record) in reader.records().enumerate() {
-            let line = number + 2;
-            let record = record.with_context(|| format!("line {line}"))?;
+        for record in reader.records() {
+            let record = record?;
+            let line = record.position().map_or(0, |p| p.line());
             let name = record[0].to_string();
             if !PASSIVES.iter().any(|(known, _)| *known == name) {
                 bail!("line {line}: unknown quantity {name:?}");

@@ -2,7 +2,9 @@ use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
 use mesquite::kit::Kit;
 use mesquite::layout::{check_file_size, write_atomically};
+use mesquite::lookup::Tables;
 use mesquite::sizing::Sizing;
+use mesquite::spec::Spec;
 use mesquite::{generate, Drawn, CELLS};
 use std::path::{Path, PathBuf};
 
@@ -29,7 +31,11 @@ enum Command {
         jobs: Option<usize>,
     },
     /// Size the regulator from its specification and the tables
-    Size { spec: PathBuf },
+    Size {
+        spec: PathBuf,
+        #[arg(long, default_value = "tests/cases/tables")]
+        tables: PathBuf,
+    },
     /// Write each cell's SPICE subcircuit
     Netlist {
         #[command(flatten)]
@@ -79,7 +85,7 @@ fn run(command: Command) -> Result<()> {
         Command::Layout { cells, out } => layout(&cells, &out),
         Command::Netlist { cells, out } => netlist(&cells, &out),
         Command::Tables { kit, out, runs, jobs } => tables(&kit, &out, &runs, jobs),
-        Command::Size { .. } => not_built("size", "solver"),
+        Command::Size { spec, tables } => size(&spec, &tables),
         Command::Merge => not_built("merge", "layout_generator"),
         Command::Lef => not_built("lef", "lef_writer"),
         Command::Veriloga => not_built("veriloga", "veriloga_model"),
@@ -153,4 +159,20 @@ fn tables(kit: &str, out: &Path, runs: &Path, jobs: Option<usize>) -> Result<()>
         start.elapsed().as_secs_f64()
     );
     Ok(())
+}
+
+// Both inputs are read and checked before the solver, so that a bad specification or table
+// stops here and leaves build/ldo as it was.
+fn size(spec: &Path, tables: &Path) -> Result<()> {
+    let spec = Spec::read(spec, Path::new("."))?;
+    Kit::open(&spec.kit)?;
+    let tables = Tables::read(tables)?;
+    println!(
+        "read the specification {} ({} rows, each equal to {}) and the tables in {}",
+        spec.name,
+        spec.rows.len(),
+        spec.limits.display(),
+        tables.folder.display()
+    );
+    not_built("size", "solver")
 }

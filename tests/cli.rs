@@ -164,3 +164,83 @@ fn zero_workers_are_refused() {
     assert!(!output.status.success());
     assert!(stderr(&output).contains("--jobs must be at least 1"), "{}", stderr(&output));
 }
+
+// SPECIFICATION AND TABLES INTO THE SOLVER
+const SPEC: &str = include_str!("../spec/ldo.toml");
+const LIMITS: &str = include_str!("../signoff/ldo.limits.toml");
+
+/// A project folder with the given spec, the locked limits, a copy of the built tables changed
+/// by `damage`, and an old sizing that no refused run may touch.
+fn size_in(name: &str, spec: &str, damage: impl Fn(&Path)) -> (Output, PathBuf) {
+    let folder = scratch(name);
+    std::fs::create_dir_all(folder.join("spec")).unwrap();
+    std::fs::create_dir_all(folder.join("signoff")).unwrap();
+    std::fs::create_dir_all(folder.join("build/ldo")).unwrap();
+    std::fs::write(folder.join("spec/ldo.toml"), spec).unwrap();
+    std::fs::write(folder.join("signoff/ldo.limits.toml"), LIMITS).unwrap();
+    std::fs::write(folder.join("build/ldo/sizing.toml"), "old sizing\n").unwrap();
+    let built = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/tables");
+    let tables = folder.join("tables");
+    std::fs::create_dir_all(&tables).unwrap();
+    for entry in std::fs::read_dir(&built).expect("the tables of `make tables`") {
+        let entry = entry.unwrap();
+        std::fs::copy(entry.path(), tables.join(entry.file_name())).unwrap();
+    }
+    damage(&tables);
+    let output = Command::new(env!("CARGO_BIN_EXE_mesquite"))
+        .args(["size", "spec/ldo.toml", "--tables", "tables"])
+        .current_dir(&folder)
+        .output()
+        .unwrap();
+    assert!(!output.status.success());
+    assert_eq!(std::fs::read_to_string(folder.join("build/ldo/sizing.toml")).unwrap(), "old sizing\n");
+    (output, folder)
+}
+
+fn changed(text: &str, from: &str, to: &str) -> String {
+    assert_eq!(text.matches(from).count(), 1, "{from:?} is not in the text once");
+    text.replacen(from, to, 1)
+}
+
+#[test]
+fn good_inputs_reach_the_solver() {
+    let (output, _) = size_in("size_good", SPEC, |_| {});
+    assert!(String::from_utf8_lossy(&output.stdout).contains("21 rows"));
+    assert!(stderr(&output).contains("`mesquite size` is not built yet"), "{}", stderr(&output));
+}
+
+#[test]
+fn bad_specifications_stop_before_the_solver() {
+    let cases = [
+        ("size_limit", changed(SPEC, "max = 15\nunit = \"uA\"\nat = { vdd = [1.5, 3.3]", "max = 16\nunit = \"uA\"\nat = { vdd = [1.5, 3.3]"), "row iq_ua: max is 16 here but 15"),
+        ("size_unknown_key", changed(SPEC, "vref_v = 0.5", "vref_v = 0.5\nvref_trim = 0.01"), "vref_trim"),
+        ("size_row_twice", SPEC.replace("name = \"pm_noload_deg\"", "name = \"pm_deg\""), "pm_deg appears twice"),
+        ("size_garbled", changed(SPEC, "[design]", "[design"), "in the spec spec/ldo.toml"),
+    ];
+    for (name, spec, says) in cases {
+        let (output, _) = size_in(name, &spec, |_| {});
+        assert!(stderr(&output).contains(says), "{name}: {}", stderr(&output));
+    }
+}
+
+#[test]
+fn bad_tables_stop_before_the_solver() {
+    let (output, _) = size_in("size_no_table", SPEC, |tables| std::fs::remove_file(tables.join("passives_ss_85.csv")).unwrap());
+    assert!(stderr(&output).contains("passives_ss_85.csv"), "{}", stderr(&output));
+
+    let (output, _) = size_in("size_nan", SPEC, |tables| {
+        let path = tables.join("sg13_hv_pmos_ss_-20.csv");
+        let text = std::fs::read_to_string(&path).unwrap();
+        let line = text.lines().nth(40).unwrap();
+        let nan = line.splitn(5, ',').take(4).collect::<Vec<_>>().join(",") + ",NaN," + line.splitn(6, ',').nth(5).unwrap();
+        std::fs::write(&path, text.replacen(line, &nan, 1)).unwrap();
+    });
+    assert!(stderr(&output).contains("sg13_hv_pmos_ss_-20.csv") && stderr(&output).contains("line 41: gm_s is NaN"), "{}", stderr(&output));
+
+    let (output, _) = size_in("size_cut", SPEC, |tables| {
+        let path = tables.join("sg13_hv_nmos_ff_85.csv");
+        let text = std::fs::read_to_string(&path).unwrap();
+        std::fs::write(&path, &text[..text.len() / 2]).unwrap();
+    });
+    assert!(stderr(&output).contains("sg13_hv_nmos_ff_85.csv"), "{}", stderr(&output));
+}
