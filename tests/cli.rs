@@ -217,6 +217,13 @@ fn bad_specifications_stop_before_the_solver() {
         ("size_row_twice", SPEC.replace("name = \"pm_noload_deg\"", "name = \"pm_deg\""), "pm_deg appears twice"),
         ("size_garbled", changed(SPEC, "[design]", "[design"), "in the spec spec/ldo.toml"),
     ];
+    let start = SPEC.find("[[row]]\nname = \"pm_noload_deg\"").unwrap();
+    let end = start + SPEC[start..].find("about").unwrap();
+    let end = end + SPEC[end..].find('\n').unwrap() + 1;
+    let without_row = format!("{}{}", &SPEC[..start], &SPEC[end..]);
+    let (output, _) = size_in("size_missing_row", &without_row, |_| {});
+    assert!(stderr(&output).contains("spec row pm_noload_deg is missing"), "{}", stderr(&output));
+
     for (name, spec, says) in cases {
         let (output, _) = size_in(name, &spec, |_| {});
         assert!(stderr(&output).contains(says), "{name}: {}", stderr(&output));
