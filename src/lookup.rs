@@ -66,18 +66,27 @@ fn two_or_more(name: &str, values: &[f64]) -> Result<()> {
     Ok(())
 }
 
+fn read_text(path: &Path) -> Result<String> {
+    std::fs::read_to_string(path).with_context(|| format!("reading the table {}", path.display()))
+}
+
+/// A CSV reader past the generator's comment, once the header is the one expected.
+fn csv_reader<'a>(text: &'a str, columns: &[&str]) -> Result<csv::Reader<&'a [u8]>> {
+    let mut reader = csv::ReaderBuilder::new().comment(Some(b'#')).from_reader(text.as_bytes());
+    let header: Vec<String> = reader.headers()?.iter().map(str::to_string).collect();
+    if header != columns {
+        bail!("the columns are {header:?}, not {columns:?}");
+    }
+    Ok(reader)
+}
+
 impl Table {
     pub fn read(path: &Path) -> Result<Table> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading the table {}", path.display()))?;
-        Table::parse(&text).with_context(|| format!("in the table {}", path.display()))
+        Table::parse(&read_text(path)?).with_context(|| format!("in the table {}", path.display()))
     }
 
     pub fn parse(text: &str) -> Result<Table> {
-        let mut reader = csv::ReaderBuilder::new().comment(Some(b'#')).from_reader(text.as_bytes());
-        let header: Vec<String> = reader.headers()?.iter().map(str::to_string).collect();
-        if header != COLUMNS {
-            bail!("the columns are {header:?}, not {COLUMNS:?}");
-        }
+        let mut reader = csv_reader(text, &COLUMNS)?;
         let index = |name: &str| COLUMNS.iter().position(|c| *c == name).expect("a known column");
 
         // ROWS
@@ -238,16 +247,11 @@ pub struct Passives {
 
 impl Passives {
     pub fn read(path: &Path) -> Result<Passives> {
-        let text = std::fs::read_to_string(path).with_context(|| format!("reading the table {}", path.display()))?;
-        Passives::parse(&text).with_context(|| format!("in the table {}", path.display()))
+        Passives::parse(&read_text(path)?).with_context(|| format!("in the table {}", path.display()))
     }
 
     pub fn parse(text: &str) -> Result<Passives> {
-        let mut reader = csv::ReaderBuilder::new().comment(Some(b'#')).from_reader(text.as_bytes());
-        let header: Vec<String> = reader.headers()?.iter().map(str::to_string).collect();
-        if header != ["quantity", "value", "meaning"] {
-            bail!("the columns are {header:?}, not quantity, value, meaning");
-        }
+        let mut reader = csv_reader(text, &["quantity", "value", "meaning"])?;
         let mut found: HashMap<String, f64> = HashMap::new();
         for record in reader.records() {
             let record = record?;
