@@ -138,13 +138,7 @@ impl Run {
         let _ = writeln!(deck, "VGATE gate 0 0");
         let _ = writeln!(deck, "VDRAIN drain 0 0");
         for (index, length) in lengths_um.iter().enumerate() {
-            let _ = writeln!(
-                deck,
-                "XL{} drain gate 0 0 {model} w={}u l={}u ng=1",
-                index + 1,
-                WIDTH_UM,
-                *length
-            );
+            let _ = writeln!(deck, "XL{} drain gate 0 0 {model} w={WIDTH_UM}u l={length}u ng=1", index + 1);
         }
         let _ = writeln!(deck);
         let _ = writeln!(deck, ".control");
@@ -162,12 +156,7 @@ impl Run {
         let _ = writeln!(deck, "save {vectors}");
         for (index, drain) in DRAIN_V.iter().enumerate() {
             let _ = writeln!(deck, "alter vdrain dc = {}", sign * drain);
-            let _ = writeln!(
-                deck,
-                "dc vgate 0 {} {}",
-                sign * GATE_MAX_V,
-                sign * GATE_STEP_V
-            );
+            let _ = writeln!(deck, "dc vgate 0 {} {}", sign * GATE_MAX_V, sign * GATE_STEP_V);
             let _ = writeln!(deck, "wrdata drain_{index}.txt {vectors}");
         }
         let _ = writeln!(deck, ".endc");
@@ -184,11 +173,11 @@ impl Run {
         let _ = writeln!(deck);
         for (index, (width, length)) in RESISTORS.iter().enumerate() {
             let _ = writeln!(deck, "VR{index} r{index} 0 1");
-            let _ = writeln!(deck, "XR{index} r{index} 0 0 rhigh w={}u l={}u", *width, *length);
+            let _ = writeln!(deck, "XR{index} r{index} 0 0 rhigh w={width}u l={length}u");
         }
         for (index, side) in CAPACITOR_SIDES_UM.iter().enumerate() {
             let _ = writeln!(deck, "VC{index} c{index} 0 dc 0 ac 1");
-            let _ = writeln!(deck, "XC{index} c{index} 0 cap_cmim w={}u l={}u", *side, *side);
+            let _ = writeln!(deck, "XC{index} c{index} 0 cap_cmim w={side}u l={side}u");
         }
         let _ = writeln!(deck);
         let _ = writeln!(deck, ".control");
