@@ -23,7 +23,7 @@ fn close(a: f64, b: f64) -> bool {
 }
 
 fn scratch(case: &str) -> PathBuf {
-    let folder = std::env::temp_dir().join(format!("mesquite_spec_{}_{case}", std::process::id()));
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("spec").join(case);
     let _ = std::fs::remove_dir_all(&folder);
     std::fs::create_dir_all(&folder).unwrap();
     folder
