@@ -1,14 +1,10 @@
+mod common;
+
+use common::{changed, scratch};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
 const PROVISIONAL: &str = include_str!("../sizing/provisional.toml");
-
-fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
-}
 
 fn mesquite(args: &[&str]) -> Output {
     Command::new(env!("CARGO_BIN_EXE_mesquite")).args(args).output().unwrap()
@@ -195,11 +191,6 @@ fn size_in(name: &str, spec: &str, damage: impl Fn(&Path)) -> (Output, PathBuf) 
     assert!(!output.status.success());
     assert_eq!(std::fs::read_to_string(folder.join("build/ldo/sizing.toml")).unwrap(), "old sizing\n");
     (output, folder)
-}
-
-fn changed(text: &str, from: &str, to: &str) -> String {
-    assert_eq!(text.matches(from).count(), 1, "{from:?} is not in the text once");
-    text.replacen(from, to, 1)
 }
 
 #[test]

@@ -1,14 +1,11 @@
+mod common;
+
+use common::changed;
 use mesquite::spec::Spec;
 use std::path::{Path, PathBuf};
 
 const SPEC: &str = include_str!("../spec/ldo.toml");
 const LIMITS: &str = include_str!("../signoff/ldo.limits.toml");
-
-/// The text with one occurrence of `from` replaced, so that a case never passes unchanged.
-fn changed(text: &str, from: &str, to: &str) -> String {
-    assert_eq!(text.matches(from).count(), 1, "{from:?} is not in the text exactly once");
-    text.replacen(from, to, 1)
-}
 
 fn fails(spec: &str, limits: &str, names: &[&str]) {
     let error = Spec::parse(spec, limits).err().expect("the spec was read");
@@ -23,10 +20,7 @@ fn close(a: f64, b: f64) -> bool {
 }
 
 fn scratch(case: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("spec").join(case);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
+    common::scratch(&format!("spec/{case}"))
 }
 
 const PM_NOLOAD: &str = r#"[[row]]

@@ -1,3 +1,5 @@
+mod common;
+
 use mesquite::lookup::{Passives, Table, Tables};
 use mesquite::mos::Polarity;
 use mesquite::tables::{log_errors, passive_figures, read_columns, DRAIN_V};
@@ -18,10 +20,7 @@ fn table_text(name: &str) -> String {
 }
 
 fn scratch(name: &str) -> PathBuf {
-    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join("tables").join(name);
-    let _ = std::fs::remove_dir_all(&folder);
-    std::fs::create_dir_all(&folder).unwrap();
-    folder
+    common::scratch(&format!("tables/{name}"))
 }
 
 /// Runs a hand-written deck in its own folder with the kit's set-up and returns what it printed

@@ -5,8 +5,23 @@ use mesquite::kit::Kit;
 use mesquite::layout::{Layer, Library, Rect};
 use mesquite::sizing::Sizing;
 use mesquite::{generate, Drawn};
+use std::path::{Path, PathBuf};
 
 pub const PROVISIONAL: &str = include_str!("../../sizing/provisional.toml");
+
+/// An empty folder of this name under the target's scratch folder.
+pub fn scratch(name: &str) -> PathBuf {
+    let folder = Path::new(env!("CARGO_TARGET_TMPDIR")).join(name);
+    let _ = std::fs::remove_dir_all(&folder);
+    std::fs::create_dir_all(&folder).unwrap();
+    folder
+}
+
+/// The text with its one occurrence of `from` replaced, so that a case never passes unchanged.
+pub fn changed(text: &str, from: &str, to: &str) -> String {
+    assert_eq!(text.matches(from).count(), 1, "{from:?} is not in the text exactly once");
+    text.replacen(from, to, 1)
+}
 
 pub fn kit() -> Kit {
     Kit::open("ihp-sg13g2").expect("the kit is installed under PDK_ROOT")
