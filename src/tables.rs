@@ -6,7 +6,7 @@ use anyhow::{anyhow, bail, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
 use std::collections::HashMap;
 use std::fmt::Write as _;
-use std::path::{Path, PathBuf};
+use std::path::Path;
 use std::process::{Command, Stdio};
 use std::sync::atomic::{AtomicUsize, Ordering};
 use std::sync::Mutex;
@@ -197,17 +197,13 @@ impl Run {
         deck
     }
 
-    /// Reads the run's output files in its folder and writes its table as CSV text.
-    pub fn table(&self, folder: &Path) -> Result<String> {
+    /// The run's table as CSV text, from its sweep files in `folder` or from what it printed.
+    pub fn table(&self, folder: &Path, log: &str) -> Result<String> {
         match &self.kind {
             RunKind::Transistor { polarity, lengths_um } => {
                 transistor_table(self, *polarity, lengths_um, folder)
             }
-            RunKind::Passives => {
-                let log = std::fs::read_to_string(folder.join("run.out"))
-                    .with_context(|| format!("reading {}", folder.join("run.out").display()))?;
-                passives_table(self, &log)
-            }
+            RunKind::Passives => passives_table(self, log),
         }
     }
 }
@@ -386,7 +382,8 @@ fn simulate(kit: &Kit, run: &Run, folder: &Path, spiceinit: &Path) -> Result<Str
     std::fs::copy(spiceinit, folder.join(".spiceinit"))
         .with_context(|| format!("copying {}", spiceinit.display()))?;
 
-    let log = std::fs::File::create(folder.join("run.out"))?;
+    let log_path = folder.join("run.out");
+    let log = std::fs::File::create(&log_path)?;
     let pdk_root = kit.root.parent().ok_or_else(|| anyhow!("the kit has no parent folder"))?;
     let status = Command::new("ngspice")
         .args(["-b", "deck.cir"])
@@ -398,14 +395,14 @@ fn simulate(kit: &Kit, run: &Run, folder: &Path, spiceinit: &Path) -> Result<Str
         .stderr(log)
         .status()
         .context("starting ngspice")?;
-    let text = std::fs::read_to_string(folder.join("run.out")).unwrap_or_default();
+    let text = std::fs::read_to_string(&log_path).with_context(|| format!("reading {}", log_path.display()))?;
     if !status.success() {
         bail!("ngspice exited with {status}");
     }
     if let Some(first) = log_errors(&text).first() {
         bail!("ngspice printed {first:?}");
     }
-    run.table(folder)
+    run.table(folder, &text)
 }
 
 /// Runs every table's sweep and writes the tables into `out`. A run that fails removes its
@@ -457,9 +454,4 @@ pub fn build(kit: &Kit, out: &Path, runs_folder: &Path, jobs: usize) -> Result<u
         bail!("{} of {} ngspice runs failed, and their tables are void:\n{}", failures.len(), runs.len(), failures.join("\n"));
     }
     Ok(runs.len())
-}
-
-/// The folder of tables that `mesquite tables` writes by default.
-pub fn default_folder() -> PathBuf {
-    PathBuf::from("tests/cases/tables")
 }
