@@ -243,6 +243,10 @@ pub struct Passives {
     pub rhigh_heads_ohm_um: f64,
     pub cmim_area_ff_per_um2: f64,
     pub cmim_perimeter_ff_per_um: f64,
+    pub rhigh_area_ff_per_um2: f64,
+    pub rhigh_perimeter_ff_per_um: f64,
+    pub rhigh_heads_ff_per_um: f64,
+    pub rhigh_unit_ff: f64,
 }
 
 impl Passives {
@@ -275,6 +279,10 @@ impl Passives {
             rhigh_heads_ohm_um: get("rhigh_heads_ohm_um")?,
             cmim_area_ff_per_um2: get("cmim_area_ff_per_um2")?,
             cmim_perimeter_ff_per_um: get("cmim_perimeter_ff_per_um")?,
+            rhigh_area_ff_per_um2: get("rhigh_area_ff_per_um2")?,
+            rhigh_perimeter_ff_per_um: get("rhigh_perimeter_ff_per_um")?,
+            rhigh_heads_ff_per_um: get("rhigh_heads_ff_per_um")?,
+            rhigh_unit_ff: get("rhigh_unit_ff")?,
         })
     }
 
@@ -287,6 +295,16 @@ impl Passives {
     pub fn cmim_f(&self, width_um: f64, length_um: f64) -> f64 {
         (self.cmim_area_ff_per_um2 * width_um * length_um
             + self.cmim_perimeter_ff_per_um * 2.0 * (width_um + length_um))
+            * 1e-15
+    }
+
+    /// Capacitance of one rhigh unit of drawn width and length to its substrate terminal bn,
+    /// heads included, in F.
+    pub fn rhigh_substrate_f(&self, width_um: f64, length_um: f64) -> f64 {
+        (self.rhigh_area_ff_per_um2 * width_um * length_um
+            + self.rhigh_perimeter_ff_per_um * 2.0 * (width_um + length_um)
+            + self.rhigh_heads_ff_per_um * width_um
+            + self.rhigh_unit_ff)
             * 1e-15
     }
 }

@@ -47,12 +47,20 @@ const RESISTORS: [(f64, f64); 4] = [(0.5, 10.0), (0.5, 20.0), (1.0, 10.0), (1.0,
 const CAPACITOR_SIDES_UM: [f64; 2] = [10.0, 20.0];
 const AC_FREQUENCY_HZ: f64 = 1e6;
 
-pub const PASSIVES: [(&str, &str); 5] = [
+// Units for rhigh's capacitance to bn. The shorter length sits near the kit's least of 0.96 um,
+// so that the heads stand out against the body.
+const SUBSTRATE_UNITS: [(f64, f64); 4] = [(0.5, 1.0), (0.5, 20.0), (4.0, 1.0), (4.0, 20.0)];
+
+pub const PASSIVES: [(&str, &str); 9] = [
     ("rhigh_sheet_ohm", "ohm per square of effective width"),
     ("rhigh_narrowing_um", "drawn width minus effective width"),
     ("rhigh_heads_ohm_um", "both heads times the drawn width"),
     ("cmim_area_ff_per_um2", "capacitance per area"),
     ("cmim_perimeter_ff_per_um", "capacitance per perimeter"),
+    ("rhigh_area_ff_per_um2", "capacitance to bn per drawn area"),
+    ("rhigh_perimeter_ff_per_um", "capacitance to bn per drawn perimeter"),
+    ("rhigh_heads_ff_per_um", "capacitance to bn of both heads per um of drawn width"),
+    ("rhigh_unit_ff", "capacitance to bn of both heads fixed per unit"),
 ];
 
 /// Table lengths of one polarity: the kit's shortest thick-oxide gate, then 1 to 8 um.
@@ -179,6 +187,10 @@ impl Run {
             let _ = writeln!(deck, "VC{index} c{index} 0 dc 0 ac 1");
             let _ = writeln!(deck, "XC{index} c{index} 0 cap_cmim w={side}u l={side}u");
         }
+        for (index, (width, length)) in SUBSTRATE_UNITS.iter().enumerate() {
+            let _ = writeln!(deck, "VS{index} s{index} 0 dc 0 ac 1");
+            let _ = writeln!(deck, "XS{index} s{index} s{index} 0 rhigh w={width}u l={length}u");
+        }
         let _ = writeln!(deck);
         let _ = writeln!(deck, ".control");
         let _ = writeln!(deck, "set num_threads=1");
@@ -191,6 +203,10 @@ impl Run {
         for index in 0..CAPACITOR_SIDES_UM.len() {
             let _ = writeln!(deck, "let capacitance_{index} = -imag(i(vc{index}))/(2*pi*{AC_FREQUENCY_HZ:e})");
             let _ = writeln!(deck, "print capacitance_{index}");
+        }
+        for index in 0..SUBSTRATE_UNITS.len() {
+            let _ = writeln!(deck, "let substrate_{index} = -imag(i(vs{index}))/(2*pi*{AC_FREQUENCY_HZ:e})");
+            let _ = writeln!(deck, "print substrate_{index}");
         }
         let _ = writeln!(deck, ".endc");
         let _ = writeln!(deck, ".end");
@@ -311,8 +327,9 @@ fn printed(log: &str, name: &str) -> Result<f64> {
     Ok(value)
 }
 
-/// The passives' figures from the printed resistances and capacitances.
-pub fn passive_figures(resistances: [f64; 4], capacitances: [f64; 2]) -> Result<[f64; 5]> {
+/// The passives' figures from the printed resistances, cap_cmim capacitances and rhigh
+/// capacitances to bn.
+pub fn passive_figures(resistances: [f64; 4], capacitances: [f64; 2], substrate: [f64; 4]) -> Result<[f64; 9]> {
     // Slope in ohm/um at each width. Its inverse is linear in the drawn width, (w - narrowing) / sheet.
     let narrow_slope = (resistances[1] - resistances[0]) / (RESISTORS[1].1 - RESISTORS[0].1);
     let wide_slope = (resistances[3] - resistances[2]) / (RESISTORS[3].1 - RESISTORS[2].1);
@@ -327,7 +344,33 @@ pub fn passive_figures(resistances: [f64; 4], capacitances: [f64; 2]) -> Result<
     let perimeter = (small_c / (small * small) - large_c / (large * large)) / (4.0 / small - 4.0 / large);
     let area = (small_c - perimeter * 4.0 * small) / (small * small);
 
-    let figures = [sheet, narrowing, heads, area, perimeter];
+    // The kit adds the heads' length to the body's in both area and perimeter, so a unit carries
+    // a part that grows with its width alone and a fixed part besides. We solve for both, since
+    // area and perimeter alone would absorb them and move by several percent.
+    let substrate_ff = substrate.map(|c| c * 1e15);
+    let per_length = |short: usize, long: usize| {
+        (substrate_ff[long] - substrate_ff[short]) / (SUBSTRATE_UNITS[long].1 - SUBSTRATE_UNITS[short].1)
+    };
+    let (narrow_per_length, wide_per_length) = (per_length(0, 1), per_length(2, 3));
+    let narrow_at_zero = substrate_ff[0] - narrow_per_length * SUBSTRATE_UNITS[0].1;
+    let wide_at_zero = substrate_ff[2] - wide_per_length * SUBSTRATE_UNITS[2].1;
+    let (narrow_width, wide_width) = (SUBSTRATE_UNITS[0].0, SUBSTRATE_UNITS[2].0);
+    let rhigh_area = (wide_per_length - narrow_per_length) / (wide_width - narrow_width);
+    let rhigh_perimeter = (narrow_per_length - rhigh_area * narrow_width) / 2.0;
+    let rhigh_heads = (wide_at_zero - narrow_at_zero) / (wide_width - narrow_width) - 2.0 * rhigh_perimeter;
+    let rhigh_unit = narrow_at_zero - (2.0 * rhigh_perimeter + rhigh_heads) * narrow_width;
+
+    let figures = [
+        sheet,
+        narrowing,
+        heads,
+        area,
+        perimeter,
+        rhigh_area,
+        rhigh_perimeter,
+        rhigh_heads,
+        rhigh_unit,
+    ];
     for ((name, _), value) in PASSIVES.iter().zip(figures) {
         if !value.is_finite() || value < 0.0 {
             bail!("{name} comes out as {value}");
@@ -345,7 +388,11 @@ fn passives_table(run: &Run, log: &str) -> Result<String> {
     for (index, capacitance) in capacitances.iter_mut().enumerate() {
         *capacitance = printed(log, &format!("capacitance_{index}"))?;
     }
-    let figures = passive_figures(resistances, capacitances)?;
+    let mut substrate = [0.0; 4];
+    for (index, capacitance) in substrate.iter_mut().enumerate() {
+        *capacitance = printed(log, &format!("substrate_{index}"))?;
+    }
+    let figures = passive_figures(resistances, capacitances, substrate)?;
 
     let mut text = String::new();
     let _ = writeln!(

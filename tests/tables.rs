@@ -2,7 +2,7 @@ mod common;
 
 use mesquite::lookup::{Passives, Table, Tables};
 use mesquite::mos::Polarity;
-use mesquite::tables::{log_errors, passive_figures, read_columns, DRAIN_V};
+use mesquite::tables::{log_errors, passive_figures, read_columns, Run, RunKind, CORNERS, DRAIN_V};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -25,7 +25,7 @@ fn scratch(name: &str) -> PathBuf {
 
 /// Runs a hand-written deck in its own folder with the kit's set-up and returns what it printed
 /// as "name = value".
-fn operating_point(name: &str, deck: &str) -> std::collections::HashMap<String, f64> {
+fn hand_run(name: &str, deck: &str) -> std::collections::HashMap<String, f64> {
     let folder = scratch(name);
     let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
     std::fs::write(folder.join("deck.cir"), deck).unwrap();
@@ -81,7 +81,7 @@ print drain_current gm_over_id
 fn pmos_table_point_matches_a_hand_operating_point() {
     let tables = tables();
     let point = tables.transistor(Polarity::P, "ss", -20).unwrap().at(0.7, 0.5, 2.0).unwrap();
-    let run = operating_point("pmos_point", PMOS_POINT);
+    let run = hand_run("pmos_point", PMOS_POINT);
     close("gm/ID", point.gm_over_id, run["gm_over_id"], 0.05);
     close("ID/W", point.id_per_w * 10.0, run["drain_current"], 0.05);
     assert!(run["gm_over_id"] > 5.0 && run["gm_over_id"] < 40.0);
@@ -111,7 +111,7 @@ fn interpolation_between_grid_points_matches_a_run_there() {
     let table = tables.transistor(Polarity::N, "tt", 27).unwrap();
     assert!(!table.lengths_um.contains(&1.5) && !table.drains_v.contains(&0.65));
     let point = table.at(0.705, 0.65, 1.5).unwrap();
-    let run = operating_point("nmos_between", NMOS_BETWEEN);
+    let run = hand_run("nmos_between", NMOS_BETWEEN);
     close("gm/ID", point.gm_over_id, run["gm_over_id"], 0.03);
     close("ID/W", point.id_per_w * 10.0, run["drain_current"], 0.05);
     close("gm/gds", point.gm_over_gds, run["gm_over_gds"], 0.10);
@@ -182,7 +182,8 @@ fn corners_order_the_current() {
 
 // PASSIVES
 // The kit's corner libraries give rhigh 1360, 1700 and 1020 ohm per square and cmim 1.5, 1.65
-// and 1.35 fF/um2 at the typical, worst and best corners, which hold at the nominal 27 C.
+// and 1.35 fF/um2 at the typical, worst and best corners, which hold at the nominal 27 C. The
+// rhigh model card gives 0.09 fF/um2 and 0.025 fF/um to bn at every corner and temperature.
 #[test]
 fn passives_match_the_kits_corner_values() {
     let tables = tables();
@@ -190,6 +191,11 @@ fn passives_match_the_kits_corner_values() {
         let passives = tables.passives(corner, 27).unwrap();
         close("rhigh sheet", passives.rhigh_sheet_ohm, sheet, 0.01);
         close("cmim area", passives.cmim_area_ff_per_um2, area, 0.01);
+    }
+    for (corner, temp) in [("tt", 27), ("ss", -20), ("ff", 85)] {
+        let passives = tables.passives(corner, temp).unwrap();
+        close("rhigh area", passives.rhigh_area_ff_per_um2, 0.09, 0.01);
+        close("rhigh perimeter", passives.rhigh_perimeter_ff_per_um, 0.025, 0.01);
     }
     // rhigh falls with temperature
     let sheet = |temp| tables.passives("tt", temp).unwrap().rhigh_sheet_ohm;
@@ -201,12 +207,11 @@ fn passive_figures_recover_a_known_resistor_and_capacitor() {
     let (sheet, narrowing, heads) = (1500.0, 0.06, 150.0);
     let resistance = |w: f64, l: f64| sheet * l / (w - narrowing) + heads / w;
     let capacitance = |side: f64| (1.4 * side * side + 0.05 * 4.0 * side) * 1e-15;
-    let figures = passive_figures(
-        [resistance(0.5, 10.0), resistance(0.5, 20.0), resistance(1.0, 10.0), resistance(1.0, 20.0)],
-        [capacitance(10.0), capacitance(20.0)],
-    )
-    .unwrap();
-    for (got, want) in figures.iter().zip([sheet, narrowing, heads, 1.4, 0.05]) {
+    let substrate = |w: f64, l: f64| (0.08 * w * l + 0.03 * 2.0 * (w + l) + 0.07 * w + 0.05) * 1e-15;
+    let resistances = [resistance(0.5, 10.0), resistance(0.5, 20.0), resistance(1.0, 10.0), resistance(1.0, 20.0)];
+    let substrates = [substrate(0.5, 1.0), substrate(0.5, 20.0), substrate(4.0, 1.0), substrate(4.0, 20.0)];
+    let figures = passive_figures(resistances, [capacitance(10.0), capacitance(20.0)], substrates).unwrap();
+    for (got, want) in figures.iter().zip([sheet, narrowing, heads, 1.4, 0.05, 0.08, 0.03, 0.07, 0.05]) {
         close("figure", *got, want, 1e-9);
     }
     let passives = Passives {
@@ -215,11 +220,61 @@ fn passive_figures_recover_a_known_resistor_and_capacitor() {
         rhigh_heads_ohm_um: heads,
         cmim_area_ff_per_um2: 1.4,
         cmim_perimeter_ff_per_um: 0.05,
+        rhigh_area_ff_per_um2: 0.08,
+        rhigh_perimeter_ff_per_um: 0.03,
+        rhigh_heads_ff_per_um: 0.07,
+        rhigh_unit_ff: 0.05,
     };
     close("unit", passives.rhigh_ohm(1.0, 30.0), resistance(1.0, 30.0), 1e-12);
     close("cmim", passives.cmim_f(20.0, 20.0), capacitance(20.0), 1e-12);
+    close("rhigh to bn", passives.rhigh_substrate_f(1.0, 60.0), substrate(1.0, 60.0), 1e-12);
+
     // a shorter long resistor gives a negative sheet
-    assert!(passive_figures([1e4, 0.9e4, 5e3, 4.5e3], [1e-13, 4e-13]).is_err());
+    assert!(passive_figures([1e4, 0.9e4, 5e3, 4.5e3], [1e-13, 4e-13], substrates).is_err());
+
+    // a long wide unit no larger than the long narrow one gives a negative area
+    let error = passive_figures(resistances, [1e-13, 4e-13], [2e-16, 2e-15, 9e-16, 2e-15]).unwrap_err();
+    assert!(error.to_string().contains("rhigh_area_ff_per_um2"), "{error}");
+}
+
+#[test]
+fn passives_run_that_printed_no_capacitance_to_bn_fails() {
+    let run = Run { name: "passives_tt_27".to_string(), corner: CORNERS[0], temp: 27, kind: RunKind::Passives };
+    let printed = "resistance_0 = 3.270139e+04\nresistance_1 = 6.508221e+04\nresistance_2 = 1.494281e+04\n\
+                   resistance_3 = 2.972536e+04\ncapacitance_0 = 1.516000e-13\ncapacitance_1 = 6.032000e-13\n";
+    let substrate = "substrate_0 = 2.017000e-16\nsubstrate_1 = 2.006700e-15\nsubstrate_2 = 9.626000e-16\n\
+                     substrate_3 = 8.752600e-15\n";
+    let folder = scratch("passives_log");
+    assert!(run.table(&folder, &format!("{printed}{substrate}")).is_ok());
+    let error = run.table(&folder, printed).unwrap_err().to_string();
+    assert!(error.contains("printed no substrate_0"), "{error}");
+    let error = run.table(&folder, &format!("{printed}{}", substrate.replace("9.626000e-16", "nan"))).unwrap_err().to_string();
+    assert!(error.contains("substrate_2"), "{error}");
+}
+
+// One rhigh unit of a geometry the table never ran, its two terminals on one AC source and bn
+// at ground.
+const RHIGH_TO_BN: &str = "rhigh to bn, w = 1 um, l = 60 um, res_typ, 27 C
+.lib cornerRES.lib res_typ
+.temp 27
+VUNIT unit 0 dc 0 ac 1
+XR1 unit unit 0 rhigh w=1u l=60u
+.control
+set num_threads=1
+ac lin 1 1e5 1e5
+let unit_capacitance = -imag(i(vunit))/(2*pi*1e5)
+print unit_capacitance
+.endc
+.end
+";
+
+#[test]
+fn rhigh_capacitance_to_bn_matches_a_hand_ac_run() {
+    let tables = tables();
+    let passives = tables.passives("tt", 27).unwrap();
+    let run = hand_run("rhigh_to_bn", RHIGH_TO_BN);
+    close("rhigh to bn", passives.rhigh_substrate_f(1.0, 60.0), run["unit_capacitance"], 0.02);
+    assert!(run["unit_capacitance"] > 1e-15 && run["unit_capacitance"] < 1e-13);
 }
 
 // BAD TABLES
@@ -277,18 +332,32 @@ fn missing_tables_are_named() {
 fn bad_passives_are_refused() {
     let text = table_text("passives_tt_27");
     assert!(Passives::parse(&text).is_ok());
-    let without_area = text.lines().filter(|l| !l.starts_with("cmim_area")).collect::<Vec<_>>().join("\n");
+    let without = |quantity: &str| {
+        let kept = text.lines().filter(|l| !l.starts_with(&format!("{quantity},"))).collect::<Vec<_>>();
+        assert_eq!(kept.len() + 1, text.lines().count(), "{quantity} is not in the table once");
+        kept.join("\n")
+    };
+    let line_of = |quantity: &str| text.lines().position(|l| l.starts_with(&format!("{quantity},"))).unwrap();
+    let (area, unit) = (line_of("rhigh_area_ff_per_um2"), line_of("rhigh_unit_ff"));
     for (bad, says) in [
-        (text.replace("rhigh_sheet_ohm", "rhigh_sheet"), "unknown quantity"),
-        (without_area, "no cmim_area_ff_per_um2"),
-        (with_field(&text, 2, 1, "1.36e3x"), "not a number"),
-        (with_field(&text, 2, 1, "NaN"), "NaN"),
-        (with_field(&text, 3, 1, "-0.08"), "below zero"),
-        (format!("{text}rhigh_sheet_ohm,1.0e3,again\n"), "given twice"),
-        (text.replacen("quantity,value,meaning", "quantity,value", 1), "columns"),
+        (text.replace("rhigh_sheet_ohm", "rhigh_sheet"), "unknown quantity".to_string()),
+        (common::changed(&text, "rhigh_unit_ff", "rhigh_unit"), format!("line {}: unknown quantity", unit + 1)),
+        (without("cmim_area_ff_per_um2"), "no cmim_area_ff_per_um2".to_string()),
+        (without("rhigh_area_ff_per_um2"), "no rhigh_area_ff_per_um2".to_string()),
+        (without("rhigh_perimeter_ff_per_um"), "no rhigh_perimeter_ff_per_um".to_string()),
+        (without("rhigh_heads_ff_per_um"), "no rhigh_heads_ff_per_um".to_string()),
+        (without("rhigh_unit_ff"), "no rhigh_unit_ff".to_string()),
+        (with_field(&text, 2, 1, "1.36e3x"), "not a number".to_string()),
+        (with_field(&text, 2, 1, "NaN"), "NaN".to_string()),
+        (with_field(&text, area, 1, "9.0e-2x"), format!("line {}: rhigh_area_ff_per_um2 is \"9.0e-2x\", not a number", area + 1)),
+        (with_field(&text, unit, 1, "inf"), format!("line {}: rhigh_unit_ff is inf", unit + 1)),
+        (with_field(&text, 3, 1, "-0.08"), "below zero".to_string()),
+        (with_field(&text, unit, 1, "-1.0e-3"), format!("line {}: rhigh_unit_ff is -0.001, below zero", unit + 1)),
+        (format!("{text}rhigh_sheet_ohm,1.0e3,again\n"), "given twice".to_string()),
+        (text.replacen("quantity,value,meaning", "quantity,value", 1), "columns".to_string()),
     ] {
         let error = format!("{:#}", Passives::parse(&bad).unwrap_err());
-        assert!(error.contains(says), "{says}: {error}");
+        assert!(error.contains(&says), "{says}: {error}");
     }
 }
 
