@@ -30,14 +30,17 @@ never extrapolated.
 
 ## Passives
 
-Each corner also has a run of four rhigh resistors (0.5 and 1 um wide, 10 and 20 um long) and
-two square cap_cmim (10 and 20 um). The resistor corner follows the MOS corner as in the
-specification's corners, res_typ with tt, res_wcs with ss and res_bcs with ff, and the same for
-cap_typ, cap_wcs and cap_bcs.
+Each corner also has a run of four rhigh resistors (0.5 and 1 um wide, 10 and 20 um long), two
+square cap_cmim (10 and 20 um) and four more rhigh units (0.5 and 4 um wide, 1 and 20 um long)
+for the capacitance to the substrate terminal bn. The resistor corner follows the MOS corner as
+in the specification's corners, res_typ with tt, res_wcs with ss and res_bcs with ff, and the
+same for cap_typ, cap_wcs and cap_bcs.
 
 - The slope of R against length at each width gives the sheet resistance and the narrowing of
   the drawn width. The intercept gives both heads together.
 - The two squares give the capacitance per area and per perimeter.
+- The four further units, each with both terminals on one AC source and bn at ground, give the
+  rhigh capacitance to bn as -imag(i) / (2 pi f) at 1 MHz, as the squares do.
 
 Figures from `make tables` at this issue's final commit:
 
@@ -53,6 +56,38 @@ Figures from `make tables` at this issue's final commit:
 | ff | 27 | 1020.0 | 0.080 | 160.2 | 1.350 | 0.040 |
 | ff | 85 | 891.1 | 0.080 | 140.0 | 1.350 | 0.040 |
 
+### rhigh capacitance to bn
+
+The solver sizes the capacitor across the divider's upper resistor from the capacitance of the
+rhigh units to bn. The kit's rhigh subcircuit adds the head length lhead (0.86 um) to the body's
+length when it hands area and perimeter to the model. A unit therefore carries
+a part that grows with its width alone and a fixed part, besides the parts in drawn area and
+drawn perimeter. We keep them as two further quantities rather than let area and perimeter
+absorb them.
+
+- `rhigh_area_ff_per_um2` per drawn area w l.
+- `rhigh_perimeter_ff_per_um` per drawn perimeter 2 (w + l).
+- `rhigh_heads_ff_per_um` for both heads per um of drawn width.
+- `rhigh_unit_ff` for both heads, fixed per unit.
+
+The slope against length at each width gives area and perimeter, and the intercepts give the
+heads. The reader's `rhigh_substrate_f` adds the four parts for one unit.
+
+Figures from `make tables` at commit b8f145f, the same in all nine tables:
+
+| area (fF/um2) | perimeter (fF/um) | heads (fF/um) | fixed (fF) |
+| --- | --- | --- | --- |
+| 0.0900 | 0.0250 | 0.0774 | 0.0430 |
+
+They equal the model card's ca and cp, lhead times ca, and lhead times 2 cp. The model has no
+corner or temperature term for this capacitance. A 1 um by 100 um unit comes to 14.17 fF.
+
+We checked the form by hand on units that the table does not run, in ngspice at res_typ 27 C,
+res_wcs -20 C and res_bcs 85 C. An 8 um square gave 7.2222 fF and a 0.5 um by 150 um unit
+14.3567 fF at all three, and the table's form gives the same to the printed digits. Area and
+perimeter alone, solved from the two 20 um long units, would miss these by -5.4 % and +3.7 %, and
+a 1 um by 60 um unit by +2.8 %.
+
 ## Second simulations
 
 Each kind of figure in the tables is held against a second source in tests/tables.rs.
@@ -63,6 +98,8 @@ Each kind of figure in the tables is held against a second source in tests/table
 | gm/ID, ID and gm/gds of sg13_hv_nmos between grid points (L = 1.5 um, VGS = 0.705 V, VDS = 0.65 V), tt, 27 C | an operating point at that bias | 3 %, 5 % and 10 % | 1.30 %, 2.12 % and 2.14 % apart |
 | rhigh sheet resistance at 27 C | rsh_rhigh of the kit's res_typ, res_wcs and res_bcs corners (1360, 1700 and 1020 ohm) | 1 % | within 0.001 % |
 | cmim capacitance per area at 27 C | cap_carea of the kit's cap_typ, cap_wcs and cap_bcs corners (1.5, 1.65 and 1.35 fF/um2) | 1 % | within 0.001 % |
+| rhigh capacitance to bn per area and per perimeter at tt 27 C, ss -20 C and ff 85 C | ca and cp of the kit's rhigh model card (0.09 fF/um2 and 0.025 fF/um) | 1 % | within 0.001 % |
+| rhigh capacitance to bn of one unit, w = 1 um, l = 60 um, tt, 27 C | a hand-written AC run of that unit at 100 kHz | 2 % | 8.5704 fF both |
 
 The "found" column is from `cargo test --release --test tables -- --nocapture` on the same
 tables. The first comparison shares the model with the table, so it checks the sweep, the
