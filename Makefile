@@ -1,12 +1,13 @@
 CARGO ?= cargo
 PYTHON_EXE ?= python3
 MESQUITE := target/release/mesquite
-SIZING := sizing/provisional.toml
+SPEC := spec/ldo.toml
+SIZING := build/ldo/sizing.toml
 SAMPLES := sample_hv_nmos
 TABLES := tests/cases/tables
-SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs)
+SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: all tables views netlists samples guard-ring signoff test clean
+.PHONY: all tables size views netlists samples guard-ring signoff test clean
 
 all: signoff
 
@@ -19,17 +20,25 @@ tables: $(MESQUITE)
 	rm -rf $(TABLES) build/tables
 	$(MESQUITE) tables --out $(TABLES) --runs build/tables
 
+# The tables are built once when missing; `make tables` builds them again from nothing.
+$(TABLES):
+	$(MAKE) tables
+
+# SIZING
+size: $(MESQUITE) | $(TABLES)
+	$(MESQUITE) size $(SPEC) --tables $(TABLES) --out build/ldo
+
 # VIEWS
-views: $(MESQUITE)
+views: size
 	$(MESQUITE) layout --sizing $(SIZING) --out build/gds
 	$(MESQUITE) netlist --sizing $(SIZING) --out build/cells
 
 # Rewrites the committed subcircuits after a change of sizes or generators.
-netlists: $(MESQUITE)
+netlists: size
 	$(MESQUITE) netlist --sizing $(SIZING) --out cells
 
 # Generator samples that no cell of the regulator uses yet, judged for layout alone.
-samples: $(MESQUITE)
+samples: size
 	$(MESQUITE) layout --sizing $(SIZING) $(addprefix --cell ,$(SAMPLES)) --out build/samples
 	$(MESQUITE) netlist --sizing $(SIZING) $(addprefix --cell ,$(SAMPLES)) --out build/samples
 	signoff run signoff/samples.toml --only drc,lvs,pex

@@ -1,3 +1,4 @@
+pub mod cells;
 pub mod current;
 pub mod draw;
 pub mod kit;
@@ -8,6 +9,7 @@ pub mod netlist;
 pub mod pair;
 pub mod pass;
 pub mod sizing;
+pub mod solver;
 pub mod spec;
 pub mod tables;
 pub mod transistor;

@@ -211,5 +211,10 @@ fn subcircuit(finger_width: i32, length: i32) -> Subcircuit {
     for number in 1..=units(Unit::Dummy) {
         devices.push(device(&format!("MDUMMY{number}"), ["TAIL"; 4], 1));
     }
-    Subcircuit { name: CELL.to_string(), ports: PORTS.iter().map(|p| p.to_string()).collect(), devices }
+    Subcircuit {
+        name: CELL.to_string(),
+        ports: PORTS.iter().map(|p| p.to_string()).collect(),
+        devices,
+        elements: Vec::new(),
+    }
 }

@@ -209,6 +209,7 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
             Device::new(Polarity::P, "MP", ["VOUT", "VG", "VIN", "VIN"], width * pass_gates, length, pass_gates),
             Device::new(Polarity::P, "MS", ["SENSE", "VG", "VIN", "VIN"], sense_width * sense_gates, length, sense_gates),
         ],
+        elements: Vec::new(),
     };
     Ok(Drawn { library, subcircuit })
 }

@@ -1,17 +1,89 @@
 use anyhow::{bail, Context, Result};
-use serde::Deserialize;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 use std::path::Path;
 
-#[derive(Debug, Clone, Deserialize)]
+/// Sizes of the regulator's cells. The drawn cells need only the pass, the sense finger and the
+/// pair, so the rest is optional here and required by the netlister.
+#[derive(Debug, Clone, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct Sizing {
     pub kit: String,
     pub pass: PassSizing,
     pub sense: SenseSizing,
     pub pair: PairSizing,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub bias: Option<BiasSizing>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub divider: Option<DividerSizing>,
+    #[serde(default, skip_serializing_if = "Option::is_none")]
+    pub capacitors: Option<CapacitorSizing>,
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub resistors: BTreeMap<String, ResistorSizing>,
+    #[serde(default, skip_serializing_if = "BTreeMap::is_empty")]
+    pub devices: BTreeMap<String, MosSizing>,
 }
 
-#[derive(Debug, Clone, Deserialize)]
+/// Currents of the bias network, in A, and its ratios.
+#[derive(Debug, Clone, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct BiasSizing {
+    pub ibias_a: f64,
+    pub tail_floor_a: f64,
+    pub tail_share: f64,
+    pub control_floor_a: f64,
+    pub control_share: f64,
+    pub sink_excess: f64,
+    pub pulldown_standing_a: f64,
+    pub mnx_fixed_range_a: f64,
+}
+
+#[derive(Debug, Clone, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct DividerSizing {
+    pub unit_width_um: f64,
+    pub unit_length_um: f64,
+    pub upper_units: u32,
+    pub lower_units: u32,
+    pub dummies: u32,
+    pub total_ohm: f64,
+}
+
+/// Square cap_cmim units, each of `side_um` and `farad` at the typical corner.
+#[derive(Debug, Clone, Copy, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct Capacitor {
+    pub side_um: f64,
+    pub units: u32,
+    pub farad: f64,
+}
+
+#[derive(Debug, Clone, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct CapacitorSizing {
+    pub compensation: Capacitor,
+    pub miller: Capacitor,
+    pub feedforward: Capacitor,
+    pub pulldown: Capacitor,
+    pub output: Capacitor,
+}
+
+#[derive(Debug, Clone, Copy, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct ResistorSizing {
+    pub width_um: f64,
+    pub length_um: f64,
+}
+
+#[derive(Debug, Clone, Copy, Deserialize, Serialize)]
+#[serde(deny_unknown_fields)]
+pub struct MosSizing {
+    pub w_um: f64,
+    pub l_um: f64,
+    pub fingers: u32,
+}
+
+#[derive(Debug, Clone, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct PassSizing {
     pub fingers: u32,
@@ -19,14 +91,14 @@ pub struct PassSizing {
     pub length_um: f64,
 }
 
-#[derive(Debug, Clone, Deserialize)]
+#[derive(Debug, Clone, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct SenseSizing {
     pub fingers: u32,
     pub finger_width_um: f64,
 }
 
-#[derive(Debug, Clone, Deserialize)]
+#[derive(Debug, Clone, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct PairSizing {
     pub finger_width_um: f64,
@@ -64,7 +136,24 @@ impl Sizing {
                 bail!("{name} is {value}, outside 0 to 100 um");
             }
         }
+        for (name, device) in &self.devices {
+            if !(device.w_um.is_finite() && device.w_um > 0.0 && device.l_um.is_finite() && device.l_um > 0.0) {
+                bail!("device {name} has w = {} um and l = {} um", device.w_um, device.l_um);
+            }
+            if device.fingers == 0 {
+                bail!("device {name} has no finger");
+            }
+        }
         Ok(())
+    }
+
+    /// One device's sizes, or an error naming it.
+    pub fn device(&self, name: &str) -> Result<MosSizing> {
+        self.devices.get(name).copied().with_context(|| format!("the sizing has no device {name}"))
+    }
+
+    pub fn to_toml(&self) -> Result<String> {
+        Ok(toml::to_string(self)?)
     }
 }
 

@@ -156,6 +156,7 @@ pub fn sample(layers: &Layers, rules: &Rules) -> Result<Drawn> {
         name: SAMPLE.to_string(),
         ports: SAMPLE_PORTS.iter().map(|p| p.to_string()).collect(),
         devices: vec![Device::new(Polarity::N, "MN", ["D", "G", "S", "VSS"], width, device.length, device.fingers)],
+        elements: Vec::new(),
     };
     Ok(Drawn { library, subcircuit })
 }

@@ -1,6 +1,6 @@
 mod common;
 
-use common::{drawn, gates, kit, on, Nets, PROVISIONAL};
+use common::{drawn, gates, kit, on, Nets, LAYOUT_SIZING};
 use mesquite::draw::Layers;
 use mesquite::layout::{Layer, Library, Rect};
 use mesquite::netlist::Subcircuit;
@@ -151,13 +151,6 @@ fn subcircuit_holds_the_pair_and_four_shorted_dummies() {
 }
 
 #[test]
-fn committed_subcircuit_is_the_generated_one() {
-    let (cell, _) = pair();
-    let committed = std::fs::read_to_string(concat!(env!("CARGO_MANIFEST_DIR"), "/cells/ldo_pair.spice")).unwrap();
-    assert_eq!(committed, cell.subcircuit.to_spice());
-}
-
-#[test]
 fn file_stays_under_the_limit() {
     let (cell, _) = pair();
     let size = cell.library.to_bytes().unwrap().len();
@@ -169,13 +162,13 @@ fn file_stays_under_the_limit() {
 fn short_gate_or_width_off_the_grid_is_refused() {
     let kit = kit();
     let drawn_pair = "[pair]\nfinger_width_um = 3.0\nlength_um = 2.0";
-    assert!(PROVISIONAL.contains(drawn_pair));
+    assert!(LAYOUT_SIZING.contains(drawn_pair));
     for (width, length) in [("3.0", "0.395"), ("3.002", "2.0")] {
-        let text = PROVISIONAL.replace(drawn_pair, &format!("[pair]\nfinger_width_um = {width}\nlength_um = {length}"));
+        let text = LAYOUT_SIZING.replace(drawn_pair, &format!("[pair]\nfinger_width_um = {width}\nlength_um = {length}"));
         let sizing = Sizing::parse(&text).unwrap();
         assert!(generate("ldo_pair", &sizing, &kit).is_err(), "{width} by {length} um was drawn");
     }
-    let least = PROVISIONAL.replace(drawn_pair, "[pair]\nfinger_width_um = 3.0\nlength_um = 0.4");
+    let least = LAYOUT_SIZING.replace(drawn_pair, "[pair]\nfinger_width_um = 3.0\nlength_um = 0.4");
     assert!(generate("ldo_pair", &Sizing::parse(&least).unwrap(), &kit).is_ok(), "the least length is refused");
 }
 

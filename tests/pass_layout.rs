@@ -1,6 +1,6 @@
 mod common;
 
-use common::{gates, kit, PROVISIONAL};
+use common::{gates, kit, LAYOUT_SIZING};
 use mesquite::draw::{Layers, Rules};
 use mesquite::kit::Kit;
 use mesquite::layout::{check_file_size, Cell, Library, FILE_LIMIT_BYTES};
@@ -91,14 +91,6 @@ fn subcircuit_holds_the_drawn_sizes() {
 }
 
 #[test]
-fn committed_subcircuit_is_the_generated_one() {
-    let kit = kit();
-    let cell = drawn(&kit);
-    let committed = include_str!("../cells/ldo_pass.spice");
-    assert_eq!(committed, cell.subcircuit.to_spice());
-}
-
-#[test]
 fn ports_equal_the_labels_on_metal2() {
     let kit = kit();
     let layers = Layers::of(&kit).unwrap();
@@ -165,7 +157,7 @@ fn narrower_sense_or_shorter_gate_is_refused() {
         ("finger_width_um = 2.0", "finger_width_um = 0.4"),
         ("finger_width_um = 2.0", "finger_width_um = 12.0"),
     ] {
-        let sizing = Sizing::parse(&PROVISIONAL.replacen(from, to, 1)).unwrap();
+        let sizing = Sizing::parse(&LAYOUT_SIZING.replacen(from, to, 1)).unwrap();
         assert!(generate("ldo_pass", &sizing, &kit).is_err(), "{to} was drawn");
     }
 }
@@ -174,7 +166,7 @@ fn narrower_sense_or_shorter_gate_is_refused() {
 fn stripes_carry_the_full_load_within_their_limit() {
     // 2 mA / fingers per inner strip against 360 uA for a 0.26 um Metal1 stripe
     let kit = kit();
-    let with = |fingers: &str| Sizing::parse(&PROVISIONAL.replacen("fingers = 15", fingers, 1)).unwrap();
+    let with = |fingers: &str| Sizing::parse(&LAYOUT_SIZING.replacen("fingers = 15", fingers, 1)).unwrap();
     assert!(generate("ldo_pass", &with("fingers = 6"), &kit).is_ok());
     let error = generate("ldo_pass", &with("fingers = 5"), &kit).err().unwrap();
     assert!(format!("{error:#}").contains("over its limit"), "{error:#}");
@@ -184,7 +176,7 @@ fn stripes_carry_the_full_load_within_their_limit() {
 fn array_too_far_from_its_ring_is_refused() {
     // 60 fingers of 40 um put the centre more than LU.a from every side of the ring
     let kit = kit();
-    let text = PROVISIONAL.replacen("fingers = 15", "fingers = 60", 1);
+    let text = LAYOUT_SIZING.replacen("fingers = 15", "fingers = 60", 1);
     let wide_short = Sizing::parse(&text.replacen("finger_width_um = 10.0", "finger_width_um = 30.0", 1)).unwrap();
     let wide_tall = Sizing::parse(&text.replacen("finger_width_um = 10.0", "finger_width_um = 40.0", 1)).unwrap();
     assert!(generate("ldo_pass", &wide_short, &kit).is_ok());

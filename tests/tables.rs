@@ -1,10 +1,9 @@
 mod common;
-
+use common::{close, hand_run};
 use mesquite::lookup::{Passives, Table, Tables};
 use mesquite::mos::Polarity;
 use mesquite::tables::{log_errors, passive_figures, read_columns, Run, RunKind, CORNERS, DRAIN_V};
 use std::path::{Path, PathBuf};
-use std::process::Command;
 
 // The tables are built by `make tables` before the tests run, as in CI.
 fn folder() -> PathBuf {
@@ -21,40 +20,6 @@ fn table_text(name: &str) -> String {
 
 fn scratch(name: &str) -> PathBuf {
     common::scratch(&format!("tables/{name}"))
-}
-
-/// Runs a hand-written deck in its own folder with the kit's set-up and returns what it printed
-/// as "name = value".
-fn hand_run(name: &str, deck: &str) -> std::collections::HashMap<String, f64> {
-    let folder = scratch(name);
-    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
-    std::fs::write(folder.join("deck.cir"), deck).unwrap();
-    std::fs::copy(
-        Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
-        folder.join(".spiceinit"),
-    )
-    .unwrap();
-    let output = Command::new("ngspice")
-        .args(["-b", "deck.cir"])
-        .current_dir(&folder)
-        .env("PDK_ROOT", &pdk_root)
-        .env("PDK", "ihp-sg13g2")
-        .output()
-        .unwrap();
-    let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
-    assert!(output.status.success() && log_errors(&log).is_empty(), "{log}");
-    log.lines()
-        .filter_map(|line| {
-            let (name, value) = line.split_once(" = ")?;
-            Some((name.trim().to_string(), value.trim().parse().ok()?))
-        })
-        .collect()
-}
-
-fn close(name: &str, got: f64, want: f64, tolerance: f64) {
-    let error = (got - want).abs() / want.abs();
-    eprintln!("{name}: {got:.6e} against {want:.6e}, {:.3} % apart", 100.0 * error);
-    assert!(error <= tolerance, "{name}: {got} against {want}, {:.2} % apart", 100.0 * error);
 }
 
 // SECOND SIMULATION

@@ -5,9 +5,31 @@ use mesquite::kit::Kit;
 use mesquite::layout::{Layer, Library, Rect};
 use mesquite::sizing::Sizing;
 use mesquite::{generate, Drawn};
+use mesquite::lookup::Tables;
+use mesquite::solver::{self, Solution};
+use mesquite::spec::Spec;
+use mesquite::tables::log_errors;
 use std::path::{Path, PathBuf};
+use std::process::Command;
+use std::sync::OnceLock;
 
-pub const PROVISIONAL: &str = include_str!("../../sizing/provisional.toml");
+/// Sizes of the two drawn cells for the generators' own tests, apart from what the solver
+/// chooses, so that the cases below keep their figures.
+pub const LAYOUT_SIZING: &str = r#"kit = "ihp-sg13g2"
+
+[pass]
+fingers = 15
+finger_width_um = 10.0
+length_um = 0.4
+
+[sense]
+fingers = 1
+finger_width_um = 2.0
+
+[pair]
+finger_width_um = 3.0
+length_um = 2.0
+"#;
 
 /// An empty folder of this name under the target's scratch folder.
 pub fn scratch(name: &str) -> PathBuf {
@@ -23,12 +45,62 @@ pub fn changed(text: &str, from: &str, to: &str) -> String {
     text.replacen(from, to, 1)
 }
 
+/// The solver's solution for the committed specification on the tables of `make tables`,
+/// solved once for each test binary.
+pub fn solved() -> &'static Solution {
+    static SOLVED: OnceLock<Solution> = OnceLock::new();
+    SOLVED.get_or_init(|| {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let spec = Spec::read(&root.join("spec/ldo.toml"), root).unwrap();
+        let tables = Tables::read(&root.join("tests/cases/tables")).expect("the tables of `make tables`");
+        solver::size(&spec, &tables).unwrap()
+    })
+}
+
+pub fn tables() -> Tables {
+    Tables::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/tables")).expect("the tables of `make tables`")
+}
+
+/// Runs a hand-written deck in its own folder with the kit's set-up and returns what it printed
+/// as "name = value".
+pub fn hand_run(name: &str, deck: &str) -> std::collections::HashMap<String, f64> {
+    let folder = scratch(name);
+    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    std::fs::write(folder.join("deck.cir"), deck).unwrap();
+    std::fs::copy(
+        Path::new(&pdk_root).join("ihp-sg13g2/libs.tech/ngspice/.spiceinit"),
+        folder.join(".spiceinit"),
+    )
+    .unwrap();
+    let output = Command::new("ngspice")
+        .args(["-b", "deck.cir"])
+        .current_dir(&folder)
+        .env("PDK_ROOT", &pdk_root)
+        .env("PDK", "ihp-sg13g2")
+        .output()
+        .unwrap();
+    let log = String::from_utf8_lossy(&output.stdout).to_string() + &String::from_utf8_lossy(&output.stderr);
+    assert!(output.status.success() && log_errors(&log).is_empty(), "{log}");
+    log.lines()
+        .filter_map(|line| {
+            let (name, value) = line.split_once(" = ")?;
+            Some((name.trim().to_string(), value.trim().parse().ok()?))
+        })
+        .collect()
+}
+
+pub fn close(name: &str, got: f64, want: f64, tolerance: f64) {
+    let error = (got - want).abs() / want.abs();
+    eprintln!("{name}: {got:.6e} against {want:.6e}, {:.3} % apart", 100.0 * error);
+    assert!(error <= tolerance, "{name}: {got} against {want}, {:.2} % apart", 100.0 * error);
+}
+
 pub fn kit() -> Kit {
     Kit::open("ihp-sg13g2").expect("the kit is installed under PDK_ROOT")
 }
 
 pub fn drawn(kit: &Kit, cell: &str) -> Drawn {
-    let sizing = Sizing::parse(PROVISIONAL).unwrap();
+    let sizing = Sizing::parse(LAYOUT_SIZING).unwrap();
     generate(cell, &sizing, kit).unwrap()
 }
 

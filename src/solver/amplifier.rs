@@ -1,0 +1,219 @@
+use super::corners::TYPICAL;
+use super::device::{mos, scaled, width_for};
+use crate::lookup::Tables;
+use crate::sizing::{BiasSizing, MosSizing, PairSizing};
+use anyhow::Result;
+use std::collections::BTreeMap;
+
+/// Share of the pass current that the load-tracking bias adds to the tail (plan, load-tracking
+/// bias), and the excess of the output-side sink over the diode-side one, which gives MNX a
+/// current to steer at every load.
+pub const TAIL_SHARE: f64 = 1.0 / 50.0;
+pub const SINK_EXCESS: f64 = 0.15;
+
+/// The pair's inversion level at 50 uA, and the levels of current sources and cascodes.
+pub const PAIR_GM_OVER_ID: f64 = 20.0;
+pub const SOURCE_GM_OVER_ID: f64 = 10.0;
+pub const CASCODE_GM_OVER_ID: f64 = 15.0;
+pub const BIAS_GM_OVER_ID: f64 = 15.0;
+
+/// Cascode bias diodes run at this many times the current density of their cascodes.
+pub const CASCODE_BIAS_DENSITY: f64 = 16.0;
+
+/// The sense finger in saturation at 3.3 V carries more than its share of the pass current.
+pub const SENSE_EXCESS: f64 = 1.5;
+
+/// The pull-down's standing current (plan, transient pull-down) and its reference.
+pub const PULLDOWN_STANDING_A: f64 = 80e-9;
+pub const PULLDOWN_REFERENCE_A: f64 = 100e-9;
+pub const CLAMP_REFERENCE_A: f64 = 50e-9;
+
+/// MNX's fixed range above the worst-corner standing sink of the pull-down (plan review 22).
+pub const MNX_RANGE_MIN_A: f64 = 100e-9;
+
+/// The pull-down's replica and its source resistor.
+pub const PULLDOWN_RESISTOR_OHM: f64 = 500e3;
+pub const PULLDOWN_RESISTOR_WIDTH_UM: f64 = 0.5;
+
+/// The control section's current at 50 uA, which with MNX's gm sets the size of Cm.
+pub const CONTROL_LIGHT_A: f64 = 0.15e-6;
+/// MNX in strong inversion, so that its gm and with it Cm stay small.
+pub const MNX_GM_OVER_ID: f64 = 5.0;
+pub const MNX_LENGTH_UM: f64 = 8.0;
+
+pub const PAIR_LENGTH_UM: f64 = 2.0;
+pub const PAIR_FINGERS: f64 = 8.0;
+pub const CONTROL_INPUT_AREA_UM2: f64 = 3.0;
+
+/// Bias currents of the amplifier and the control section at a given current through the pass.
+#[derive(Clone, Copy, Debug)]
+pub struct Bias {
+    pub ibias: f64,
+    pub tail_floor: f64,
+    pub control_floor: f64,
+    pub control_share: f64,
+    /// MNX's fixed range, the worst-corner standing sink of the pull-down plus a minimum.
+    pub mnx_fixed: f64,
+}
+
+impl Bias {
+    pub fn tail(&self, pass_a: f64) -> f64 {
+        self.tail_floor + TAIL_SHARE * pass_a
+    }
+
+    pub fn control(&self, pass_a: f64) -> f64 {
+        self.control_floor + self.control_share * pass_a
+    }
+
+    /// MNX's largest current: the fixed range from the bias current plus twice the scaled
+    /// excess of the output-side sink.
+    pub fn mnx_max(&self, pass_a: f64) -> f64 {
+        self.mnx_fixed + 2.0 * SINK_EXCESS * self.tail(pass_a)
+    }
+
+    /// The control section's floor and share. Its zero over the unity-gain frequency goes as
+    /// I(control) (SINK_EXCESS I(tail) + I(pull-down)) / I(tail)^2 in weak inversion, so the floor
+    /// that puts the zero three times further below at no load than at 50 uA (30 and 10 times,
+    /// plan review 24) follows from the currents at both loads.
+    pub fn with_control_share(tail_floor: f64, ibias: f64, light_load_a: f64) -> Bias {
+        let light_tail = tail_floor + TAIL_SHARE * light_load_a;
+        let weight = |tail: f64| (SINK_EXCESS * tail + PULLDOWN_STANDING_A) / (tail * tail);
+        let control_floor = CONTROL_LIGHT_A / 3.0 * weight(light_tail) / weight(tail_floor);
+        let control_share = (CONTROL_LIGHT_A - control_floor) / light_load_a;
+        Bias { ibias, tail_floor, control_floor, control_share, mnx_fixed: 0.0 }
+    }
+
+    /// The same bias with another control floor, the control current at 50 uA kept.
+    pub fn with_control_floor(&self, control_floor: f64, light_load_a: f64) -> Bias {
+        Bias { control_floor, control_share: (CONTROL_LIGHT_A - control_floor) / light_load_a, ..*self }
+    }
+
+    pub fn sizing(&self) -> BiasSizing {
+        BiasSizing {
+            ibias_a: self.ibias,
+            tail_floor_a: self.tail_floor,
+            tail_share: TAIL_SHARE,
+            control_floor_a: self.control_floor,
+            control_share: self.control_share,
+            sink_excess: SINK_EXCESS,
+            pulldown_standing_a: PULLDOWN_STANDING_A,
+            mnx_fixed_range_a: self.mnx_fixed,
+        }
+    }
+}
+
+pub struct AmplifierStep {
+    pub pair: PairSizing,
+    pub devices: BTreeMap<String, MosSizing>,
+}
+
+/// Every transistor of the amplifier, the control section and the bias, sized on the typical
+/// tables for the largest current that each carries.
+pub fn solve(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f64, light_load_a: f64, heavy_load_a: f64) -> Result<AmplifierStep> {
+    let n = TYPICAL.nmos(tables)?;
+    let p = TYPICAL.pmos(tables)?;
+    let vds = 0.5;
+    let mut d: BTreeMap<String, MosSizing> = BTreeMap::new();
+    let mut put = |name: &str, sizing: MosSizing| {
+        d.insert(name.to_string(), sizing);
+    };
+
+    let tail_max = bias.tail(heavy_load_a * SENSE_EXCESS);
+    let branch_max = 0.75 * tail_max;
+    let sense_max = heavy_load_a * sense_width_um / pass_width_um * SENSE_EXCESS;
+    let control_max = bias.control(heavy_load_a * SENSE_EXCESS);
+
+    // PAIR
+    let pair_current = bias.tail(light_load_a) / 2.0;
+    let pair_width = width_for(p, pair_current, PAIR_GM_OVER_ID, PAIR_LENGTH_UM, 0.7)?;
+    let finger = ((pair_width / PAIR_FINGERS) / 0.05).round().max(6.0) * 0.05;
+    let pair = PairSizing { finger_width_um: super::device::round(finger), length_um: PAIR_LENGTH_UM };
+
+    // TAIL, SUM NODE AND MIRRORS
+    let source_p = mos(width_for(p, tail_max, SOURCE_GM_OVER_ID, 1.0, vds)?, 1.0);
+    put("MPB", source_p);
+    put("MT", source_p);
+    put("MPB2", scaled(source_p, 0.25));
+    put("MPB3", scaled(source_p, 0.25));
+    put("MLSB", scaled(source_p, 0.25));
+    let sink = mos(width_for(n, tail_max, SOURCE_GM_OVER_ID, 2.0, vds)?, 2.0);
+    put("MN1", sink);
+    put("MN2", scaled(sink, 1.0 + SINK_EXCESS));
+    put("MNB", scaled(sink, 0.25));
+    put("MNPC", scaled(sink, 0.25));
+    put("MNXL", scaled(sink, 2.0 * SINK_EXCESS));
+    let load = mos(width_for(p, branch_max, SOURCE_GM_OVER_ID, 1.0, vds)?, 1.0);
+    put("MP1", load);
+    put("MP2", load);
+    put("MPU", load);
+
+    // CASCODES AND THEIR BIAS
+    let cascode_n = mos(width_for(n, branch_max, CASCODE_GM_OVER_ID, 1.0, vds)?, 1.0);
+    let cascode_p = mos(width_for(p, branch_max, CASCODE_GM_OVER_ID, 1.0, vds)?, 1.0);
+    put("MNC1", cascode_n);
+    put("MNC2", cascode_n);
+    put("MPC1", cascode_p);
+    put("MPC2", cascode_p);
+    let bias_ratio = 0.25 / 0.5 / CASCODE_BIAS_DENSITY;
+    put("MNCB", scaled(cascode_n, bias_ratio));
+    put("MPCB", scaled(cascode_p, bias_ratio));
+    put("MLS", scaled(load, bias_ratio));
+
+    // SENSE AND BIAS REFERENCE
+    let sense = mos(width_for(n, sense_max, SOURCE_GM_OVER_ID, 1.0, vds)?, 1.0);
+    put("MSN", sense);
+    put("MNS", scaled(sense, TAIL_SHARE * pass_width_um / sense_width_um));
+    put("MNCS", scaled(sense, bias.control_share * pass_width_um / sense_width_um));
+    let reference = mos(width_for(n, bias.ibias, BIAS_GM_OVER_ID, 4.0, vds)?, 4.0);
+    put("MB0", reference);
+    put("MNF", scaled(reference, bias.tail_floor / bias.ibias));
+    put("MNCF", scaled(reference, bias.control_floor / bias.ibias));
+    put("MNPD", scaled(reference, PULLDOWN_REFERENCE_A / bias.ibias));
+    put("MCBN2", scaled(reference, CLAMP_REFERENCE_A / bias.ibias));
+    put("MNXF", scaled(reference, bias.mnx_fixed / bias.ibias));
+
+    // CONTROL SECTION
+    let control_source = mos(width_for(p, control_max, SOURCE_GM_OVER_ID, 1.0, vds)?, 1.0);
+    put("MPC", control_source);
+    put("MCT", control_source);
+    put("MCL", control_source);
+    let control_input_width = width_for(p, bias.control(light_load_a) / 2.0, PAIR_GM_OVER_ID, 1.0, vds)?
+        .max(CONTROL_INPUT_AREA_UM2 / 1.0);
+    let control_input = MosSizing { fingers: 2, ..mos(control_input_width, 1.0) };
+    let control_input = MosSizing { w_um: ((control_input.w_um / 2.0 / 0.05).ceil() * 0.05 * 2.0 * 1000.0).round() / 1000.0, ..control_input };
+    put("MC1", control_input);
+    put("MC2", control_input);
+    let control_mirror = mos(width_for(n, control_max / 2.0, SOURCE_GM_OVER_ID, 4.0, vds)?, 4.0);
+    put("MCN1", control_mirror);
+    put("MCN2", control_mirror);
+    put("MCO", scaled(control_mirror, 2.0));
+    let mnx = mos(width_for(n, bias.mnx_max(heavy_load_a * SENSE_EXCESS), MNX_GM_OVER_ID, MNX_LENGTH_UM, vds)?, MNX_LENGTH_UM);
+    put("MNX", mnx);
+
+    // PULL-DOWN AND ITS REPLICA
+    let reference_p = mos(width_for(p, PULLDOWN_REFERENCE_A, BIAS_GM_OVER_ID, 4.0, vds)?, 4.0);
+    put("MPPDA", reference_p);
+    put("MPPDB", scaled(reference_p, PULLDOWN_STANDING_A / PULLDOWN_REFERENCE_A));
+    let pulldown = pulldown_device(tables)?;
+    put("MPDR", pulldown);
+    put("MPD", pulldown);
+
+    // CLAMP OF THE CONTROL OUTPUT
+    // The clamp holds the control output where MNX carries an eighth of the standing sink,
+    // so that the slow path can't hold VG up in dropout.
+    let clamp_p = mos(width_for(p, CLAMP_REFERENCE_A, BIAS_GM_OVER_ID, 4.0, vds)?, 4.0);
+    put("MCBP", clamp_p);
+    put("MCBP2", clamp_p);
+    put("MCB1", mos(width_for(n, CLAMP_REFERENCE_A, PAIR_GM_OVER_ID, 1.0, vds)?, 1.0));
+    put("MCB2", scaled(mnx, CLAMP_REFERENCE_A / (PULLDOWN_STANDING_A / 8.0)));
+    put("MCLP", mos(1.0, 1.0));
+
+    Ok(AmplifierStep { pair, devices: d })
+}
+
+/// The pull-down and its replica, in weak inversion at the standing current, just below
+/// threshold.
+pub fn pulldown_device(tables: &Tables) -> Result<MosSizing> {
+    let n = TYPICAL.nmos(tables)?;
+    Ok(mos(width_for(n, PULLDOWN_STANDING_A, PAIR_GM_OVER_ID, 1.0, 0.5)?, 1.0))
+}

@@ -1,0 +1,272 @@
+mod common;
+
+use common::{close, hand_run, solved, tables};
+use mesquite::cells;
+use mesquite::netlist::{Element, Subcircuit};
+use mesquite::solver::corners::{self, Corner, TYPICAL};
+use mesquite::solver::{divider, pass, poles, signs, transients};
+
+const SLOW_COLD: Corner = Corner { process: "ss", temp: -20 };
+const FAST_HOT: Corner = Corner { process: "ff", temp: 85 };
+
+// WORST CORNER
+#[test]
+fn worst_corner_is_the_least_margin_in_either_order() {
+    for items in [vec![(SLOW_COLD, 0.3), (FAST_HOT, 0.7)], vec![(FAST_HOT, 0.7), (SLOW_COLD, 0.3)]] {
+        let (chosen, margin) = corners::worst(&items).unwrap();
+        assert!(
+            chosen == SLOW_COLD && margin == 0.3,
+            "the corner choice took {} with margin {margin}, not the least margin",
+            chosen.name()
+        );
+    }
+}
+
+#[test]
+fn margins_that_cannot_be_ranked_fail() {
+    assert!(corners::worst::<Corner>(&[]).is_err());
+    assert!(corners::worst(&[(SLOW_COLD, 0.3), (FAST_HOT, f64::NAN)]).is_err());
+    assert!(corners::worst(&[(SLOW_COLD, f64::INFINITY)]).is_err());
+}
+
+// BOUNDS
+#[test]
+fn pass_margin_just_under_and_past_its_bound() {
+    assert!(pass::check_margin(1.599).is_ok());
+    assert!(pass::check_margin(1.6).is_err());
+    assert!(pass::check_margin(1.601).is_err());
+    assert!(pass::check_margin(f64::NAN).is_err());
+}
+
+#[test]
+fn half_width_dropout_at_and_just_under_its_bound() {
+    assert!(pass::check_half_width(230.0).is_ok());
+    let error = pass::check_half_width(229.9).unwrap_err().to_string();
+    assert!(error.contains("229.9 mV"), "{error}");
+}
+
+#[test]
+fn phase_margin_at_and_just_under_its_bound() {
+    assert!(poles::check_margin(55.0, "typical").is_ok());
+    let error = poles::check_margin(54.9, "slow_cold").unwrap_err().to_string();
+    assert!(error.contains("54.9 degrees at slow_cold"), "{error}");
+}
+
+#[test]
+fn solved_design_holds_its_bounds() {
+    let s = solved();
+    assert!(s.prediction.half_width_dropout_mv >= pass::HALF_WIDTH_DROPOUT_MIN_MV);
+    for corner in &s.prediction.corner {
+        for load in &corner.load {
+            assert!(load.pm_deg >= poles::MARGIN_MIN_DEG, "{} {:e}: {}", corner.name, load.load_a, load.pm_deg);
+        }
+    }
+}
+
+// SIGNS
+fn loop_cells() -> (Subcircuit, Subcircuit, Subcircuit) {
+    let sizing = &solved().sizing;
+    let cell = |name| cells::subcircuit(name, sizing).unwrap();
+    (cell("ldo_amp"), cell("ldo_ctrl"), cell("ldo_core"))
+}
+
+fn swap(nets: &mut [String], a: &str, b: &str) {
+    for net in nets.iter_mut() {
+        if net == a {
+            *net = b.to_string();
+        } else if net == b {
+            *net = a.to_string();
+        }
+    }
+}
+
+#[test]
+fn every_path_of_the_solved_design_is_negative() {
+    let (amp, ctrl, core) = loop_cells();
+    let found = signs::check(&amp, &ctrl, &core).unwrap();
+    let paths: Vec<&str> = found.iter().map(|s| s.path).collect();
+    assert_eq!(paths, ["fast path", "slow path", "Cc local loop", "transient pull-down"]);
+    assert!(found.iter().all(|s| s.sign == -1));
+}
+
+#[test]
+fn fb_and_vref_swapped_are_refused() {
+    let (mut amp, ctrl, core) = loop_cells();
+    for element in amp.elements.iter_mut() {
+        if let Element::Instance { nets, .. } = element {
+            swap(nets, "FB", "VREF");
+        }
+    }
+    let error = signs::check(&amp, &ctrl, &core).unwrap_err().to_string();
+    assert!(error.contains("fast path has a positive DC loop gain"), "{error}");
+
+    let (amp, mut ctrl, core) = loop_cells();
+    for device in ctrl.devices.iter_mut() {
+        swap(&mut device.nets, "FB", "VREF");
+    }
+    let error = signs::check(&amp, &ctrl, &core).unwrap_err().to_string();
+    assert!(error.contains("slow path has a positive DC loop gain"), "{error}");
+}
+
+#[test]
+fn pulldown_from_vin_or_through_its_gate_is_refused() {
+    let (mut amp, ctrl, core) = loop_cells();
+    let pd = amp.devices.iter_mut().find(|d| d.name == "MPD").unwrap();
+    pd.nets = ["VG", "SPD", "VIN", "VIN"].map(str::to_string);
+    let error = signs::check(&amp, &ctrl, &core).unwrap_err().to_string();
+    assert!(error.contains("transient pull-down: MPD has a terminal at VIN"), "{error}");
+
+    let (mut amp, ctrl, core) = loop_cells();
+    let pd = amp.devices.iter_mut().find(|d| d.name == "MPD").unwrap();
+    pd.nets = ["VG", "SPD", "VSS", "VSS"].map(str::to_string);
+    let error = signs::check(&amp, &ctrl, &core).unwrap_err().to_string();
+    assert!(error.contains("transient pull-down has a positive DC loop gain"), "{error}");
+}
+
+// PLAN REVIEW 21 TO 25
+/// The figures of every report line that starts with `prefix`, in nA, after each `word`.
+fn report_values(prefix: &str, words: &[&str]) -> Vec<Vec<f64>> {
+    solved()
+        .report
+        .lines()
+        .filter(|l| l.starts_with(prefix))
+        .map(|line| {
+            words
+                .iter()
+                .map(|word| {
+                    let at = line.find(word).unwrap_or_else(|| panic!("{word:?} not in {line}")) + word.len();
+                    line[at..].trim_start().split(' ').next().unwrap().parse().unwrap()
+                })
+                .collect()
+        })
+        .collect()
+}
+
+#[test]
+fn pulldown_stays_put_on_a_line_step_at_fast_hot() {
+    let steps = report_values("line step 1.3 to 3.3 V at ff 85 C", &["sinks", "before and"]);
+    assert_eq!(steps.len(), 2, "one line each at 50 uA and 1 mA");
+    // Referred to VSS it sees the step only as the rise of its drain, so it never fires
+    let standing_na = mesquite::solver::amplifier::PULLDOWN_STANDING_A * 1e9;
+    for step in steps {
+        assert!(step[1] < 2.0 * standing_na, "{step:?}");
+    }
+}
+
+#[test]
+fn no_load_balance_is_printed_and_held_at_every_corner() {
+    let lines = report_values("no-load balance at", &["stands at", "must give", "nA of"]);
+    assert_eq!(lines.len(), corners::all().len() * 2);
+    for line in &lines {
+        assert!(line[1] <= line[2], "{line:?}");
+        assert!(line[1] > line[0], "the standing sink must enter the balance: {line:?}");
+    }
+
+    let short = transients::Balance { corner: FAST_HOT, vin: 3.3, vg: 2.98, standing_a: 107e-9, needed_a: 126e-9, range_a: 125.9e-9 };
+    let error = transients::check_balance(&short).unwrap_err().to_string();
+    assert!(error.contains("ff 85 C and 3.3 V"), "{error}");
+    assert!(transients::check_balance(&transients::Balance { range_a: 126e-9, ..short }).is_ok());
+}
+
+#[test]
+fn no_load_margin_holds_with_the_doublet_at_slow_cold_and_fast_hot() {
+    for name in ["slow_cold", "fast_hot"] {
+        let corner = solved().prediction.corner.iter().find(|c| c.name == name).unwrap();
+        let none = corner.load.iter().find(|l| l.load_a == 0.0).unwrap();
+        eprintln!("{name} at no load: {:.1} degrees, UGF {:.0} Hz, doublet {:.0} Hz", none.pm_deg, none.ugf_hz, none.doublet_hz);
+        assert!(none.pm_deg >= poles::MARGIN_MIN_DEG);
+        assert!(none.doublet_hz * 5.0 < none.ugf_hz, "the doublet must sit well below the crossing");
+    }
+}
+
+/// The divider alone in ngspice at the typical corner, with the solver's capacitance at FB.
+#[test]
+fn divider_alone_beside_the_solvers_capacitor_across_r1() {
+    let sizing = &solved().sizing;
+    let div = cells::subcircuit("ldo_div", sizing).unwrap().to_spice();
+    let tables = tables();
+    let typical = TYPICAL.passives(&tables).unwrap();
+    let d = sizing.divider.as_ref().unwrap();
+    let c_ff = sizing.capacitors.as_ref().unwrap().feedforward.farad;
+    let c_fb = solved().prediction.fb_capacitance_f;
+    let frequencies = [1e5, 1e6, 2e6, 4e6, 1e7];
+    let run = |with_ff: bool| {
+        let cell = if with_ff { div.clone() } else { div.lines().filter(|l| !l.starts_with("XCFF")).collect::<Vec<_>>().join("\n") + "\n" };
+        let mut deck = format!(".title divider alone\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n{cell}\nVS vsense 0 dc 1.2 ac 1\nXD vsense fb 0 ldo_div\nCFB fb 0 {c_fb:e}\n.control\nset num_threads=1\n");
+        for (k, hz) in frequencies.iter().enumerate() {
+            deck += &format!("ac lin 1 {hz:e} {hz:e}\nlet phase_{k} = 180/pi*cph(v(fb))\nlet gain_{k} = abs(v(fb))\nprint phase_{k}\nprint gain_{k}\n");
+        }
+        deck + ".endc\n.end\n"
+    };
+    let with = hand_run("divider_with", &run(true));
+    let without = hand_run("divider_without", &run(false));
+    for (k, hz) in frequencies.iter().enumerate() {
+        let predicted = divider::transfer(typical, d, c_fb, c_ff, *hz);
+        let phase = with[&format!("phase_{k}")];
+        eprintln!("{hz:e} Hz: ngspice {phase:.3} deg, gain {:.4}; solver {:.3} deg, gain {:.4}; without it {:.3} deg", with[&format!("gain_{k}")], predicted.degrees(), predicted.abs(), without[&format!("phase_{k}")]);
+        assert!((phase - predicted.degrees()).abs() < 0.5, "phase at {hz:e} Hz");
+        close("gain", with[&format!("gain_{k}")], predicted.abs(), 0.01);
+        assert!(phase.abs() <= solved().prediction.feedforward_phase_error_deg + 0.1, "the capacitor across R1 leaves {phase} degrees at {hz:e} Hz");
+    }
+    assert!(without["phase_4"].abs() > 3.0 * with["phase_4"].abs().max(0.5), "the capacitor across R1 does nothing");
+}
+
+// PREDICTIONS BESIDE HAND CALCULATIONS AND SECOND SIMULATIONS
+#[test]
+fn output_pole_by_its_full_expression() {
+    // 1 mS, 0.4 pF at the gate, 100 pF load and 1.5 pF of Cc, evaluated by hand:
+    // 1e-3 * 1.5e-12 / (0.4e-12 * 100e-12 + 1.5e-12 * 100.4e-12) / 2 pi = 1.2527 MHz
+    close("p2", poles::output_pole_hz(1e-3, 0.4e-12, 100e-12, 1.5e-12), 1.2527e6, 0.001);
+    // Without the gate node the pole would read gm / CL, 1.59 MHz, which this must not give
+    assert!(poles::output_pole_hz(1e-3, 0.4e-12, 100e-12, 1.5e-12) < 1.4e6);
+}
+
+#[test]
+fn pass_width_at_slow_cold_beside_one_device() {
+    let tables = tables();
+    let table = SLOW_COLD.pmos(&tables).unwrap();
+    let (vout, vin) = (1.2 - pass::DROPOUT_FALL_V, 1.2 - pass::DROPOUT_FALL_V + 0.2);
+    let width = pass::width_needed(table, vin, vout, pass::VG_FLOOR_V, 1e-3).unwrap();
+    let deck = format!(
+        ".title pass at slow_cold\n.lib cornerMOShv.lib mos_ss\n.temp -20\nVS s 0 {vin}\nVG g 0 {}\nVD d 0 {vout}\nXP d g s s sg13_hv_pmos w={width:.3}u l=0.4u ng=1\n.control\nset num_threads=1\nop\nlet drain_current = abs(i(vd))\nprint drain_current\n.endc\n.end\n",
+        pass::VG_FLOOR_V
+    );
+    close("pass current at the least width", hand_run("pass_slow_cold", &deck)["drain_current"], 1e-3, 0.03);
+
+    // The plan's kit point: 150 um at VIN = 1.39 V and VG = 0 drops 91 mV
+    let dropout = pass::dropout_v(table, 150.0, 1.39 - 0.091, 0.0, 1e-3).unwrap();
+    close("dropout of 150 um with VG at 0 V", dropout, 0.091, 0.06);
+}
+
+/// The committed cells with a source and load, at the typical corner.
+fn regulator_deck(title: &str, load: f64, body: &str) -> String {
+    let root = env!("CARGO_MANIFEST_DIR");
+    let mut cells = String::new();
+    for cell in mesquite::CELLS.iter().chain(cells::CELLS.iter()) {
+        cells += &std::fs::read_to_string(format!("{root}/cells/{cell}.spice")).unwrap();
+    }
+    format!(
+        ".title {title}\n.lib cornerMOShv.lib mos_tt\n.lib cornerRES.lib res_typ\n.lib cornerCAP.lib cap_typ\n.option rshunt=1e11\n{cells}\nVIN vin 0 1.8\nVREF vref 0 0.5\nIBIAS vin ibias 1u\nILOAD vout 0 {load:e}\nxdut vin 0 vout vsense vref ibias ldo\n{body}"
+    )
+}
+
+#[test]
+fn quiescent_current_beside_an_operating_point() {
+    let deck = regulator_deck("quiescent", 0.0, "VSENSE vout vsense 0\n.control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\nlet iq_ua = -1e6*i(vin)\nprint iq_ua\n.endc\n.end\n");
+    let simulated = hand_run("quiescent", &deck)["iq_ua"];
+    let typical = solved().prediction.corner.iter().find(|c| c.name == "typical").unwrap();
+    close("quiescent current", typical.iq_ua, simulated, 0.15);
+}
+
+/// The loop broken at VSENSE: a large inductor closes it for the operating point and opens it
+/// for AC, and a large capacitor injects at VSENSE.
+#[test]
+fn unity_gain_frequency_at_typical_50ua_beside_an_ac_run() {
+    let body = "LB vout vsense 1e9\nCB vsense injection 1\nVAC injection 0 dc 0 ac 1\n.control\nset num_threads=1\noptran 1 1 1 0 0 0\nac dec 100 10 100meg\nlet gain = abs(v(vout)/v(vsense))\nlet phase = 180/pi*cph(-v(vout)/v(vsense))\nlet count = length(gain)\nlet k = 0\nrepeat $&count\n  if gain[k] < 1\n    break\n  end\n  let k = k + 1\nend\nlet ugf_hz = real(frequency[k])\nlet margin_deg = 180 + phase[k]\nprint ugf_hz\nprint margin_deg\n.endc\n.end\n";
+    let run = hand_run("ugf_typical", &regulator_deck("loop", 50e-6, body));
+    let typical = solved().prediction.corner.iter().find(|c| c.name == "typical").unwrap();
+    let predicted = typical.load.iter().find(|l| l.load_a == 50e-6).unwrap();
+    eprintln!("typical, 1.8 V, 50 uA: ngspice {:.0} Hz and {:.1} degrees, solver {:.0} Hz and {:.1} degrees", run["ugf_hz"], run["margin_deg"], predicted.ugf_hz, predicted.pm_deg);
+    let ratio = run["ugf_hz"] / predicted.ugf_hz;
+    assert!(ratio > 1.0 / 1.5 && ratio < 1.5, "unity-gain frequency {ratio:.2} times the prediction");
+}
