@@ -267,3 +267,113 @@ down to 1.40 V (case3/pair_headroom.cir, ss, -20 C). A threshold between 1.33 an
 therefore serves both at that corner. The window is 58 mV wide and must also hold the
 threshold's own spread over corners and mismatch, so the hold is drawn with that window as its
 target, or with hysteresis where the spread does not fit.
+
+The pull-down of case 1 was replaced by the common-gate NMOS of finding 21 below, because a PMOS
+that senses VOUT from VIN also senses every step of the input.
+
+Review of the changed parts
+---------------------------
+
+The plan was changed to carry the fixes of the four cases above and the new locked row
+``load_release_min_v``. A review of the changed parts then raised five more faults, which we
+number 21 to 25 after the first twenty. Three are serious and two are minor, and no limit was
+eased to fix them. "Architecture of mesquite-sizer" carries each fix in its section "Circuit",
+under the transient pull-down, the transient pull-up and start-up, the control section and the
+feedback divider, and the solver's part in its section "Solver". The solver's figures below come
+from ``mesquite size spec/ldo.toml`` and the sign-off figures from the sign-off run on the
+schematic, both at commit 749be53. Findings 21, 22, 24 and 25 are built and covered by the
+solver's tests. Finding 23 is not covered yet, and the bench rows that need the line-step and
+loop benches wait for the next issue.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 25 8 33 30
+
+   * - #
+     - failing case
+     - severity
+     - fix in the design
+     - covered by
+   * - 21
+     - The pull-down of the second review sensed VOUT through a PMOS from VIN, so it saw VIN
+       minus VOUT. On the line step from 1.3 to 3.3 V at fast_hot it sank 76 uA from VG and
+       drove VOUT to about 2.1 V in the review's macro model. The sign check could not see it,
+       because the path from VIN closes no loop.
+     - serious
+     - MPD in ldo_amp is an NMOS with its drain on VG and its gate on PDB, which comes from the
+       replica MPDR in ldo_core. Its source SPD is coupled to VOUT by CPD, a 1 pF cap_cmim, and
+       held near VSS by RPD, about 500 kohm of rhigh. MPDR has its own rhigh source resistor
+       RPDR equal to RPD. No terminal of the pull-down is at VIN.
+     - The solver's sign check refuses by name a pull-down with a terminal at VIN, and it
+       refuses one coupled to VOUT at its gate as a positive loop
+       (``pulldown_from_vin_or_through_its_gate_is_refused``). The solver's line-step case
+       (``pulldown_stays_put_on_a_line_step_at_fast_hot``) steps VIN from 1.3 to 3.3 V at ff
+       85 C. The standing sink goes from 82.2 to 104.3 nA at 50 uA and from 54.7 to 99.9 nA at
+       1 mA, only through the rise of its drain, and stays below twice its standing 80 nA.
+       ``spec:line_step_peak_v`` at fast_hot waits for the line-step bench of the next issue.
+   * - 22
+     - To remove 0.35 pC from VG within the 1 us ramp, the pull-down must stand at about 80 nA,
+       which is close to the 0.1 uA tail floor. At fast_hot, 3.3 V and no load, a 70 nA replica
+       cell pulled VG to 0.08 V and VOUT to 3.3 V in the macro model. The slow path, scaled
+       down to the floor, had too little range to win back the difference.
+     - serious
+     - The solver prints the no-load balance of VG at every corner and temperature of the
+       tables at 1.5 and 3.3 V, 18 lines in all. It reads the standing current of the pull-down
+       from the tables at VG, which gives 82 to 113 nA with the highest, 112.9 nA, at ff,
+       -20 C and 3.3 V. The fixed range of MNX is that worst-corner sink plus 100 nA, set by
+       MNXF mirrored from IBIAS. The solver refuses any corner where the range of MNX falls
+       short.
+     - ``no_load_balance_is_printed_and_held_at_every_corner``, in which a case 0.1 nA short
+       fails. The sign-off run on the schematic at commit 749be53 met
+       ``spec:output_noload_v`` with 1.2000 to 1.2001 V at all three corners and both inputs.
+       It met ``spec:iq_ua`` with at most 3.904 uA, at fast_hot and 3.3 V, and
+       ``spec:iq_ua_mc`` with at most 3.318 uA over 30 samples.
+   * - 23
+     - The line-step bench started from the operating point at 1.3 V, below the lowest release
+       of the start-up hold (1.33 V at slow_cold). The hold was then engaged and the pass off,
+       and the ideal 1 mA load pulled VOUT to -30 V. The peak row passed without testing the
+       exit from dropout.
+     - serious
+     - The plan gives the hold hysteresis, with its falling threshold below 1.3 V at
+       slow_cold, and brings the bench to 1.3 V by a slow ramp down from the corner's supply.
+       Such a hold, with a detector of VIN against VREF, two inverters and a switch from VIN to
+       VG, was drawn in a hand netlist around the solved regulator. With it in, the operating
+       point of ngspice failed at 27 of 36 DC points (three corners, 1.5, 1.8 and 3.3 V, four
+       loads), because source stepping ramps the input through the held state. Without it, all
+       36 converged. The hold is therefore not in the subcircuit yet, and the pending row of
+       ldo_amp says so.
+     - Nothing covers it yet, because the hold is not built and the line-step bench that
+       prints vout_start_v belongs to the next issue. The solver prints 1.307 V as the input at
+       which the pair keeps its tail at slow_cold.
+   * - 24
+     - A control section scaled in proportion to the tail keeps its zero one decade below the
+       unity-gain frequency at no load as well. That is the 3.1 kHz case of the second review
+       again, with 42 degrees of margin.
+     - minor
+     - The tail has a floor of 0.1 uA and a share of 1/50 of the pass current. The control
+       section has a floor of 2 nA, the least current that we mirror, and a share of 0.00296,
+       which gives it 0.15 uA at 50 uA. The solver searches for the control floor that puts the
+       doublet three times further below the unity-gain frequency at no load than at 50 uA. The
+       search ends at its 2 nA bound, because at no load the share of the divider current alone
+       already sets the control current. The predicted doublet therefore sits 8 to 9 times below
+       the unity-gain frequency at no load, short of the 30 times that the plan asks for, and
+       10 to 12 times below from 50 uA up.
+     - ``no_load_margin_holds_with_the_doublet_at_slow_cold_and_fast_hot``, with predicted
+       no-load margins of 55.6 degrees at slow_cold and 64.7 degrees at fast_hot with the
+       doublet. ``spec:pm_noload_deg`` waits for the loop bench of the next issue.
+   * - 25
+     - The capacitor across R1, sized as R2/R1 times the capacitance at FB (0.071 pF), left out
+       about 10 fF at each inner node of the rhigh units. That left 9.9 degrees of phase error
+       at 2 MHz and 23 % less gain at 4 MHz, near the crossover at 1 mA.
+     - minor
+     - The gm/ID tables now hold the capacitance of rhigh to its substrate terminal per area,
+       per perimeter and for its heads, so a unit 1 um by 100 um carries 14.17 fF. The solver
+       computes FB over VSENSE for the ladder of twelve units, with the capacitance of each unit
+       split between its ends and 174 fF at FB, which is the two input gates and 10 fF of
+       wiring. It picks the capacitor across R1 on a 1 fF step for the least phase error from
+       10 kHz to 10 MHz. It chose 155 fF, which leaves 1.5 degrees.
+     - ``divider_alone_beside_the_solvers_capacitor_across_r1`` runs ldo_div alone in an
+       ngspice AC analysis at the typical corner. It agrees with the solver's transfer within
+       0.5 degree and 1 % of gain at 0.1, 1, 2, 4 and 10 MHz, and the run gave the same figures
+       to the printed digits. Without the capacitor the phase at 10 MHz is -98 degrees.
+       ``spec:pm_deg`` at 1 mA waits for the loop bench.
