@@ -24,18 +24,18 @@ pub struct Sizing {
     pub devices: BTreeMap<String, MosSizing>,
 }
 
-/// Currents of the bias network, in A, and its ratios.
+/// Currents of the bias network and its ratios.
 #[derive(Debug, Clone, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct BiasSizing {
-    pub ibias_a: f64,
-    pub tail_floor_a: f64,
+    pub ibias_ua: f64,
+    pub tail_floor_ua: f64,
     pub tail_share: f64,
-    pub control_floor_a: f64,
+    pub control_floor_ua: f64,
     pub control_share: f64,
     pub sink_excess: f64,
-    pub pulldown_standing_a: f64,
-    pub mnx_fixed_range_a: f64,
+    pub pulldown_standing_ua: f64,
+    pub mnx_fixed_range_ua: f64,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize)]
@@ -46,16 +46,16 @@ pub struct DividerSizing {
     pub upper_units: u32,
     pub lower_units: u32,
     pub dummies: u32,
-    pub total_ohm: f64,
+    pub total_kohm: f64,
 }
 
-/// Square cap_cmim units, each of `side_um` and `farad` at the typical corner.
+/// Square cap_cmim units, each of `side_um` and `pf` at the typical corner.
 #[derive(Debug, Clone, Copy, Deserialize, Serialize)]
 #[serde(deny_unknown_fields)]
 pub struct Capacitor {
     pub side_um: f64,
     pub units: u32,
-    pub farad: f64,
+    pub pf: f64,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize)]

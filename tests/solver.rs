@@ -58,7 +58,7 @@ fn solved_design_holds_its_bounds() {
     assert!(s.prediction.half_width_dropout_mv >= pass::HALF_WIDTH_DROPOUT_MIN_MV);
     for corner in &s.prediction.corner {
         for load in &corner.load {
-            assert!(load.pm_deg >= poles::MARGIN_MIN_DEG, "{} {:e}: {}", corner.name, load.load_a, load.pm_deg);
+            assert!(load.pm_deg >= poles::MARGIN_MIN_DEG, "{} {} uA: {}", corner.name, load.load_ua, load.pm_deg);
         }
     }
 }
@@ -172,7 +172,7 @@ fn no_load_balance_is_printed_and_held_at_every_corner() {
 fn no_load_margin_holds_with_the_doublet_at_slow_cold_and_fast_hot() {
     for name in ["slow_cold", "fast_hot"] {
         let corner = solved().prediction.corner.iter().find(|c| c.name == name).unwrap();
-        let none = corner.load.iter().find(|l| l.load_a == 0.0).unwrap();
+        let none = corner.load.iter().find(|l| l.load_ua == 0.0).unwrap();
         eprintln!("{name} at no load: {:.1} degrees, UGF {:.0} Hz, doublet {:.0} Hz", none.pm_deg, none.ugf_hz, none.doublet_hz);
         assert!(none.pm_deg >= poles::MARGIN_MIN_DEG);
         assert!(none.doublet_hz * 5.0 < none.ugf_hz, "the doublet must sit well below the crossing");
@@ -187,8 +187,8 @@ fn divider_alone_beside_the_solvers_capacitor_across_r1() {
     let tables = tables();
     let typical = TYPICAL.passives(&tables).unwrap();
     let d = sizing.divider.as_ref().unwrap();
-    let c_ff = sizing.capacitors.as_ref().unwrap().feedforward.farad;
-    let c_fb = solved().prediction.fb_capacitance_f;
+    let c_ff = sizing.capacitors.as_ref().unwrap().feedforward.pf * 1e-12;
+    let c_fb = solved().prediction.fb_capacitance_ff * 1e-15;
     let frequencies = [1e5, 1e6, 2e6, 4e6, 1e7];
     let run = |with_ff: bool| {
         let cell = if with_ff { div.clone() } else { div.lines().filter(|l| !l.starts_with("XCFF")).collect::<Vec<_>>().join("\n") + "\n" };
@@ -265,7 +265,7 @@ fn unity_gain_frequency_at_typical_50ua_beside_an_ac_run() {
     let body = "LB vout vsense 1e9\nCB vsense injection 1\nVAC injection 0 dc 0 ac 1\n.control\nset num_threads=1\noptran 1 1 1 0 0 0\nac dec 100 10 100meg\nlet gain = abs(v(vout)/v(vsense))\nlet phase = 180/pi*cph(-v(vout)/v(vsense))\nlet count = length(gain)\nlet k = 0\nrepeat $&count\n  if gain[k] < 1\n    break\n  end\n  let k = k + 1\nend\nlet ugf_hz = real(frequency[k])\nlet margin_deg = 180 + phase[k]\nprint ugf_hz\nprint margin_deg\n.endc\n.end\n";
     let run = hand_run("ugf_typical", &regulator_deck("loop", 50e-6, body));
     let typical = solved().prediction.corner.iter().find(|c| c.name == "typical").unwrap();
-    let predicted = typical.load.iter().find(|l| l.load_a == 50e-6).unwrap();
+    let predicted = typical.load.iter().find(|l| l.load_ua == 50.0).unwrap();
     eprintln!("typical, 1.8 V, 50 uA: ngspice {:.0} Hz and {:.1} degrees, solver {:.0} Hz and {:.1} degrees", run["ugf_hz"], run["margin_deg"], predicted.ugf_hz, predicted.pm_deg);
     let ratio = run["ugf_hz"] / predicted.ugf_hz;
     assert!(ratio > 1.0 / 1.5 && ratio < 1.5, "unity-gain frequency {ratio:.2} times the prediction");

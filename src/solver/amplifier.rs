@@ -1,5 +1,5 @@
 use super::corners::TYPICAL;
-use super::device::{mos, scaled, width_for};
+use super::device::{figure, mos, scaled, width_for};
 use crate::lookup::Tables;
 use crate::sizing::{BiasSizing, MosSizing, PairSizing};
 use anyhow::Result;
@@ -90,14 +90,14 @@ impl Bias {
 
     pub fn sizing(&self) -> BiasSizing {
         BiasSizing {
-            ibias_a: self.ibias,
-            tail_floor_a: self.tail_floor,
-            tail_share: TAIL_SHARE,
-            control_floor_a: self.control_floor,
-            control_share: self.control_share,
+            ibias_ua: figure(self.ibias * 1e6),
+            tail_floor_ua: figure(self.tail_floor * 1e6),
+            tail_share: figure(TAIL_SHARE),
+            control_floor_ua: figure(self.control_floor * 1e6),
+            control_share: figure(self.control_share),
             sink_excess: SINK_EXCESS,
-            pulldown_standing_a: PULLDOWN_STANDING_A,
-            mnx_fixed_range_a: self.mnx_fixed,
+            pulldown_standing_ua: figure(PULLDOWN_STANDING_A * 1e6),
+            mnx_fixed_range_ua: figure(self.mnx_fixed * 1e6),
         }
     }
 }

@@ -60,6 +60,15 @@ pub fn scaled(base: MosSizing, ratio: f64) -> MosSizing {
     }
 }
 
+/// A figure for the written files, to four significant digits.
+pub fn figure(value: f64) -> f64 {
+    if value == 0.0 || !value.is_finite() {
+        return value;
+    }
+    let scale = 10f64.powi(3 - value.abs().log10().floor() as i32);
+    (value * scale).round() / scale
+}
+
 pub fn round(value: f64) -> f64 {
     (value * 1000.0).round() / 1000.0
 }

@@ -64,7 +64,7 @@ pub fn solve(tables: &Tables, vref: f64, vout: f64) -> Result<DividerStep> {
             upper_units: upper,
             lower_units: lower,
             dummies: DUMMIES,
-            total_ohm: count * typical.rhigh_ohm(UNIT_WIDTH_UM, unit_length_um),
+            total_kohm: super::device::figure(count * typical.rhigh_ohm(UNIT_WIDTH_UM, unit_length_um) / 1e3),
         },
         worst,
         current_a,

@@ -40,7 +40,7 @@ pub const CONTROL_FLOOR_MIN_A: f64 = 2e-9;
 
 #[derive(Serialize)]
 pub struct LoadPrediction {
-    pub load_a: f64,
+    pub load_ua: f64,
     pub ugf_hz: f64,
     pub pm_deg: f64,
     pub output_pole_hz: f64,
@@ -65,7 +65,7 @@ pub struct CornerPrediction {
 #[derive(Serialize)]
 pub struct Prediction {
     pub corner: Vec<CornerPrediction>,
-    pub fb_capacitance_f: f64,
+    pub fb_capacitance_ff: f64,
     pub feedforward_phase_error_deg: f64,
     pub half_width_dropout_mv: f64,
     pub loop_gain_db: f64,
@@ -91,7 +91,7 @@ pub fn square_side(p: &Passives, farad: f64) -> f64 {
 
 fn capacitor(p: &Passives, farad: f64, units: u32) -> Capacitor {
     let side = device::round(square_side(p, farad));
-    Capacitor { side_um: side, units, farad: p.cmim_f(side, side) }
+    Capacitor { side_um: side, units, pf: device::figure(p.cmim_f(side, side) * 1e12) }
 }
 
 /// Every loop point that the margin must hold at: each corner of the tables at each input and load.
@@ -143,7 +143,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
         d.lower_units,
         d.unit_width_um,
         d.unit_length_um,
-        d.total_ohm / 1e6,
+        d.total_kohm / 1e3,
         divider.worst.name()
     );
     let divider_current = |corner: Corner| -> f64 {
@@ -366,12 +366,12 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
             let f = l.figures()?;
             let m = poles::margin(&l, &f, cc, cm)?;
             load_list.push(LoadPrediction {
-                load_a: load,
-                ugf_hz: m.ugf_hz,
-                pm_deg: m.pm_deg,
-                output_pole_hz: m.output_pole_hz,
-                doublet_hz: m.doublet_hz,
-                dc_gain_db: m.dc_gain_db,
+                load_ua: load * 1e6,
+                ugf_hz: device::figure(m.ugf_hz),
+                pm_deg: device::figure(m.pm_deg),
+                output_pole_hz: device::figure(m.output_pole_hz),
+                doublet_hz: device::figure(m.doublet_hz),
+                dc_gain_db: device::figure(m.dc_gain_db),
             });
             let _ = writeln!(
                 out,
@@ -402,11 +402,11 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
             process: corner.process.to_string(),
             temp: corner.temp,
             vin,
-            dropout_mv,
-            iq_ua,
-            undershoot_mv: step.undershoot_mv,
-            release_peak_v: step.release_peak_v,
-            startup_peak_v,
+            dropout_mv: device::figure(dropout_mv),
+            iq_ua: device::figure(iq_ua),
+            undershoot_mv: device::figure(step.undershoot_mv),
+            release_peak_v: device::figure(step.release_peak_v),
+            startup_peak_v: device::figure(startup_peak_v),
             load: load_list,
         });
     }
@@ -434,14 +434,14 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
 
     let prediction = Prediction {
         corner: predicted,
-        fb_capacitance_f: f.c_fb,
-        feedforward_phase_error_deg: error,
-        half_width_dropout_mv: pass.half_width_dropout_mv,
-        loop_gain_db: s.loop_gain_db,
-        vout_per_vref: s.vout_per_vref,
-        vout_per_tail_mv_per_ua: s.vout_per_tail_mv_per_ua,
-        line_mv_per_v: s.line_mv_per_v,
-        load_mv_per_ma: s.load_mv_per_ma,
+        fb_capacitance_ff: device::figure(f.c_fb * 1e15),
+        feedforward_phase_error_deg: device::figure(error),
+        half_width_dropout_mv: device::figure(pass.half_width_dropout_mv),
+        loop_gain_db: device::figure(s.loop_gain_db),
+        vout_per_vref: device::figure(s.vout_per_vref),
+        vout_per_tail_mv_per_ua: device::figure(s.vout_per_tail_mv_per_ua),
+        line_mv_per_v: device::figure(s.line_mv_per_v),
+        load_mv_per_ma: device::figure(s.load_mv_per_ma),
     };
     Ok(Solution { sizing, prediction, report: out })
 }

@@ -10,11 +10,11 @@ Telemetry System for Small Animals" (section III.B.2).
 
 | step | state |
 | --- | --- |
+| `mesquite size spec/ldo.toml` | checks the specification against the locked limits, reads every table and sizes the whole regulator from the corner with the least margin; writes build/ldo/sizing.toml and build/ldo/prediction.toml and prints each step |
 | `mesquite layout` | draws `ldo_pass`, the pass array with its sense finger, and `ldo_pair`, the error pair in common centroid inside its guard ring, into build/gds/ |
-| `mesquite netlist` | writes the subcircuit of each drawn cell, with the sizes that the layout holds |
+| `mesquite netlist` | writes the subcircuit of every cell of the regulator from the sizing: the two drawn cells as their layouts hold them, then ldo_amp, ldo_ctrl, ldo_div, ldo_cout, ldo_core and ldo |
 | `mesquite layout --cell sample_hv_nmos` | draws a sample of the multi-finger thick-oxide transistor generator, which the amplifier cells will use |
 | `mesquite tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at three corners and three temperatures, and rhigh and cap_cmim at the same corners, into tests/cases/tables/, as the note "gm/ID tables" describes |
-| `mesquite size spec/ldo.toml` | reads the specification, checks every row against the locked limits, reads every table, then stops: the solver is not built yet |
 | `mesquite merge`, `lef`, `veriloga`, `datasheet`, `compare` | not built yet; each says so and exits non-zero |
 
 The specification, spec/ldo.toml, repeats every row of signoff/ldo.limits.toml with its limit and
@@ -22,7 +22,9 @@ conditions, and adds the load, input and temperature ranges and the design input
 current and the output capacitor). A row that differs from the locked one stops the tool with a
 message that names it.
 
-Sizes come from sizing/provisional.toml until the solver writes its own. signoff/pending lists
+signoff judges the regulator on its schematic until its layout exists. The DC rows (output,
+dropout, quiescent current and line regulation, each at the three corners and over mismatch)
+are measured by benches/dc.sp, benches/dropout.sp and benches/line.sp. signoff/pending lists
 every row, cell, part and fault of the specification that is not built or not met yet.
 
 ## Commands
@@ -31,12 +33,15 @@ every row, cell, part and fault of the specification that is not built or not me
 | --- | --- |
 | `make` | builds the tool, draws every view from source and runs `signoff run signoff/ldo.toml` |
 | `make tables` | builds the gm/ID tables from nothing with ngspice, one run per table on every core |
+| `make size` | sizes the regulator into build/ldo/, building the tables first when they are missing |
 | `make test` | builds the tables, runs the tool's own tests, then the generator samples, the same views, the guard-ring check and the whole sign-off run; fails when any of them fails or signoff says FAIL or ERROR |
 | `make netlists` | rewrites the committed subcircuits in cells/ after a change of sizes or generators |
 | `make guard-ring` | runs our guard-ring check on ldo_pair, which fails when the n-tap ring around the pair is missing, open or outside the pair's well |
 | `make samples` | draws the generator samples and runs signoff's DRC, LVS and extraction on them alone |
 
 CI runs `bash .ci/run`, which installs what it needs, calls `make test` and prints the open items.
+Its last lines give the wall time, signoff's verdict on ldo and the count of the tool's own tests
+that passed and failed.
 
 ## Tools the project needs
 
