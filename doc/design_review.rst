@@ -281,7 +281,8 @@ eased to fix them. "Architecture of mesquite-sizer" carries each fix in its sect
 under the transient pull-down, the transient pull-up and start-up, the control section and the
 feedback divider, and the solver's part in its section "Solver". The solver's figures below come
 from ``mesquite size spec/ldo.toml`` and the sign-off figures from the sign-off run on the
-schematic, both at commit 749be53. Findings 21, 22, 24 and 25 are built and covered by the
+schematic, both at commit 749be53, and the figure of finding 23 from ``make -C studies/hold``
+on the same committed cells. Findings 21, 22, 24 and 25 are built and covered by the
 solver's tests. Finding 23 is not covered yet, and the bench rows that need the line-step and
 loop benches wait for the next issue.
 
@@ -337,11 +338,11 @@ loop benches wait for the next issue.
      - The plan gives the hold hysteresis, with its falling threshold below 1.3 V at
        slow_cold, and brings the bench to 1.3 V by a slow ramp down from the corner's supply.
        Such a hold, with a detector of VIN against VREF, two inverters and a switch from VIN to
-       VG, was drawn in a hand netlist around the solved regulator. With it in, the operating
-       point of ngspice failed at 27 of 36 DC points (three corners, 1.5, 1.8 and 3.3 V, four
-       loads), because source stepping ramps the input through the held state. Without it, all
-       36 converged. The hold is therefore not in the subcircuit yet, and the pending row of
-       ldo_amp says so.
+       VG, was drawn by hand around the committed cells (studies/hold, ``make -C studies/hold``).
+       With it in, the operating point of ngspice failed at 28 of 36 DC points (three corners,
+       1.5, 1.8 and 3.3 V, four loads), because source stepping ramps the input through the
+       held state. Without it, all 36 converged. The hold is therefore not in the subcircuit
+       yet, and the pending row of ldo_amp says so.
      - Nothing covers it yet, because the hold is not built and the line-step bench that
        prints vout_start_v belongs to the next issue. The solver prints 1.307 V as the input at
        which the pair keeps its tail at slow_cold.

@@ -339,7 +339,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
         );
     }
 
-    // DOUBLET
+    // LOOP AT THE TYPICAL CORNER
     let reference = poles::Loop {
         tables,
         corner: TYPICAL,
@@ -362,7 +362,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
     for (name, corner, vin) in SPECIFIED {
         let mut load_list = Vec::new();
         for load in LOADS_A {
-            let l = poles::Loop { corner, vin, load_a: load, ..reference_clone(&reference) };
+            let l = poles::Loop { corner, vin, load_a: load, ..reference };
             let f = l.figures()?;
             let m = poles::margin(&l, &f, cc, cm)?;
             load_list.push(LoadPrediction {
@@ -385,9 +385,9 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
             );
         }
         let dropout_mv = pass.dropout_mv.iter().find(|(c, _)| *c == corner).map(|(_, v)| *v).unwrap();
-        let f0 = poles::Loop { corner, vin, load_a: 0.0, ..reference_clone(&reference) }.figures()?;
+        let f0 = poles::Loop { corner, vin, load_a: 0.0, ..reference }.figures()?;
         let iq_ua = quiescent(&bias, f0.divider_current, pass.width_um, vin, corner, tables, &pulldown, vout)? * 1e6;
-        let heavy_loop = poles::Loop { corner, vin, load_a: heavy, ..reference_clone(&reference) }.figures()?;
+        let heavy_loop = poles::Loop { corner, vin, load_a: heavy, ..reference }.figures()?;
         let step = transients::load_step(tables, corner, &bias, pass.width_um, vin, vout, light, heavy, heavy_loop.c_gate, cc)?;
         let startup_peak_v = (headroom - dropout_mv / 1000.0).min(vin).max(vout);
         let _ = writeln!(
@@ -413,7 +413,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
     let _ = writeln!(out, "start-up: the pair keeps its tail from {headroom:.3} V at slow_cold; the hold is sized but not in the subcircuit");
 
     // SENSITIVITIES
-    let typical_loop = poles::Loop { load_a: light, ..reference_clone(&reference) };
+    let typical_loop = poles::Loop { load_a: light, ..reference };
     let f = typical_loop.figures()?;
     let control_gain = control_gain(tables, &sizing, &bias, light + f.divider_current)?;
     let gds_pass = {
@@ -444,10 +444,6 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
         load_mv_per_ma: device::figure(s.load_mv_per_ma),
     };
     Ok(Solution { sizing, prediction, report: out })
-}
-
-fn reference_clone<'a>(l: &poles::Loop<'a>) -> poles::Loop<'a> {
-    poles::Loop { ..*l }
 }
 
 /// The control section's DC gain: each stage's gm/gds at its current.

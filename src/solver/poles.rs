@@ -20,6 +20,7 @@ pub const MARGIN_MIN_DEG: f64 = 55.0;
 pub const DOUBLET_RATIO: f64 = 10.0;
 
 /// What the loop needs from the sized circuit at one corner and one load.
+#[derive(Clone, Copy)]
 pub struct Loop<'a> {
     pub tables: &'a Tables,
     pub corner: Corner,
