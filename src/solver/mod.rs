@@ -107,6 +107,36 @@ fn points() -> Vec<(Corner, f64, f64)> {
     list
 }
 
+/// What every loop of one solution shares: the tables, the targets, the pass and the divider.
+struct Fixed<'a> {
+    tables: &'a Tables,
+    vout: f64,
+    vref: f64,
+    cout: f64,
+    pass_width_um: f64,
+    divider: &'a crate::sizing::DividerSizing,
+}
+
+impl<'a> Fixed<'a> {
+    fn loop_at(&self, amp: &'a amplifier::AmplifierStep, bias: Bias, corner: Corner, vin: f64, load: f64, feedforward: f64) -> poles::Loop<'a> {
+        poles::Loop {
+            tables: self.tables,
+            corner,
+            vin,
+            vout: self.vout,
+            vref: self.vref,
+            load_a: load,
+            cout_f: self.cout,
+            pass_width_um: self.pass_width_um,
+            pair_width_um: amp.pair.finger_width_um * amplifier::PAIR_FINGERS,
+            divider: self.divider,
+            feedforward_f: feedforward,
+            devices: &amp.devices,
+            bias,
+        }
+    }
+}
+
 pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
     let mut out = String::new();
     let vout = spec.output_target_v()?;
@@ -151,6 +181,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
     };
 
     // BIAS FLOOR, CC AND CM
+    let fixed = Fixed { tables, vout, vref, cout, pass_width_um: pass.width_um, divider: d };
     let mut chosen = None;
     for floor in TAIL_FLOORS_A {
         let mut bias = Bias::with_control_share(floor, spec.design.ibias_a, light);
@@ -168,24 +199,8 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
         // unity-gain frequency at no load than at 50 uA (plan review 24)
         let spread = |bias: &Bias| -> Result<f64> {
             let amp = amplifier::solve(tables, bias, pass.width_um, pass::SENSE_UM, light, heavy)?;
-            let pair_width = amp.pair.finger_width_um * amplifier::PAIR_FINGERS;
             let ratio = |load: f64| -> Result<f64> {
-                let l = poles::Loop {
-                    tables,
-                    corner: TYPICAL,
-                    vin: 1.8,
-                    vout,
-                    vref,
-                    load_a: load,
-                    cout_f: cout,
-                    pass_width_um: pass.width_um,
-                    pair_width_um: pair_width,
-                    divider: d,
-                    feedforward_f: 0.0,
-                    devices: &amp.devices,
-                    bias: *bias,
-                };
-                let f = l.figures()?;
+                let f = fixed.loop_at(&amp, *bias, TYPICAL, 1.8, load, 0.0).figures()?;
                 Ok(f.gm_control * f.gm_mnx / (f.gm_pair * f.gm_pair))
             };
             Ok(ratio(light)? / ratio(0.0)?)
@@ -201,23 +216,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
         }
         bias = bias.with_control_floor((0.5 * (low + high)).exp(), light);
         let amp = amplifier::solve(tables, &bias, pass.width_um, pass::SENSE_UM, light, heavy)?;
-        let pair_width = amp.pair.finger_width_um * amplifier::PAIR_FINGERS;
-
-        let loop_at = |corner: Corner, vin: f64, load: f64, feedforward: f64| poles::Loop {
-            tables,
-            corner,
-            vin,
-            vout,
-            vref,
-            load_a: load,
-            cout_f: cout,
-            pass_width_um: pass.width_um,
-            pair_width_um: pair_width,
-            divider: d,
-            feedforward_f: feedforward,
-            devices: &amp.devices,
-            bias,
-        };
+        let loop_at = |corner: Corner, vin: f64, load: f64, feedforward: f64| fixed.loop_at(&amp, bias, corner, vin, load, feedforward);
         let c_fb = loop_at(TYPICAL, 1.8, light, 0.0).figures()?.c_fb;
         let (feedforward, error) = divider::feedforward(typical, d, c_fb);
 
@@ -340,21 +339,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
     }
 
     // LOOP AT THE TYPICAL CORNER
-    let reference = poles::Loop {
-        tables,
-        corner: TYPICAL,
-        vin: 1.8,
-        vout,
-        vref,
-        load_a: 0.0,
-        cout_f: cout,
-        pass_width_um: pass.width_um,
-        pair_width_um: pair_width,
-        divider: d,
-        feedforward_f: feedforward,
-        devices: &amp.devices,
-        bias,
-    };
+    let reference = fixed.loop_at(&amp, bias, TYPICAL, 1.8, 0.0, feedforward);
 
     // PREDICTIONS AT THE SPECIFICATION'S CORNERS
     let mut predicted = Vec::new();
@@ -410,7 +395,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
             load: load_list,
         });
     }
-    let _ = writeln!(out, "start-up: the pair keeps its tail from {headroom:.3} V at slow_cold; the hold is sized but not in the subcircuit");
+    let _ = writeln!(out, "start-up: the pair keeps its tail from {headroom:.3} V at slow_cold; the start-up hold is not built yet");
 
     // SENSITIVITIES
     let typical_loop = poles::Loop { load_a: light, ..reference };
