@@ -1,0 +1,96 @@
+# The regulator at transistor level
+
+The regulator is sized by `mesquite size spec/ldo.toml` and written by `mesquite netlist` into
+eight subcircuits in cells/. Every device is a kit sg13_hv_nmos, sg13_hv_pmos, rhigh or
+cap_cmim, and no cell holds an ideal element. This note gives the cells, the solver's steps and
+what the schematic measures today. The plan behind it is "Architecture of mesquite-sizer",
+sections "The regulator" and "Solver".
+
+## Cells
+
+| cell | ports | content |
+| --- | --- | --- |
+| ldo | VIN VSS VOUT VSENSE VREF IBIAS | ldo_core and ldo_cout |
+| ldo_core | VIN VSS VOUT VSENSE VREF IBIAS | the four cells below, Cc from VOUT to VG, and the bias: the IBIAS diode, the sense diode, the sum node of the load-tracking bias, the cascode biases, the control section's bias, the pull-down's replica and the clamp's bias |
+| ldo_pass | VIN VG VOUT SENSE | the pass MP and the sense finger MS, drawn |
+| ldo_amp | VIN VSS VG FB VREF VOUT D1 PB NB NBC PBC PDB | tail MT, ldo_pair, folding sinks MN1 and MN2, NMOS cascodes, cascoded PMOS mirror MP1 and MP2, the class-AB pull-up MPU with its level shift, and the transient pull-down MPD with its coupling capacitor and source resistor |
+| ldo_pair | TAIL INN INP D1 D2 VSS | MD1 and MD2 in common centroid with dummies, drawn |
+| ldo_ctrl | VIN VSS FB VREF D1 PC NB IBIAS CLB | the two-stage Miller control section with Cm, MNX and its current limit, and the clamp MCLP of the control output |
+| ldo_div | VSENSE FB VSS | seven rhigh units from VSENSE to FB, five to VSS, a dummy at each end, and the capacitor across R1 |
+| ldo_cout | VOUT VSS | 13 cap_cmim units |
+
+FB drives MD1, whose branch feeds the mirror's diode, so a rise of VOUT raises VG. The control
+section's non-inverting input is FB, and MNX adds current into the same diode. Cc joins VOUT and
+VG, and the pull-down's source is coupled to VOUT. The solver reads these four signs from the
+subcircuits before it writes anything, and refuses a positive one by the name of its path.
+
+## Solver
+
+The solver evaluates every figure at the nine corners and temperatures of the tables and sizes
+from the corner with the least margin.
+
+- **Pass.** The least width that carries 1 mA at 200 mV with VG at 0.1 V, at the corner that
+  needs the most, times the width that a floor 0.1 V higher would need over it. The margin
+  stays under 1.6 and the half-width design must drop at least 230 mV.
+- **Divider.** 7 : 5 from VREF and VOUT in units 1 um wide, long enough that the divider draws at
+  most 1.6 uA at its lowest sheet resistance. The capacitor across R1 is the one that flattens
+  FB over VSENSE best from 10 kHz to 10 MHz, with each unit's capacitance to its substrate and
+  the capacitance at FB.
+- **Amplifier and bias.** The pair at gm/ID 20 at 50 uA, current sources at gm/ID 10 and
+  cascodes at 15 for the largest current each carries, on the typical tables.
+- **Control section.** 0.15 uA at 50 uA, its floor searched so that the doublet sits further
+  below the unity-gain frequency at no load than at 50 uA.
+- **Loop.** The tail floor and Cc are searched so that the predicted margin is at least 55
+  degrees at every corner, both inputs and all four loads, and Cm puts the doublet one decade
+  below the unity-gain frequency at 50 uA.
+- **Checks.** The no-load balance of VG with the pull-down's standing sink at every corner, and
+  the pull-down on a line step from 1.3 to 3.3 V at fast_hot.
+
+| item | solved value |
+| --- | --- |
+| pass | 13 fingers of 10 um, L = 0.4 um, beside a 2 um sense finger |
+| pair | 8 fingers of 3.6 um each side, L = 2 um |
+| divider | 12 units of 1 um by 64.4 um, 1.144 Mohm at the typical corner |
+| tail | 0.1 uA floor plus 1/50 of the pass current |
+| control section | 2 nA floor plus 0.00296 of the pass current |
+| Cc, Cm | 5.30 pF, 7.48 pF |
+| capacitor across R1 | 155 fF, for 174 fF at FB |
+| pull-down | 80 nA standing, 1 pF coupling, about 500 kohm to VSS |
+| output capacitor | 13 units of 7.69 pF |
+
+These come from `mesquite size spec/ldo.toml` at commit 7afbf9b. It takes about 6 s on one
+core, against 1.2 s for the tables on eight workers and 3.1 s on two.
+
+## Simulation set-up
+
+signoff/ldo.toml gives every simulation 100 Gohm from each node to ground (`rshunt`). Without
+it, Newton, gmin and source stepping all failed at -20 C, where some nodes are held only by
+junction leakage. It adds at most 33 pA to a node, against the smallest branch current of 2 nA.
+The operating point by transient is switched off, because it stopped before the slow nodes had
+settled, and its figures would have read as a solved operating point.
+
+## Measured on the schematic
+
+`signoff sim signoff/ldo.toml dc dropout line --schematic` at commit 7afbf9b gave these figures.
+The mismatch columns are 30 fixed-seed samples at the typical corner.
+
+| figure | typical | slow_cold | fast_hot | over mismatch | limit |
+| --- | --- | --- | --- | --- | --- |
+| VOUT at 50 uA and 1 mA, 1.5 and 3.3 V (V) | 1.2000 to 1.2001 | 1.2000 to 1.2001 | 1.2000 to 1.2001 | 1.1863 to 1.2137 | 1.15 to 1.25 |
+| VOUT at no load (V) | 1.2000 | 1.2001 | 1.2000 | | 1.15 to 1.25 |
+| dropout at 1 mA (mV) | 140.2 | 165.4 | 124.2 | 136.0 to 145.6 | at most 200 |
+| quiescent current, 1.5 and 3.3 V (uA) | 3.04, 3.20 | 2.66, 2.81 | 3.72, 3.90 | 3.13 to 3.32 at 3.3 V | at most 15 |
+| line regulation at 1 mA (mV/V) | 0.022 | 0.076 | 0.012 | 0.017 to 0.099 | at most 15 |
+
+The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent current of 3.06,
+2.72 and 3.70 uA at the three corners, each at the corner's own input.
+
+## Not built yet
+
+- The start-up hold. A hand-drawn hold with hysteresis around these cells made ngspice's
+  operating point fail at 28 of 36 DC points, because source stepping ramps the input through
+  the held state (studies/hold). It stays out of ldo_amp until a hold exists that the
+  operating point can pass.
+- The load-step, line-step, loop, PSRR and start-up benches, and with them every AC and
+  transient row.
+- The layouts of every cell but ldo_pass and ldo_pair.
