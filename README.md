@@ -26,8 +26,8 @@ signoff judges the regulator on its schematic until its layout exists. The DC ro
 dropout, quiescent current and line regulation, each at the three corners and over mismatch)
 are measured by benches/dc.sp, benches/dropout.sp and benches/line.sp, and the note "The
 regulator at transistor level" gives the cells, the solver's steps and these figures.
-signoff/pending lists
-every row, cell, part and fault of the specification that is not built or not met yet.
+signoff/pending lists every row, cell, part and fault of the specification that is not built or
+not met yet.
 
 ## Commands
 
