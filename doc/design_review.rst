@@ -338,7 +338,7 @@ loop benches wait for the next issue.
      - The plan gives the hold hysteresis, with its falling threshold below 1.3 V at
        slow_cold, and brings the bench to 1.3 V by a slow ramp down from the corner's supply.
        Such a hold, with a detector of VIN against VREF, two inverters and a switch from VIN to
-       VG, was drawn by hand around the committed cells (studies/hold, ``make -C studies/hold``).
+       VG, was written as a SPICE subcircuit around the committed cells (studies/hold, ``make -C studies/hold``).
        With it in, the operating point of ngspice failed at 28 of 36 DC points (three corners,
        1.5, 1.8 and 3.3 V, four loads), because source stepping ramps the input through the
        held state. Without it, all 36 converged. The hold is therefore not in the subcircuit

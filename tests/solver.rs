@@ -214,7 +214,7 @@ fn divider_alone_beside_the_solvers_capacitor_across_r1() {
 // PREDICTIONS BESIDE HAND CALCULATIONS AND SECOND SIMULATIONS
 #[test]
 fn output_pole_by_its_full_expression() {
-    // 1 mS, 0.4 pF at the gate, 100 pF load and 1.5 pF of Cc, evaluated by hand:
+    // 1 mS, 0.4 pF at the gate, 100 pF load and 1.5 pF of Cc, worked out on paper:
     // 1e-3 * 1.5e-12 / (0.4e-12 * 100e-12 + 1.5e-12 * 100.4e-12) / 2 pi = 1.2527 MHz
     close("p2", poles::output_pole_hz(1e-3, 0.4e-12, 100e-12, 1.5e-12), 1.2527e6, 0.001);
     // Without the gate node the pole would read gm / CL, 1.59 MHz, which this must not give

@@ -10,16 +10,22 @@ pub const WIDTH_MIN_UM: f64 = 0.5;
 /// on the table, which is monotonic in VGS.
 pub fn vgs_for_current(table: &Table, w_um: f64, l_um: f64, id: f64, vds: f64) -> Result<f64> {
     let current = |vgs: f64| -> Result<f64> { Ok(table.at(vgs, vds, l_um)?.id_per_w * w_um) };
-    let (mut low, mut high) = (0.0, crate::tables::GATE_MAX_V);
+    let (low, high) = (0.0, crate::tables::GATE_MAX_V);
     if current(high)? < id {
         bail!("{w_um} um by {l_um} um can't carry {id:e} A at VDS = {vds} V within the table");
     }
     if current(low)? > id {
         return Ok(low);
     }
+    rising_root(low, high, |v| Ok(current(v)? - id))
+}
+
+/// Where a rising function of one variable crosses zero between `low` and `high`, which must
+/// bracket it, by 60 halvings.
+pub fn rising_root(mut low: f64, mut high: f64, f: impl Fn(f64) -> Result<f64>) -> Result<f64> {
     for _ in 0..60 {
         let middle = 0.5 * (low + high);
-        if current(middle)? < id {
+        if f(middle)? < 0.0 {
             low = middle;
         } else {
             high = middle;

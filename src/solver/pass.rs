@@ -42,22 +42,14 @@ pub fn width_needed(table: &Table, vin: f64, vout: f64, vg: f64, load: f64) -> R
 /// gate at `vg`, by bisection between 50 mV and 1.5 V of source-drain voltage.
 pub fn dropout_v(table: &Table, width_um: f64, vout: f64, vg: f64, load: f64) -> Result<f64> {
     let current = |vsd: f64| -> Result<f64> { Ok(table.at(vout + vsd - vg, vsd, LENGTH_UM)?.id_per_w * width_um) };
-    let (mut low, mut high) = (0.05, 1.5);
+    let (low, high) = (0.05, 1.5);
     if current(low)? >= load {
         return Ok(low);
     }
     if current(high)? < load {
         bail!("{width_um} um can't carry {load:e} A with less than {high} V across it");
     }
-    for _ in 0..60 {
-        let middle = 0.5 * (low + high);
-        if current(middle)? < load {
-            low = middle;
-        } else {
-            high = middle;
-        }
-    }
-    Ok(0.5 * (low + high))
+    super::device::rising_root(low, high, |vsd| Ok(current(vsd)? - load))
 }
 
 pub fn solve(tables: &Tables, output_v: f64, dropout_limit_mv: f64, load: f64) -> Result<PassStep> {

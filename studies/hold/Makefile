@@ -4,7 +4,7 @@ JOBS ?= 2
 
 .PHONY: all clean
 
-# The committed cells with and without the hand-drawn hold, at three corners, three inputs and
+# The committed cells with and without the hold of hold.spice, at three corners, three inputs and
 # four loads each.
 all:
 	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) ./points.sh $(RUNS) without

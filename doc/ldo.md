@@ -87,7 +87,7 @@ The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent curr
 
 ## Not built yet
 
-- The start-up hold. A hand-drawn hold with hysteresis around these cells made ngspice's
+- The start-up hold. A hold with hysteresis, written as SPICE around these cells, made ngspice's
   operating point fail at 28 of 36 DC points, because source stepping ramps the input through
   the held state (studies/hold). It stays out of ldo_amp until a hold exists that the
   operating point can pass.

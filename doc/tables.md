@@ -82,7 +82,7 @@ Figures from `make tables` at commit b8f145f, the same in all nine tables:
 They equal the model card's ca and cp, lhead times ca, and lhead times 2 cp. The model has no
 corner or temperature term for this capacitance. A 1 um by 100 um unit comes to 14.17 fF.
 
-We checked the form by hand on units that the table does not run, in ngspice at res_typ 27 C,
+We checked the form on units that the table does not run, with runs of ngspice at res_typ 27 C,
 res_wcs -20 C and res_bcs 85 C. An 8 um square gave 7.2222 fF and a 0.5 um by 150 um unit
 14.3567 fF at all three, and the table's form gives the same to the printed digits. Area and
 perimeter alone, solved from the two 20 um long units, would miss these by -5.4 % and +3.7 %, and
