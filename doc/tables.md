@@ -109,7 +109,9 @@ columns and the signs rather than the model. The second is the error of the inte
 
 `mesquite tables` makes 27 ngspice runs, 18 transistor sweeps and 9 passive runs. On this
 machine (8 cores) they took 1.1 to 1.2 s in three runs of `make tables`, and 2.8 to 2.9 s in
-three runs with `--jobs 2` under `taskset -c 0,1`.
+three runs with `--jobs 2` under `taskset -c 0,1`. Since the passive runs also measure the
+rhigh capacitance, one run on 8 workers at commit 5d5036b took 1.0 s, and the `make tables` of
+the CI run under `taskset -c 0,1` at commit dceafca took 3.1 s on 2 workers.
 
 ## Failures
 
