@@ -65,6 +65,7 @@ pub struct CapacitorSizing {
     pub miller: Capacitor,
     pub feedforward: Capacitor,
     pub pulldown: Capacitor,
+    pub rise: Capacitor,
     pub output: Capacitor,
 }
 

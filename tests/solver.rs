@@ -270,3 +270,57 @@ fn unity_gain_frequency_at_typical_50ua_beside_an_ac_run() {
     let ratio = run["ugf_hz"] / predicted.ugf_hz;
     assert!(ratio > 1.0 / 1.5 && ratio < 1.5, "unity-gain frequency {ratio:.2} times the prediction");
 }
+
+// START-UP HOLD
+#[test]
+fn hold_threshold_at_and_just_past_its_window() {
+    assert!(transients::check_hold(1.33).is_ok());
+    assert!(transients::check_hold(1.388).is_ok());
+    for outside in [1.329, 1.389, f64::NAN] {
+        assert!(transients::check_hold(outside).is_err(), "{outside}");
+    }
+    let lines = report_values("start-up hold at ss -20 C", &["VG at"]);
+    assert_eq!(lines.len(), 1);
+    assert!(transients::check_hold(lines[0][0]).is_ok(), "{lines:?}");
+}
+
+/// The regulator on a ramp of VIN from 0 to 1.5 V in 10 us at slow_cold into 24 kohm, with the
+/// bias current following VIN, and VOUT read at 8 us, where VIN is 1.2 V.
+fn output_during_the_ramp(name: &str, hold: bool) -> f64 {
+    let root = env!("CARGO_MANIFEST_DIR");
+    let mut cells = String::new();
+    for cell in mesquite::CELLS.iter().chain(cells::CELLS.iter()) {
+        cells += &std::fs::read_to_string(format!("{root}/cells/{cell}.spice")).unwrap();
+    }
+    if !hold {
+        cells = common::changed(&cells, "XMH VG HG HS VIN", "XMH VIN HG HS VIN");
+    }
+    let deck = format!(
+        ".title start-up ramp\n.lib cornerMOShv.lib mos_ss\n.lib cornerRES.lib res_wcs\n.lib cornerCAP.lib cap_wcs\n.temp -20\n.option rshunt=1e11\n{cells}\nVIN vin 0 PWL(0 0 10u 1.5)\nVREF vref 0 0.5\nGBIAS vin ibias vin 0 {{1u/1.5}}\nVSENSE vout vsense 0\nRLOAD vout 0 24k\nxdut vin 0 vout vsense vref ibias ldo\n.control\nset num_threads=1\ntran 20n 12u uic\nmeas tran vout_at_8us find v(vout) at=8u\n.endc\n.end\n"
+    );
+    hand_run(name, &deck)["vout_at_8us"]
+}
+
+#[test]
+fn hold_keeps_the_pass_off_while_the_input_climbs() {
+    let held = output_during_the_ramp("ramp_held", true);
+    let free = output_during_the_ramp("ramp_free", false);
+    eprintln!("VOUT at 8 us, VIN 1.2 V: {held:.3} V with the hold, {free:.3} V with its switch off");
+    assert!(held < 0.2, "the hold let VOUT reach {held} V");
+    assert!(free > 0.4, "without the hold VOUT stays at {free} V, so the case shows nothing");
+}
+
+#[test]
+fn hold_stays_off_on_a_steady_input_below_its_threshold() {
+    let gap = |name: &str, hold: bool| {
+        let mut deck = regulator_deck("steady 1.25 V", 0.0, "VSENSE vout vsense 0\n.control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\nlet gap_v = v(vin) - v(xdut.xcore.vg)\nprint gap_v\n.endc\n.end\n");
+        deck = common::changed(&deck, "VIN vin 0 1.8", "VIN vin 0 1.25");
+        if !hold {
+            deck = common::changed(&deck, "XMH VG HG HS VIN", "XMH VIN HG HS VIN");
+        }
+        hand_run(name, &deck)["gap_v"]
+    };
+    let (with, without) = (gap("steady_with", true), gap("steady_without", false));
+    eprintln!("VIN - VG at a steady 1.25 V: {with:.4} V with the hold, {without:.4} V with its switch off");
+    assert!((with - without).abs() < 1e-3, "the hold moves VG on a steady input");
+}

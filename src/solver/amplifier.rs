@@ -23,6 +23,11 @@ pub const CASCODE_BIAS_DENSITY: f64 = 16.0;
 /// The sense finger in saturation at 3.3 V carries more than its share of the pass current.
 pub const SENSE_EXCESS: f64 = 1.5;
 
+/// The load-tracking share is capped at this many times its value at the heaviest load. With the
+/// pass fully on, in dropout and on the way up from no supply, the uncapped share pulled the sum
+/// node to ground and the operating point failed at slow_cold.
+pub const SHARE_CAP: f64 = 1.5;
+
 /// The pull-down's standing current (plan, transient pull-down) and its reference.
 pub const PULLDOWN_STANDING_A: f64 = 80e-9;
 pub const PULLDOWN_REFERENCE_A: f64 = 100e-9;
@@ -41,9 +46,19 @@ pub const CONTROL_LIGHT_A: f64 = 0.15e-6;
 pub const MNX_GM_OVER_ID: f64 = 5.0;
 pub const MNX_LENGTH_UM: f64 = 8.0;
 
+/// The start-up hold: its detector's sink, the window of its rising threshold at slow_cold
+/// (plan review 23), and the current to which its switch is limited.
+pub const HOLD_SINK_A: f64 = 50e-9;
+pub const HOLD_RISE_V: [f64; 2] = [1.33, 1.388];
+pub const HOLD_DETECTOR_LENGTH_UM: f64 = 8.0;
+pub const HOLD_LIMIT_A: f64 = 5e-6;
+pub const HOLD_RELEASE_PULL_A: f64 = 30e-9;
+
 pub const PAIR_LENGTH_UM: f64 = 2.0;
 pub const PAIR_FINGERS: f64 = 8.0;
-pub const CONTROL_INPUT_AREA_UM2: f64 = 3.0;
+/// The control section's inputs, whose offset reaches VOUT with a gain of 2.4; the plan asks at
+/// least 3 um2, and 8 um2 keeps 30 samples well inside the output window.
+pub const CONTROL_INPUT_AREA_UM2: f64 = 8.0;
 
 /// Bias currents of the amplifier and the control section at a given current through the pass.
 #[derive(Clone, Copy, Debug)]
@@ -109,7 +124,8 @@ pub struct AmplifierStep {
 
 /// Every transistor of the amplifier, the control section and the bias, sized on the typical
 /// tables for the largest current that each carries.
-pub fn solve(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f64, light_load_a: f64, heavy_load_a: f64) -> Result<AmplifierStep> {
+#[allow(clippy::too_many_arguments)]
+pub fn solve(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f64, light_load_a: f64, heavy_load_a: f64, vref: f64) -> Result<AmplifierStep> {
     let n = TYPICAL.nmos(tables)?;
     let p = TYPICAL.pmos(tables)?;
     let vds = 0.5;
@@ -162,8 +178,18 @@ pub fn solve(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f
     // SENSE AND BIAS REFERENCE
     let sense = mos(width_for(n, sense_max, SOURCE_GM_OVER_ID, 1.0, vds)?, 1.0);
     put("MSN", sense);
-    put("MNS", scaled(sense, TAIL_SHARE * pass_width_um / sense_width_um));
-    put("MNCS", scaled(sense, bias.control_share * pass_width_um / sense_width_um));
+    let share = scaled(sense, TAIL_SHARE * pass_width_um / sense_width_um);
+    let control_share = scaled(sense, bias.control_share * pass_width_um / sense_width_um);
+    put("MNS", share);
+    put("MNCS", control_share);
+
+    // SHARE CAP
+    // The limiters copy the share devices and sit on a gate that carries the reference current
+    // in a device the cap's ratio narrower, so that no share exceeds its cap.
+    put("MNSL", share);
+    put("MNCSL", control_share);
+    let cap = SHARE_CAP * TAIL_SHARE * heavy_load_a;
+    put("MLIMN", scaled(share, PULLDOWN_REFERENCE_A / cap));
     let reference = mos(width_for(n, bias.ibias, BIAS_GM_OVER_ID, 4.0, vds)?, 4.0);
     put("MB0", reference);
     put("MNF", scaled(reference, bias.tail_floor / bias.ibias));
@@ -193,6 +219,7 @@ pub fn solve(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f
     // PULL-DOWN AND ITS REPLICA
     let reference_p = mos(width_for(p, PULLDOWN_REFERENCE_A, BIAS_GM_OVER_ID, 4.0, vds)?, 4.0);
     put("MPPDA", reference_p);
+    put("MLIMP", reference_p);
     put("MPPDB", scaled(reference_p, PULLDOWN_STANDING_A / PULLDOWN_REFERENCE_A));
     let pulldown = pulldown_device(tables)?;
     put("MPDR", pulldown);
@@ -208,6 +235,24 @@ pub fn solve(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f
     put("MCB2", scaled(mnx, CLAMP_REFERENCE_A / (PULLDOWN_STANDING_A / 8.0)));
     put("MCLP", mos(1.0, 1.0));
 
+    // START-UP HOLD
+    // The detector's PMOS conducts its sink's current with the middle of the window across it
+    // at slow_cold. The switch is armed by the input's rise through a capacitor, so that it
+    // holds VG only while the input climbs below the threshold.
+    let slow_cold = super::corners::SPECIFIED[1].1.pmos(tables)?;
+    let middle = 0.5 * (HOLD_RISE_V[0] + HOLD_RISE_V[1]);
+    let detector = width_for_vgs(slow_cold, HOLD_SINK_A, middle - vref, HOLD_DETECTOR_LENGTH_UM)?;
+    put("MHA", detector);
+    put("MHN", scaled(reference, HOLD_SINK_A / bias.ibias));
+    put("MRD", mos(1.0, 2.0));
+    put("MRM", mos(1.0, 2.0));
+    put("MRS", mos(1.0, 1.0));
+    put("MHP", scaled(reference_p, HOLD_RELEASE_PULL_A / PULLDOWN_REFERENCE_A));
+    // The limit shares the reference's gate but is short, so that 5 uA needs no wide device
+    let reference_vsg = super::device::vgs_for_current(p, reference_p.w_um, reference_p.l_um, PULLDOWN_REFERENCE_A, vds)?;
+    put("MHC", width_for_vgs(p, HOLD_LIMIT_A, reference_vsg, 1.0)?);
+    put("MH", mos(2.0, 0.4));
+
     Ok(AmplifierStep { pair, devices: d })
 }
 
@@ -216,4 +261,11 @@ pub fn solve(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f
 pub fn pulldown_device(tables: &Tables) -> Result<MosSizing> {
     let n = TYPICAL.nmos(tables)?;
     Ok(mos(width_for(n, PULLDOWN_STANDING_A, PAIR_GM_OVER_ID, 1.0, 0.5)?, 1.0))
+}
+
+/// A device of length `l_um` that carries `id` with `vgs` across it at VDS = 0.5 V, widened in
+/// whole 50 nm steps; below the least width it grows longer instead.
+fn width_for_vgs(table: &crate::lookup::Table, id: f64, vgs: f64, l_um: f64) -> Result<MosSizing> {
+    let w = id / table.at(vgs, 0.5, l_um)?.id_per_w;
+    Ok(scaled(mos(1.0, l_um), w))
 }

@@ -62,7 +62,7 @@ pub fn scaled(base: MosSizing, ratio: f64) -> MosSizing {
     if w >= WIDTH_MIN_UM {
         mos(w, base.l_um)
     } else {
-        mos(WIDTH_MIN_UM, base.l_um * WIDTH_MIN_UM / w)
+        mos(WIDTH_MIN_UM, ((base.l_um * WIDTH_MIN_UM / w) / 0.05).ceil() * 0.05)
     }
 }
 

@@ -29,6 +29,9 @@ pub const TAIL_FLOORS_A: [f64; 3] = [0.2e-6, 0.1e-6, 0.05e-6];
 pub const CC_RANGE_F: (f64, f64, f64) = (0.5e-12, 8e-12, 0.05e-12);
 /// The pull-down's coupling capacitor (plan, macro model with 1 pF).
 pub const PULLDOWN_COUPLING_F: f64 = 1e-12;
+/// The hold's arming capacitor: 150 nA on the slowest start-up ramp, 0.15 V/us, against the
+/// 30 nA that releases the switch.
+pub const HOLD_RISE_COUPLING_F: f64 = 1e-12;
 pub const OUTPUT_UNITS: u32 = 13;
 pub const OUTPUT_UNIT_SIDE_MAX_UM: f64 = 75.0;
 pub const CAPACITOR_SIDE_MIN_UM: f64 = 2.0;
@@ -198,7 +201,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
         // Control floor by bisection, so that the doublet sits three times further below the
         // unity-gain frequency at no load than at 50 uA (plan review 24)
         let spread = |bias: &Bias| -> Result<f64> {
-            let amp = amplifier::solve(tables, bias, pass.width_um, pass::SENSE_UM, light, heavy)?;
+            let amp = amplifier::solve(tables, bias, pass.width_um, pass::SENSE_UM, light, heavy, vref)?;
             let ratio = |load: f64| -> Result<f64> {
                 let f = fixed.loop_at(&amp, *bias, TYPICAL, 1.8, load, 0.0).figures()?;
                 Ok(f.gm_control * f.gm_mnx / (f.gm_pair * f.gm_pair))
@@ -215,7 +218,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
             }
         }
         bias = bias.with_control_floor((0.5 * (low + high)).exp(), light);
-        let amp = amplifier::solve(tables, &bias, pass.width_um, pass::SENSE_UM, light, heavy)?;
+        let amp = amplifier::solve(tables, &bias, pass.width_um, pass::SENSE_UM, light, heavy, vref)?;
         let loop_at = |corner: Corner, vin: f64, load: f64, feedforward: f64| fixed.loop_at(&amp, bias, corner, vin, load, feedforward);
         let c_fb = loop_at(TYPICAL, 1.8, light, 0.0).figures()?.c_fb;
         let (feedforward, error) = divider::feedforward(typical, d, c_fb);
@@ -279,6 +282,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
         miller: capacitor(typical, cm, 1),
         feedforward: capacitor(typical, feedforward, 1),
         pulldown: capacitor(typical, PULLDOWN_COUPLING_F, 1),
+        rise: capacitor(typical, HOLD_RISE_COUPLING_F, 1),
         output: capacitor(typical, cout / OUTPUT_UNITS as f64, OUTPUT_UNITS),
     };
     if capacitors.output.side_um > OUTPUT_UNIT_SIDE_MAX_UM {
@@ -395,7 +399,14 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
             load: load_list,
         });
     }
-    let _ = writeln!(out, "start-up: the pair keeps its tail from {headroom:.3} V at slow_cold; the start-up hold is not built yet");
+    let _ = writeln!(out, "start-up: the pair keeps its tail from {headroom:.3} V at slow_cold");
+    for corner in corners::all() {
+        let rising = transients::hold_threshold(tables, corner, &sizing.device("MHA")?, amplifier::HOLD_SINK_A, vref)?;
+        let _ = writeln!(out, "start-up hold at {}: lets go of VG at {rising:.3} V on a rising input and never holds on a falling one", corner.name());
+        if corner == SPECIFIED[1].1 {
+            transients::check_hold(rising)?;
+        }
+    }
 
     // SENSITIVITIES
     let typical_loop = poles::Loop { load_a: light, ..reference };
@@ -457,7 +468,8 @@ fn quiescent(bias: &Bias, divider_a: f64, pass_width_um: f64, vin: f64, corner: 
         + 4.0 * tail / 4.0
         + tail + 2.0 * mnx
         + 3.0 * control
-        + amplifier::PULLDOWN_REFERENCE_A
+        + 2.0 * amplifier::PULLDOWN_REFERENCE_A
         + amplifier::PULLDOWN_STANDING_A
-        + 2.0 * amplifier::CLAMP_REFERENCE_A)
+        + 2.0 * amplifier::CLAMP_REFERENCE_A
+        + amplifier::HOLD_SINK_A)
 }

@@ -104,3 +104,18 @@ pub fn headroom_input(tables: &Tables, bias: &Bias, pair_width_um: f64, vref: f6
     let (vsg, _) = at_current(p, pair_width_um, PAIR_LENGTH_UM, bias.tail(0.0) / 2.0, 0.5)?;
     Ok(vref + vsg + tail_vdsat)
 }
+
+/// The input at which the hold's detector lets go at one corner: VREF plus the source-gate
+/// voltage at which its PMOS carries the sink's current.
+pub fn hold_threshold(tables: &Tables, corner: Corner, detector: &MosSizing, sink_a: f64, vref: f64) -> Result<f64> {
+    let p = corner.pmos(tables)?;
+    Ok(vref + vgs_for_current(p, detector.w_um, detector.l_um, sink_a, 0.5)?)
+}
+
+pub fn check_hold(rising_v: f64) -> Result<()> {
+    let [low, high] = super::amplifier::HOLD_RISE_V;
+    if !(rising_v >= low && rising_v <= high) {
+        bail!("the start-up hold lets go at {rising_v:.3} V at slow_cold, outside {low} to {high} V");
+    }
+    Ok(())
+}

@@ -4,11 +4,11 @@ JOBS ?= 2
 
 .PHONY: all clean
 
-# The committed cells with and without the hold of hold.spice, at three corners, three inputs and
-# four loads each.
+# The committed cells as they are, and with the level-only hold of hold.spice added, at three
+# corners, three inputs and four loads each.
 all:
-	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) ./points.sh $(RUNS) without
-	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) ./points.sh $(RUNS) with
+	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) ./points.sh $(RUNS) armed
+	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) ./points.sh $(RUNS) level
 
 clean:
 	rm -rf $(RUNS)

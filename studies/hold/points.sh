@@ -1,5 +1,6 @@
 #!/usr/bin/env bash
-# Usage: points.sh RUNS VARIANT, with VARIANT "with" or "without" the hold in ldo_core.
+# Usage: points.sh RUNS VARIANT. "armed" takes the committed cells, whose hold is armed by the
+# rise of the input; "level" adds the level-only hold of hold.spice to them.
 set -euo pipefail
 runs=$1
 variant=$2
@@ -10,9 +11,9 @@ mkdir -p "$folder"
 # NETLIST
 cat $cells/ldo_pass.spice $cells/ldo_pair.spice $cells/ldo_amp.spice $cells/ldo_ctrl.spice \
   $cells/ldo_div.spice $cells/ldo_cout.spice $cells/ldo.spice > "$folder/cells.spice"
-if [ "$variant" = with ]; then
+if [ "$variant" = level ]; then
   cat hold.spice >> "$folder/cells.spice"
-  sed 's/^\.ends$/XHOLD VIN VSS VG VREF IBIAS ldo_hold\n.ends/' $cells/ldo_core.spice >> "$folder/cells.spice"
+  sed 's/^\.ends$/XLEVEL VIN VSS VG VREF IBIAS ldo_hold\n.ends/' $cells/ldo_core.spice >> "$folder/cells.spice"
 else
   cat $cells/ldo_core.spice >> "$folder/cells.spice"
 fi
@@ -26,7 +27,7 @@ for corner in "tt 27 typ" "ss -20 wcs" "ff 85 bcs"; do
       mkdir -p "$point"
       cp "$PDK_ROOT/ihp-sg13g2/libs.tech/ngspice/.spiceinit" "$point/"
       cat > "$point/deck.cir" <<DECK
-Operating point of ldo at $1, $2 C, $vin V, $load, $variant the hold
+Operating point of ldo at $1, $2 C, $vin V, $load, $variant hold
 .lib cornerMOShv.lib mos_$1
 .lib cornerRES.lib res_$3
 .lib cornerCAP.lib cap_$3
@@ -55,4 +56,4 @@ done | xargs -P "${JOBS:-2}" -I{} sh -c 'cd {} && PDK=ihp-sg13g2 ngspice -b deck
 
 # COUNT
 failed=$(grep -L '^vout_v = ' "$folder"/*/run.out | wc -l)
-echo "$variant the hold: $failed of 36 operating points failed"
+echo "$variant hold: $failed of 36 operating points failed"
