@@ -281,10 +281,10 @@ eased to fix them. "Architecture of mesquite-sizer" carries each fix in its sect
 under the transient pull-down, the transient pull-up and start-up, the control section and the
 feedback divider, and the solver's part in its section "Solver". The solver's figures below come
 from ``mesquite size spec/ldo.toml`` and the sign-off figures from the sign-off run on the
-schematic, both at commit 749be53, and the figure of finding 23 from ``make -C studies/hold``
-on the same committed cells. Findings 21, 22, 24 and 25 are built and covered by the
-solver's tests. Finding 23 is not covered yet, and the bench rows that need the line-step and
-loop benches wait for the next issue.
+schematic, both at commit d32636c, and the figures of finding 23 from ``make -C studies/hold``
+and the solver's tests on the same committed cells. All five are built and covered by the
+solver's tests, and the bench rows that need the line-step, loop and start-up benches wait for
+the next issue.
 
 .. list-table::
    :header-rows: 1
@@ -325,10 +325,10 @@ loop benches wait for the next issue.
        MNXF mirrored from IBIAS. The solver refuses any corner where the range of MNX falls
        short.
      - ``no_load_balance_is_printed_and_held_at_every_corner``, in which a case 0.1 nA short
-       fails. The sign-off run on the schematic at commit 749be53 met
+       fails. The sign-off run on the schematic at commit d32636c met
        ``spec:output_noload_v`` with 1.2000 to 1.2001 V at all three corners and both inputs.
-       It met ``spec:iq_ua`` with at most 3.904 uA, at fast_hot and 3.3 V, and
-       ``spec:iq_ua_mc`` with at most 3.318 uA over 30 samples.
+       It met ``spec:iq_ua`` with at most 3.969 uA, at fast_hot and 3.3 V, and
+       ``spec:iq_ua_mc`` with at most 3.390 uA over 30 samples.
    * - 23
      - The line-step bench started from the operating point at 1.3 V, below the lowest release
        of the start-up hold (1.33 V at slow_cold). The hold was then engaged and the pass off,
@@ -337,15 +337,20 @@ loop benches wait for the next issue.
      - serious
      - The plan gives the hold hysteresis, with its falling threshold below 1.3 V at
        slow_cold, and brings the bench to 1.3 V by a slow ramp down from the corner's supply.
-       Such a hold, with a detector of VIN against VREF, two inverters and a switch from VIN to
-       VG, was written as a SPICE subcircuit around the committed cells (studies/hold, ``make -C studies/hold``).
-       With it in, the operating point of ngspice failed at 28 of 36 DC points (three corners,
-       1.5, 1.8 and 3.3 V, four loads), because source stepping ramps the input through the
-       held state. Without it, all 36 converged. The hold is therefore not in the subcircuit
-       yet, and the pending row of ldo_amp says so.
-     - Nothing covers it yet, because the hold is not built and the line-step bench that
-       prints vout_start_v belongs to the next issue. The solver prints 1.307 V as the input at
-       which the pair keeps its tail at slow_cold.
+       A hold that holds on a level alone, with a detector of VIN against VREF, two inverters
+       and a switch from VIN to VG, made the operating point of ngspice fail at 28 of 36 DC
+       points (three corners, 1.5, 1.8 and 3.3 V, four loads), because source stepping ramps the
+       input through the held state (studies/hold). The hold in ldo_core is therefore armed by
+       the rise of VIN through a 1 pF capacitor and disarmed by the detector above its
+       threshold. It holds only while the input climbs below 1.357 V at slow_cold, never on a
+       falling or steady input, so its falling threshold lies below any input, and its switch is
+       limited to 5 uA. With it, all 36 points converge.
+     - ``hold_threshold_at_and_just_past_its_window`` holds the solver's 1.357 V inside 1.33 to
+       1.388 V. ``hold_keeps_the_pass_off_while_the_input_climbs`` ramps VIN to 1.5 V in 10 us
+       at slow_cold and reads VOUT at 1.2 V of input, 0.066 V with the hold and 0.454 V with its
+       switch off. ``hold_stays_off_on_a_steady_input_below_its_threshold`` finds VG the same
+       within 1 mV with and without the switch at a steady 1.25 V. The line-step bench that
+       prints vout_start_v belongs to the next issue.
    * - 24
      - A control section scaled in proportion to the tail keeps its zero one decade below the
        unity-gain frequency at no load as well. That is the 3.1 kHz case of the second review
@@ -356,11 +361,11 @@ loop benches wait for the next issue.
        which gives it 0.15 uA at 50 uA. The solver searches for the control floor that puts the
        doublet three times further below the unity-gain frequency at no load than at 50 uA. The
        search ends at its 2 nA bound, because at no load the share of the divider current alone
-       already sets the control current. The predicted doublet therefore sits 8 to 9 times below
-       the unity-gain frequency at no load, short of the 30 times that the plan asks for, and
-       10 to 12 times below from 50 uA up.
+       already sets the control current. The predicted doublet therefore sits 8 to 10 times
+       below the unity-gain frequency at no load, short of the 30 times that the plan asks for,
+       and 8 to 11 times below from 50 uA up.
      - ``no_load_margin_holds_with_the_doublet_at_slow_cold_and_fast_hot``, with predicted
-       no-load margins of 55.6 degrees at slow_cold and 64.7 degrees at fast_hot with the
+       no-load margins of 55.3 degrees at slow_cold and 64.8 degrees at fast_hot with the
        doublet. ``spec:pm_noload_deg`` waits for the loop bench of the next issue.
    * - 25
      - The capacitor across R1, sized as R2/R1 times the capacitance at FB (0.071 pF), left out
@@ -370,11 +375,11 @@ loop benches wait for the next issue.
      - The gm/ID tables now hold the capacitance of rhigh to its substrate terminal per area,
        per perimeter and for its heads, so a unit 1 um by 100 um carries 14.17 fF. The solver
        computes FB over VSENSE for the ladder of twelve units, with the capacitance of each unit
-       split between its ends and 174 fF at FB, which is the two input gates and 10 fF of
+       split between its ends and 182 fF at FB, which is the two input gates and 10 fF of
        wiring. It picks the capacitor across R1 on a 1 fF step for the least phase error from
-       10 kHz to 10 MHz. It chose 155 fF, which leaves 1.5 degrees.
+       10 kHz to 10 MHz. It chose 160 fF, which leaves 1.46 degrees.
      - ``divider_alone_beside_the_solvers_capacitor_across_r1`` runs ldo_div alone in an
        ngspice AC analysis at the typical corner. It agrees with the solver's transfer within
-       0.5 degree and 1 % of gain at 0.1, 1, 2, 4 and 10 MHz, and the run gave the same figures
-       to the printed digits. Without the capacitor the phase at 10 MHz is -98 degrees.
+       0.5 degree and 1 % of gain at 0.1, 1, 2, 4 and 10 MHz, and the run gave 0.004 degree and
+       0.013 % at most. Without the capacitor the phase at 10 MHz is -99 degrees.
        ``spec:pm_deg`` at 1 mA waits for the loop bench.

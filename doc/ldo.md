@@ -11,7 +11,7 @@ sections "The regulator" and "Solver".
 | cell | ports | content |
 | --- | --- | --- |
 | ldo | VIN VSS VOUT VSENSE VREF IBIAS | ldo_core and ldo_cout |
-| ldo_core | VIN VSS VOUT VSENSE VREF IBIAS | the four cells below, Cc from VOUT to VG, and the bias: the IBIAS diode, the sense diode, the sum node of the load-tracking bias, the cascode biases, the control section's bias, the pull-down's replica and the clamp's bias |
+| ldo_core | VIN VSS VOUT VSENSE VREF IBIAS | the four cells below, Cc from VOUT to VG, the bias (the IBIAS diode, the sense diode, the sum node of the load-tracking bias with the cap on its share, the cascode biases, the control section's bias, the pull-down's replica and the clamp's bias) and the start-up hold |
 | ldo_pass | VIN VG VOUT SENSE | the pass MP and the sense finger MS, drawn |
 | ldo_amp | VIN VSS VG FB VREF VOUT D1 PB NB NBC PBC PDB | tail MT, ldo_pair, folding sinks MN1 and MN2, NMOS cascodes, cascoded PMOS mirror MP1 and MP2, the class-AB pull-up MPU with its level shift, and the transient pull-down MPD with its coupling capacitor and source resistor |
 | ldo_pair | TAIL INN INP D1 D2 VSS | MD1 and MD2 in common centroid with dummies, drawn |
@@ -43,22 +43,34 @@ from the corner with the least margin.
 - **Loop.** The tail floor and Cc are searched so that the predicted margin is at least 55
   degrees at every corner, both inputs and all four loads, and Cm puts the doublet one decade
   below the unity-gain frequency at 50 uA.
+- **Start-up hold.** The detector's PMOS is sized at slow_cold so that the hold lets go of VG in
+  the middle of 1.33 to 1.388 V. The solver prints where it lets go at every corner.
 - **Checks.** The no-load balance of VG with the pull-down's standing sink at every corner, and
   the pull-down on a line step from 1.3 to 3.3 V at fast_hot.
+
+The start-up hold is armed by the rise of VIN through a 1 pF capacitor, which pulls the gate of
+its switch down, and the detector of VIN against VREF disarms it above the threshold. It holds
+VG at VIN only while the input climbs below the threshold, and never on a steady or falling
+input. A hold that holds on the level alone made the operating point fail at 28 of 36 DC points,
+because ngspice's source stepping ramps the input through the held state (studies/hold). The
+load-tracking share is capped at 1.5 times its value at 1 mA, because with the pass fully on the
+uncapped share pulled the sum node to ground and the operating point failed at slow_cold.
 
 | item | solved value |
 | --- | --- |
 | pass | 13 fingers of 10 um, L = 0.4 um, beside a 2 um sense finger |
 | pair | 8 fingers of 3.6 um each side, L = 2 um |
+| control section inputs | 2 fingers of 4 um, L = 1 um, 8 um2 each |
 | divider | 12 units of 1 um by 64.4 um, 1.144 Mohm at the typical corner |
 | tail | 0.1 uA floor plus 1/50 of the pass current |
 | control section | 2 nA floor plus 0.00296 of the pass current |
-| Cc, Cm | 5.30 pF, 7.48 pF |
-| capacitor across R1 | 155 fF, for 174 fF at FB |
+| Cc, Cm | 5.10 pF, 7.94 pF |
+| capacitor across R1 | 160 fF, for 182 fF at FB |
+| start-up hold | lets go at 1.357 V at slow_cold, 1.258 V at typical, 1.141 V at ff 85 C |
 | pull-down | 80 nA standing, 1 pF coupling, about 500 kohm to VSS |
 | output capacitor | 13 units of 7.69 pF |
 
-These come from `mesquite size spec/ldo.toml` at commit 7afbf9b. It takes about 6 s on one
+These come from `mesquite size spec/ldo.toml` at commit d32636c. It takes about 6 s on one
 core, against 1.2 s for the tables on eight workers and 3.1 s on two.
 
 ## Simulation set-up
@@ -71,26 +83,24 @@ settled, and its figures would have read as a solved operating point.
 
 ## Measured on the schematic
 
-`signoff sim signoff/ldo.toml dc dropout line --schematic` at commit 7afbf9b gave these figures.
+`signoff sim signoff/ldo.toml dc dropout line --schematic` at commit d32636c gave these figures.
 The mismatch columns are 30 fixed-seed samples at the typical corner.
 
 | figure | typical | slow_cold | fast_hot | over mismatch | limit |
 | --- | --- | --- | --- | --- | --- |
-| VOUT at 50 uA and 1 mA, 1.5 and 3.3 V (V) | 1.2000 to 1.2001 | 1.2000 to 1.2001 | 1.2000 to 1.2001 | 1.1863 to 1.2137 | 1.15 to 1.25 |
-| VOUT at no load (V) | 1.2000 | 1.2001 | 1.2000 | | 1.15 to 1.25 |
-| dropout at 1 mA (mV) | 140.2 | 165.4 | 124.2 | 136.0 to 145.6 | at most 200 |
-| quiescent current, 1.5 and 3.3 V (uA) | 3.04, 3.20 | 2.66, 2.81 | 3.72, 3.90 | 3.13 to 3.32 at 3.3 V | at most 15 |
-| line regulation at 1 mA (mV/V) | 0.022 | 0.076 | 0.012 | 0.017 to 0.099 | at most 15 |
+| VOUT at 50 uA and 1 mA, 1.5 and 3.3 V (V) | 1.2001 | 1.2001 | 1.2000 to 1.2001 | 1.1896 to 1.2148 | 1.15 to 1.25 |
+| VOUT at no load (V) | 1.2000 | 1.2000 to 1.2001 | 1.2000 | 1.1899 to 1.2137 at 3.3 V | 1.15 to 1.25 |
+| dropout at 1 mA (mV) | 128.7 | 153.2 | 113.2 | 124.1 to 133.5 | at most 200 |
+| quiescent current, 1.5 and 3.3 V (uA) | 3.17, 3.29 | 2.79, 2.92 | 3.85, 3.97 | 3.16 to 3.39 at 3.3 V | at most 15 |
+| line regulation at 1 mA (mV/V) | 0.0063 | 0.0091 | 0.0045 | 0.0051 to 0.034 | at most 15 |
 
-The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent current of 3.06,
-2.72 and 3.70 uA at the three corners, each at the corner's own input.
+The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent current of 3.21,
+2.87 and 3.85 uA at the three corners, each at the corner's own input. Its dropout takes VG at
+0.1 V, and the amplifier pulls VG lower than that, so the measured dropout is smaller. At 1 mA the load-tracking bias draws 74 to 80 uA
+more from the input, which no row limits.
 
 ## Not built yet
 
-- The start-up hold. A hold with hysteresis, written as SPICE around these cells, made ngspice's
-  operating point fail at 28 of 36 DC points, because source stepping ramps the input through
-  the held state (studies/hold). It stays out of ldo_amp until a hold exists that the
-  operating point can pass.
 - The load-step, line-step, loop, PSRR and start-up benches, and with them every AC and
   transient row.
 - The layouts of every cell but ldo_pass and ldo_pair.
