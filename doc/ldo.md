@@ -96,8 +96,9 @@ The mismatch columns are 30 fixed-seed samples at the typical corner.
 
 The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent current of 3.21,
 2.87 and 3.85 uA at the three corners, each at the corner's own input. Its dropout takes VG at
-0.1 V, and the amplifier pulls VG lower than that, so the measured dropout is smaller. At 1 mA the load-tracking bias draws 74 to 80 uA
-more from the input, which no row limits.
+0.1 V, and the amplifier pulls VG lower than that, so the measured dropout is smaller. At 1 mA
+the input gives 74 to 80 uA beside the load, most of it to the load-tracking bias, which no row
+limits.
 
 ## Not built yet
 
