@@ -309,7 +309,7 @@ the next issue.
        refuses one coupled to VOUT at its gate as a positive loop
        (``pulldown_from_vin_or_through_its_gate_is_refused``). The solver's line-step case
        (``pulldown_stays_put_on_a_line_step_at_fast_hot``) steps VIN from 1.3 to 3.3 V at ff
-       85 C. The standing sink goes from 82.2 to 104.3 nA at 50 uA and from 54.7 to 99.9 nA at
+       85 C. The standing sink goes from 82.2 to 104.3 nA at 50 uA and from 57.3 to 99.9 nA at
        1 mA, only through the rise of its drain, and stays below twice its standing 80 nA.
        ``spec:line_step_peak_v`` at fast_hot waits for the line-step bench of the next issue.
    * - 22

@@ -108,7 +108,7 @@ fn draw_all(args: &CellArgs) -> Result<Vec<Drawn>> {
     let names: Vec<String> = if args.cells.is_empty() {
         CELLS.iter().map(|c| c.to_string()).collect()
     } else {
-        args.cells.iter().filter(|c| !cells::CELLS.contains(&c.as_str())).cloned().collect()
+        args.cells.clone()
     };
     let mut drawn = Vec::new();
     for name in &names {
@@ -123,6 +123,9 @@ fn draw_all(args: &CellArgs) -> Result<Vec<Drawn>> {
 }
 
 fn layout(args: &CellArgs, out: &Path) -> Result<()> {
+    if let Some(cell) = args.cells.iter().find(|c| cells::CELLS.contains(&c.as_str())) {
+        bail!("{cell} is not drawn yet (signoff/pending, build:part:layout_generator); only its subcircuit is written");
+    }
     let drawn = draw_all(args)?;
     let mut files = Vec::new();
     for cell in &drawn {
@@ -140,7 +143,12 @@ fn layout(args: &CellArgs, out: &Path) -> Result<()> {
 /// Writes the drawn cells' subcircuits as their layouts hold them, then the other cells from
 /// the sizing; every cell is built in memory first, so that a bad sizing writes nothing.
 fn netlist(args: &CellArgs, out: &Path) -> Result<()> {
-    let mut subcircuits: Vec<_> = draw_all(args)?.into_iter().map(|d| d.subcircuit).collect();
+    let drawn_only = CellArgs {
+        sizing: args.sizing.clone(),
+        cells: args.cells.iter().filter(|c| !cells::CELLS.contains(&c.as_str())).cloned().collect(),
+    };
+    let drawn = if args.cells.is_empty() || !drawn_only.cells.is_empty() { draw_all(&drawn_only)? } else { Vec::new() };
+    let mut subcircuits: Vec<_> = drawn.into_iter().map(|d| d.subcircuit).collect();
     let sizing = Sizing::read(&args.sizing)?;
     for name in cells::CELLS {
         if args.cells.is_empty() || args.cells.iter().any(|c| c == name) {

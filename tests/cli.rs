@@ -74,6 +74,24 @@ fn unknown_cell_is_refused() {
 }
 
 #[test]
+fn cell_without_a_layout_is_refused_by_layout() {
+    let (output, out) = layout_with("undrawn_cell", LAYOUT_SIZING, &["--cell", "ldo_amp"]);
+    assert_refused(&output, &out, "ldo_amp is not drawn yet");
+}
+
+#[test]
+fn netlist_of_one_undrawn_cell_writes_that_cell_alone() {
+    let folder = scratch("netlist_one");
+    let sizing = folder.join("sizing.toml");
+    std::fs::write(&sizing, mesquite::solver::size(&common::spec(), &common::tables()).unwrap().sizing.to_toml().unwrap()).unwrap();
+    let out = folder.join("cells");
+    let output = mesquite(&["netlist", "--sizing", sizing.to_str().unwrap(), "--cell", "ldo_div", "--out", out.to_str().unwrap()]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let written: Vec<_> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name()).collect();
+    assert_eq!(written, ["ldo_div.spice"]);
+}
+
+#[test]
 fn missing_argument_value_is_refused() {
     let folder = scratch("no_value");
     let output = mesquite(&["layout", "--out"]);

@@ -66,7 +66,16 @@ pub fn check_balance(b: &Balance) -> Result<()> {
 /// it sees the step only through its drain, as the rise of VG. Returns its sink before and after.
 pub fn line_step(tables: &Tables, pulldown: &MosSizing, pass_width_um: f64, vout: f64, divider_a: f64, load_a: f64) -> Result<(f64, f64)> {
     let corner = Corner { process: "ff", temp: 85 };
-    let low = gate_at(tables, corner, pass_width_um, 1.3, vout.min(1.3 - 0.05), divider_a + load_a).unwrap_or(0.0).max(0.05);
+    // Where the pass can't carry the load with the output held, the regulator is in dropout and
+    // the amplifier holds VG at its floor
+    let p = corner.pmos(tables)?;
+    let (vin, vsd) = (1.3, (1.3 - vout).max(0.05));
+    let most = p.at(vin - super::pass::VG_FLOOR_V, vsd, LENGTH_UM)?.id_per_w * pass_width_um;
+    let low = if most < divider_a + load_a {
+        super::pass::VG_FLOOR_V
+    } else {
+        gate_at(tables, corner, pass_width_um, vin, vout, divider_a + load_a)?
+    };
     let high = gate_at(tables, corner, pass_width_um, 3.3, vout, divider_a + load_a)?;
     Ok((standing_sink(tables, corner, pulldown, low)?, standing_sink(tables, corner, pulldown, high)?))
 }

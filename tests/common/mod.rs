@@ -50,11 +50,13 @@ pub fn changed(text: &str, from: &str, to: &str) -> String {
 pub fn solved() -> &'static Solution {
     static SOLVED: OnceLock<Solution> = OnceLock::new();
     SOLVED.get_or_init(|| {
-        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
-        let spec = Spec::read(&root.join("spec/ldo.toml"), root).unwrap();
-        let tables = Tables::read(&root.join("tests/cases/tables")).expect("the tables of `make tables`");
-        solver::size(&spec, &tables).unwrap()
+        solver::size(&spec(), &tables()).unwrap()
     })
+}
+
+pub fn spec() -> Spec {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    Spec::read(&root.join("spec/ldo.toml"), root).unwrap()
 }
 
 pub fn tables() -> Tables {
