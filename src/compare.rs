@@ -1,4 +1,4 @@
-use crate::solver::Prediction;
+use crate::solver::prediction::Prediction;
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
 use std::path::Path;

@@ -1,11 +1,14 @@
 use anyhow::{bail, Context, Result};
 use clap::{Parser, Subcommand};
-use mesquite::kit::Kit;
-use mesquite::layout::{check_file_size, write_atomically};
-use mesquite::lookup::Tables;
+use mesquite::files::write_atomically;
+use mesquite::inputs::kit::Kit;
+use mesquite::inputs::lookup::Tables;
+use mesquite::inputs::spec::Spec;
+use mesquite::layout::gds::check_file_size;
+use mesquite::layout::{generate, Drawn, DRAWN};
+use mesquite::netlist::{self, UNDRAWN};
 use mesquite::sizing::Sizing;
-use mesquite::spec::Spec;
-use mesquite::{cells, compare, generate, solver, Drawn, CELLS};
+use mesquite::{compare, solver};
 use std::path::{Path, PathBuf};
 
 #[derive(Parser)]
@@ -114,7 +117,7 @@ fn draw_all(args: &CellArgs) -> Result<Vec<Drawn>> {
     let sizing = Sizing::read(&args.sizing)?;
     let kit = Kit::open(&sizing.kit)?;
     let names: Vec<String> = if args.cells.is_empty() {
-        CELLS.iter().map(|c| c.to_string()).collect()
+        DRAWN.iter().map(|c| c.to_string()).collect()
     } else {
         args.cells.clone()
     };
@@ -131,7 +134,7 @@ fn draw_all(args: &CellArgs) -> Result<Vec<Drawn>> {
 }
 
 fn layout(args: &CellArgs, out: &Path) -> Result<()> {
-    if let Some(cell) = args.cells.iter().find(|c| cells::CELLS.contains(&c.as_str())) {
+    if let Some(cell) = args.cells.iter().find(|c| UNDRAWN.contains(&c.as_str())) {
         bail!("{cell} is not drawn yet (signoff/pending, build:part:layout_generator); only its subcircuit is written");
     }
     let drawn = draw_all(args)?;
@@ -153,14 +156,14 @@ fn layout(args: &CellArgs, out: &Path) -> Result<()> {
 fn netlist(args: &CellArgs, out: &Path) -> Result<()> {
     let drawn_only = CellArgs {
         sizing: args.sizing.clone(),
-        cells: args.cells.iter().filter(|c| !cells::CELLS.contains(&c.as_str())).cloned().collect(),
+        cells: args.cells.iter().filter(|c| !UNDRAWN.contains(&c.as_str())).cloned().collect(),
     };
     let drawn = if args.cells.is_empty() || !drawn_only.cells.is_empty() { draw_all(&drawn_only)? } else { Vec::new() };
     let mut subcircuits: Vec<_> = drawn.into_iter().map(|d| d.subcircuit).collect();
     let sizing = Sizing::read(&args.sizing)?;
-    for name in cells::CELLS {
+    for name in UNDRAWN {
         if args.cells.is_empty() || args.cells.iter().any(|c| c == name) {
-            subcircuits.push(cells::subcircuit(name, &sizing).with_context(|| format!("writing {name}"))?);
+            subcircuits.push(netlist::subcircuit(name, &sizing).with_context(|| format!("writing {name}"))?);
         }
     }
     for subcircuit in &subcircuits {
@@ -179,7 +182,7 @@ fn tables(kit: &str, out: &Path, runs: &Path, jobs: Option<usize>) -> Result<()>
         None => std::thread::available_parallelism().map(|n| n.get()).unwrap_or(1),
     };
     let start = std::time::Instant::now();
-    let count = mesquite::tables::build(&kit, out, runs, jobs)?;
+    let count = mesquite::inputs::tables::build(&kit, out, runs, jobs)?;
     println!(
         "wrote {count} tables into {} from {count} ngspice runs on {jobs} workers in {:.1} s",
         out.display(),

@@ -1,7 +1,7 @@
 mod common;
 
 use common::{ideal_run, Run};
-use mesquite::tables::log_errors;
+use mesquite::inputs::tables::log_errors;
 use std::f64::consts::PI;
 use std::path::Path;
 

@@ -1,8 +1,8 @@
 mod common;
 
 use common::{changed, scratch, Slot, SPICEINIT_HEAD};
-use mesquite::cells;
-use mesquite::tables::{log_errors, read_columns};
+use mesquite::netlist;
+use mesquite::inputs::tables::{log_errors, read_columns};
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
@@ -39,9 +39,9 @@ fn corner(name: &str) -> Corner {
 
 /// The committed subcircuits in the order of signoff's library.
 fn committed_cells() -> String {
-    mesquite::CELLS
+    mesquite::layout::DRAWN
         .iter()
-        .chain(cells::CELLS.iter())
+        .chain(netlist::UNDRAWN.iter())
         .map(|cell| std::fs::read_to_string(format!("{ROOT}/cells/{cell}.spice")).unwrap())
         .collect()
 }

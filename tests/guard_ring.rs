@@ -1,8 +1,8 @@
 mod common;
 
 use common::{drawn, kit};
-use mesquite::draw::Layers;
-use mesquite::layout::{Library, Rect};
+use mesquite::layout::rules::Layers;
+use mesquite::layout::gds::{Library, Rect};
 use std::path::{Path, PathBuf};
 use std::process::Command;
 
@@ -125,7 +125,7 @@ fn ring_without_contacts_fails() {
     let (mut library, _, ring) = pair_and_ring();
     let sides: Vec<Rect> = ring.iter().map(|&i| library.top.boxes[i].1).collect();
     let before = library.top.arrays.len();
-    library.top.arrays.retain(|a| !(a.cell == mesquite::draw::CONTACT_CELL && sides.iter().any(|s| s.contains(a.x, a.y))));
+    library.top.arrays.retain(|a| !(a.cell == mesquite::layout::draw::CONTACT_CELL && sides.iter().any(|s| s.contains(a.x, a.y))));
     assert!(library.top.arrays.len() < before - 3, "the ring's contact rows were found");
     assert_fails(&write("no_contact", &library), 1, "carries no contact");
 }

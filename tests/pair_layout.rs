@@ -1,11 +1,11 @@
 mod common;
 
 use common::{drawn, gates, kit, on, Nets, LAYOUT_SIZING};
-use mesquite::draw::Layers;
-use mesquite::layout::{Layer, Library, Rect};
+use mesquite::layout::rules::Layers;
+use mesquite::layout::gds::{Layer, Library, Rect};
 use mesquite::netlist::Subcircuit;
 use mesquite::sizing::Sizing;
-use mesquite::{generate, Drawn};
+use mesquite::layout::{generate, Drawn};
 use std::collections::{BTreeMap, BTreeSet};
 
 const GRID: i32 = 5;
@@ -155,7 +155,7 @@ fn file_stays_under_the_limit() {
     let (cell, _) = pair();
     let size = cell.library.to_bytes().unwrap().len();
     println!("ldo_pair.gds: {size} bytes");
-    assert!(size < mesquite::layout::FILE_LIMIT_BYTES);
+    assert!(size < mesquite::layout::gds::FILE_LIMIT_BYTES);
 }
 
 #[test]

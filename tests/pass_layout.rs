@@ -1,12 +1,12 @@
 mod common;
 
 use common::{gates, kit, LAYOUT_SIZING};
-use mesquite::draw::{Layers, Rules};
-use mesquite::kit::Kit;
-use mesquite::layout::{check_file_size, Cell, Library, FILE_LIMIT_BYTES};
+use mesquite::layout::rules::{Layers, Rules};
+use mesquite::inputs::kit::Kit;
+use mesquite::layout::gds::{check_file_size, Cell, Library, FILE_LIMIT_BYTES};
 use mesquite::netlist::Subcircuit;
 use mesquite::sizing::Sizing;
-use mesquite::{generate, Drawn};
+use mesquite::layout::{generate, Drawn};
 use std::collections::BTreeSet;
 
 fn drawn(kit: &Kit) -> Drawn {

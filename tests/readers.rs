@@ -1,5 +1,6 @@
-use mesquite::kit::{parse_layer_properties, parse_rule_table, parse_rule_values, Kit};
-use mesquite::netlist::{parse_value, Subcircuit};
+use mesquite::inputs::kit::{parse_layer_properties, parse_rule_table, parse_rule_values, Kit};
+use mesquite::inputs::spec::parse_value;
+use mesquite::netlist::Subcircuit;
 
 #[test]
 fn kit_gives_layers_and_rules_by_name() {
@@ -82,7 +83,7 @@ fn spice_numbers() {
 
 #[test]
 fn metal_current_limits_follow_the_process_table() {
-    use mesquite::current::{check, metal_ua};
+    use mesquite::layout::current::{check, metal_ua};
     assert_eq!(metal_ua(1, 160).unwrap(), 360.0);
     assert_eq!(metal_ua(1, 360).unwrap(), 360.0);
     assert!((metal_ua(1, 1000).unwrap() - 1000.0).abs() < 1e-9);
@@ -95,15 +96,15 @@ fn metal_current_limits_follow_the_process_table() {
 
 #[test]
 fn latch_up_reach_is_half_the_shorter_side() {
-    use mesquite::layout::Rect;
-    use mesquite::mos::farthest_from_ring;
+    use mesquite::layout::gds::Rect;
+    use mesquite::layout::mos::farthest_from_ring;
     assert_eq!(farthest_from_ring(&Rect::new(0, 0, 50_000, 30_000)), 15_000);
     assert_eq!(farthest_from_ring(&Rect::new(0, 0, 30_000, 50_000)), 15_000);
 }
 
 #[test]
 fn enclosure_needs_the_margin_on_every_side() {
-    use mesquite::layout::Rect;
+    use mesquite::layout::gds::Rect;
     let inner = Rect::new(0, 0, 1000, 1000);
     assert!(Rect::new(-620, -620, 1620, 1620).encloses(&inner, 620));
     assert!(!Rect::new(-615, -620, 1620, 1620).encloses(&inner, 620));

@@ -1,10 +1,10 @@
 mod common;
 
 use common::{close, hand_run, solved, tables};
-use mesquite::cells;
-use mesquite::netlist::{Element, Subcircuit};
+use mesquite::netlist::{self, Element, Subcircuit};
 use mesquite::solver::corners::{self, Corner, TYPICAL};
-use mesquite::solver::{self, divider, pass, poles, signs, transients, InputPrediction};
+use mesquite::solver::prediction::{self, InputPrediction};
+use mesquite::solver::{ldo_div, ldo_pass, poles, signs, transients};
 
 const SLOW_COLD: Corner = Corner { process: "ss", temp: -20 };
 const FAST_HOT: Corner = Corner { process: "ff", temp: 85 };
@@ -32,16 +32,16 @@ fn margins_that_cannot_be_ranked_fail() {
 // BOUNDS
 #[test]
 fn pass_margin_just_under_and_past_its_bound() {
-    assert!(pass::check_margin(1.599).is_ok());
-    assert!(pass::check_margin(1.6).is_err());
-    assert!(pass::check_margin(1.601).is_err());
-    assert!(pass::check_margin(f64::NAN).is_err());
+    assert!(ldo_pass::check_margin(1.599).is_ok());
+    assert!(ldo_pass::check_margin(1.6).is_err());
+    assert!(ldo_pass::check_margin(1.601).is_err());
+    assert!(ldo_pass::check_margin(f64::NAN).is_err());
 }
 
 #[test]
 fn half_width_dropout_at_and_just_under_its_bound() {
-    assert!(pass::check_half_width(230.0).is_ok());
-    let error = pass::check_half_width(229.9).unwrap_err().to_string();
+    assert!(ldo_pass::check_half_width(230.0).is_ok());
+    let error = ldo_pass::check_half_width(229.9).unwrap_err().to_string();
     assert!(error.contains("229.9 mV"), "{error}");
 }
 
@@ -55,7 +55,7 @@ fn phase_margin_at_and_just_under_its_bound() {
 #[test]
 fn solved_design_holds_its_bounds() {
     let s = solved();
-    assert!(s.prediction.half_width_dropout_mv >= pass::HALF_WIDTH_DROPOUT_MIN_MV);
+    assert!(s.prediction.half_width_dropout_mv >= ldo_pass::HALF_WIDTH_DROPOUT_MIN_MV);
     for corner in &s.prediction.corner {
         for input in &corner.input {
             for load in &input.load {
@@ -74,12 +74,12 @@ fn own_input(name: &str) -> &'static InputPrediction {
 
 #[test]
 fn every_corner_is_predicted_at_the_bench_inputs_and_its_own() {
-    assert_eq!(solver::inputs_with(1.8), [1.5, 1.8, 3.3]);
-    assert_eq!(solver::inputs_with(3.3), [1.5, 3.3]);
-    assert_eq!(solver::inputs_with(1.5), [1.5, 3.3]);
+    assert_eq!(prediction::inputs_with(1.8), [1.5, 1.8, 3.3]);
+    assert_eq!(prediction::inputs_with(3.3), [1.5, 3.3]);
+    assert_eq!(prediction::inputs_with(1.5), [1.5, 3.3]);
     for corner in &solved().prediction.corner {
         let inputs: Vec<f64> = corner.input.iter().map(|i| i.vin).collect();
-        assert_eq!(inputs, solver::inputs_with(corner.vin), "{}", corner.name);
+        assert_eq!(inputs, prediction::inputs_with(corner.vin), "{}", corner.name);
         for input in &corner.input {
             let loads: Vec<f64> = input.load.iter().map(|l| l.load_ua).collect();
             assert_eq!(loads, [0.0, 50.0, 200.0, 1000.0], "{} {} V", corner.name, input.vin);
@@ -91,7 +91,7 @@ fn every_corner_is_predicted_at_the_bench_inputs_and_its_own() {
 // SIGNS
 fn loop_cells() -> (Subcircuit, Subcircuit, Subcircuit) {
     let sizing = &solved().sizing;
-    let cell = |name| cells::subcircuit(name, sizing).unwrap();
+    let cell = |name| netlist::subcircuit(name, sizing).unwrap();
     (cell("ldo_amp"), cell("ldo_ctrl"), cell("ldo_core"))
 }
 
@@ -210,7 +210,7 @@ fn no_load_margin_holds_with_the_doublet_at_slow_cold_and_fast_hot() {
 #[test]
 fn divider_alone_beside_the_solvers_capacitor_across_r1() {
     let sizing = &solved().sizing;
-    let div = cells::subcircuit("ldo_div", sizing).unwrap().to_spice();
+    let div = netlist::subcircuit("ldo_div", sizing).unwrap().to_spice();
     let tables = tables();
     let typical = TYPICAL.passives(&tables).unwrap();
     let d = sizing.divider.as_ref().unwrap();
@@ -228,7 +228,7 @@ fn divider_alone_beside_the_solvers_capacitor_across_r1() {
     let with = hand_run("divider_with", &run(true));
     let without = hand_run("divider_without", &run(false));
     for (k, hz) in frequencies.iter().enumerate() {
-        let predicted = divider::transfer(typical, d, c_fb, c_ff, *hz);
+        let predicted = ldo_div::transfer(typical, d, c_fb, c_ff, *hz);
         let phase = with[&format!("phase_{k}")];
         eprintln!("{hz:e} Hz: ngspice {phase:.3} deg, gain {:.4}; solver {:.3} deg, gain {:.4}; without it {:.3} deg", with[&format!("gain_{k}")], predicted.degrees(), predicted.abs(), without[&format!("phase_{k}")]);
         assert!((phase - predicted.degrees()).abs() < 0.5, "phase at {hz:e} Hz");
@@ -252,16 +252,16 @@ fn output_pole_by_its_full_expression() {
 fn pass_width_at_slow_cold_beside_one_device() {
     let tables = tables();
     let table = SLOW_COLD.pmos(&tables).unwrap();
-    let (vout, vin) = (1.2 - pass::DROPOUT_FALL_V, 1.2 - pass::DROPOUT_FALL_V + 0.2);
-    let width = pass::width_needed(table, vin, vout, pass::VG_FLOOR_V, 1e-3).unwrap();
+    let (vout, vin) = (1.2 - ldo_pass::DROPOUT_FALL_V, 1.2 - ldo_pass::DROPOUT_FALL_V + 0.2);
+    let width = ldo_pass::width_needed(table, vin, vout, ldo_pass::VG_FLOOR_V, 1e-3).unwrap();
     let deck = format!(
         ".title pass at slow_cold\n.lib cornerMOShv.lib mos_ss\n.temp -20\nVS s 0 {vin}\nVG g 0 {}\nVD d 0 {vout}\nXP d g s s sg13_hv_pmos w={width:.3}u l=0.4u ng=1\n.control\nset num_threads=1\nop\nlet drain_current = abs(i(vd))\nprint drain_current\n.endc\n.end\n",
-        pass::VG_FLOOR_V
+        ldo_pass::VG_FLOOR_V
     );
     close("pass current at the least width", hand_run("pass_slow_cold", &deck)["drain_current"], 1e-3, 0.03);
 
     // The plan's kit point: 150 um at VIN = 1.39 V and VG = 0 drops 91 mV
-    let dropout = pass::dropout_v(table, 150.0, 1.39 - 0.091, 0.0, 1e-3).unwrap();
+    let dropout = ldo_pass::dropout_v(table, 150.0, 1.39 - 0.091, 0.0, 1e-3).unwrap();
     close("dropout of 150 um with VG at 0 V", dropout, 0.091, 0.06);
 }
 
@@ -269,7 +269,7 @@ fn pass_width_at_slow_cold_beside_one_device() {
 fn regulator_deck(title: &str, load: f64, body: &str) -> String {
     let root = env!("CARGO_MANIFEST_DIR");
     let mut cells = String::new();
-    for cell in mesquite::CELLS.iter().chain(cells::CELLS.iter()) {
+    for cell in mesquite::layout::DRAWN.iter().chain(netlist::UNDRAWN.iter()) {
         cells += &std::fs::read_to_string(format!("{root}/cells/{cell}.spice")).unwrap();
     }
     format!(
@@ -314,7 +314,7 @@ fn hold_threshold_at_and_just_past_its_window() {
 fn output_during_the_ramp(name: &str, hold: bool) -> f64 {
     let root = env!("CARGO_MANIFEST_DIR");
     let mut cells = String::new();
-    for cell in mesquite::CELLS.iter().chain(cells::CELLS.iter()) {
+    for cell in mesquite::layout::DRAWN.iter().chain(netlist::UNDRAWN.iter()) {
         cells += &std::fs::read_to_string(format!("{root}/cells/{cell}.spice")).unwrap();
     }
     if !hold {

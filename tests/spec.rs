@@ -1,7 +1,7 @@
 mod common;
 
 use common::changed;
-use mesquite::spec::Spec;
+use mesquite::inputs::spec::Spec;
 use std::path::{Path, PathBuf};
 
 const SPEC: &str = include_str!("../spec/ldo.toml");

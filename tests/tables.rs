@@ -1,8 +1,8 @@
 mod common;
 use common::{close, hand_run};
-use mesquite::lookup::{Passives, Table, Tables};
-use mesquite::mos::Polarity;
-use mesquite::tables::{log_errors, passive_figures, read_columns, Run, RunKind, CORNERS, DRAIN_V};
+use mesquite::inputs::lookup::{Passives, Table, Tables};
+use mesquite::inputs::kit::Polarity;
+use mesquite::inputs::tables::{log_errors, passive_figures, read_columns, Run, RunKind, CORNERS, DRAIN_V};
 use std::path::{Path, PathBuf};
 
 // The tables are built by `make tables` before the tests run, as in CI.

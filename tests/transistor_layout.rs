@@ -1,13 +1,14 @@
 mod common;
 
 use common::{drawn, gates, kit, on, Nets};
-use mesquite::draw::{Layers, Rules};
-use mesquite::layout::{Cell, Rect};
-use mesquite::mos::{tap_ring, Polarity};
+use mesquite::layout::rules::{Layers, Rules};
+use mesquite::layout::gds::{Cell, Rect};
+use mesquite::inputs::kit::Polarity;
+use mesquite::layout::mos::tap_ring;
 use mesquite::netlist::Subcircuit;
-use mesquite::transistor::{Transistor, SAMPLE};
+use mesquite::layout::transistor::{Transistor, SAMPLE};
 
-fn sample() -> (mesquite::Drawn, Layers) {
+fn sample() -> (mesquite::layout::Drawn, Layers) {
     let kit = kit();
     (drawn(&kit, SAMPLE), Layers::of(&kit).unwrap())
 }

@@ -1,6 +1,6 @@
 use super::corners::TYPICAL;
 use super::device::{figure, mos, scaled, width_for};
-use crate::lookup::Tables;
+use crate::inputs::lookup::Tables;
 use crate::sizing::{BiasSizing, MosSizing, PairSizing};
 use anyhow::Result;
 use std::collections::BTreeMap;
@@ -265,7 +265,7 @@ pub fn pulldown_device(tables: &Tables) -> Result<MosSizing> {
 
 /// A device of length `l_um` that carries `id` with `vgs` across it at VDS = 0.5 V, widened in
 /// whole 50 nm steps; below the least width it grows longer instead.
-fn width_for_vgs(table: &crate::lookup::Table, id: f64, vgs: f64, l_um: f64) -> Result<MosSizing> {
+fn width_for_vgs(table: &crate::inputs::lookup::Table, id: f64, vgs: f64, l_um: f64) -> Result<MosSizing> {
     let w = id / table.at(vgs, 0.5, l_um)?.id_per_w;
     Ok(scaled(mos(1.0, l_um), w))
 }

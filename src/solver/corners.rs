@@ -1,5 +1,5 @@
-use crate::mos::Polarity;
-use crate::lookup::{Passives, Table, Tables};
+use crate::inputs::kit::Polarity;
+use crate::inputs::lookup::{Passives, Table, Tables};
 use anyhow::{bail, Result};
 
 /// One process corner at one temperature of the tables.
@@ -30,8 +30,8 @@ impl Corner {
 /// Every corner and temperature that the tables hold.
 pub fn all() -> Vec<Corner> {
     let mut corners = Vec::new();
-    for process in crate::tables::CORNERS.iter().map(|c| c.name) {
-        for temp in crate::tables::TEMPERATURES {
+    for process in crate::inputs::tables::CORNERS.iter().map(|c| c.name) {
+        for temp in crate::inputs::tables::TEMPERATURES {
             corners.push(Corner { process, temp });
         }
     }

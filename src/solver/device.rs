@@ -1,4 +1,4 @@
-use crate::lookup::{Point, Table};
+use crate::inputs::lookup::{Point, Table};
 use crate::sizing::MosSizing;
 use anyhow::{bail, Result};
 
@@ -10,7 +10,7 @@ pub const WIDTH_MIN_UM: f64 = 0.5;
 /// on the table, which is monotonic in VGS.
 pub fn vgs_for_current(table: &Table, w_um: f64, l_um: f64, id: f64, vds: f64) -> Result<f64> {
     let current = |vgs: f64| -> Result<f64> { Ok(table.at(vgs, vds, l_um)?.id_per_w * w_um) };
-    let (low, high) = (0.0, crate::tables::GATE_MAX_V);
+    let (low, high) = (0.0, crate::inputs::tables::GATE_MAX_V);
     if current(high)? < id {
         bail!("{w_um} um by {l_um} um can't carry {id:e} A at VDS = {vds} V within the table");
     }

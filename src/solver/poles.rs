@@ -2,8 +2,8 @@ use super::amplifier::{Bias, PAIR_LENGTH_UM, PULLDOWN_STANDING_A, SINK_EXCESS};
 use super::complex::Complex;
 use super::corners::Corner;
 use super::device::at_current;
-use super::divider;
-use crate::lookup::Tables;
+use super::ldo_div;
+use crate::inputs::lookup::Tables;
 use crate::sizing::{DividerSizing, MosSizing};
 use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
@@ -61,7 +61,7 @@ impl Loop<'_> {
         let divider_current = self.vout / r_divider;
         let pass_current = self.load_a + divider_current;
         let vsd = (self.vin - self.vout).max(0.05);
-        let (_, pass) = at_current(p, self.pass_width_um, super::pass::LENGTH_UM, pass_current, vsd)
+        let (_, pass) = at_current(p, self.pass_width_um, super::ldo_pass::LENGTH_UM, pass_current, vsd)
             .with_context(|| format!("pass at {} and {:e} A", self.corner.name(), self.load_a))?;
         let gm_pass = pass.gm_over_id * pass_current;
         let gds_pass = gm_pass / pass.gm_over_gds;
@@ -123,7 +123,7 @@ pub fn doublet_hz(f: &Figures, cm: f64) -> f64 {
 /// The loop gain broken at VSENSE, with the phase kept unwrapped as a sum of its parts.
 pub fn loop_gain(l: &Loop, f: &Figures, cc: f64, cm: f64, hz: f64) -> (f64, f64) {
     let passives = l.corner.passives(l.tables).expect("checked in figures");
-    let divider = divider::transfer(passives, l.divider, f.c_fb, l.feedforward_f, hz);
+    let divider = ldo_div::transfer(passives, l.divider, f.c_fb, l.feedforward_f, hz);
     let w = 2.0 * PI * hz;
     let p1 = 1.0 / (f.r_vg * (f.c_gate + cc * (1.0 + f.gm_pass * f.r_out)));
     let p2 = 2.0 * PI * output_pole_hz(f.gm_pass, f.c_gate, l.cout_f, cc);

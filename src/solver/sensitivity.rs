@@ -1,4 +1,13 @@
-use super::poles::Figures;
+use super::amplifier::Bias;
+use super::corners::TYPICAL;
+use super::device;
+use super::ldo_pass;
+use super::poles::{Figures, Loop};
+use super::Targets;
+use crate::inputs::lookup::Tables;
+use crate::sizing::Sizing;
+use anyhow::Result;
+use std::fmt;
 
 /// The reference paper's equations (11) to (14) for this topology: the loop's DC gain T is
 /// beta (gm(pair) + A0 gm(MNX)) R(VG) gm(MP) R(out), where A0 is the control section's gain.
@@ -21,5 +30,49 @@ pub fn at(f: &Figures, beta: f64, control_gain: f64, gds_pass: f64) -> Sensitivi
         vout_per_tail_mv_per_ua: super::amplifier::SINK_EXCESS * 1e-6 / transconductance / beta * 1e3,
         line_mv_per_v: gds_pass * f.r_out / (1.0 + t) * 1e3,
         load_mv_per_ma: f.r_out / (1.0 + t) * 1e-3 * 1e3,
+    }
+}
+
+/// The sensitivities at typical and the lightest load, with the capacitance at FB there.
+pub struct SensitivityStep {
+    pub figures: Sensitivities,
+    pub c_fb: f64,
+}
+
+pub fn solve(tables: &Tables, sizing: &Sizing, bias: &Bias, reference: &Loop, targets: &Targets, pass_width_um: f64) -> Result<SensitivityStep> {
+    let light = targets.light;
+    let f = Loop { load_a: light, ..*reference }.figures()?;
+    let control_gain = control_gain(tables, sizing, bias, light + f.divider_current)?;
+    let gds_pass = {
+        let p = TYPICAL.pmos(tables)?;
+        let (_, point) = device::at_current(p, pass_width_um, ldo_pass::LENGTH_UM, light + f.divider_current, 0.6)?;
+        point.gm_over_id * (light + f.divider_current) / point.gm_over_gds
+    };
+    Ok(SensitivityStep { figures: at(&f, targets.vref / targets.vout, control_gain, gds_pass), c_fb: f.c_fb })
+}
+
+/// The control section's DC gain: each stage's gm/gds at its current.
+fn control_gain(tables: &Tables, sizing: &Sizing, bias: &Bias, pass_a: f64) -> Result<f64> {
+    let (p, n) = (TYPICAL.pmos(tables)?, TYPICAL.nmos(tables)?);
+    let current = bias.control(pass_a);
+    let input = sizing.device("MC2")?;
+    let second = sizing.device("MCO")?;
+    let (_, a) = device::at_current(p, input.w_um, input.l_um, current / 2.0, 0.5)?;
+    let (_, b) = device::at_current(n, second.w_um, second.l_um, current, 0.6)?;
+    Ok(a.gm_over_gds / 2.0 * b.gm_over_gds / 2.0)
+}
+
+impl fmt::Display for SensitivityStep {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        let s = &self.figures;
+        write!(
+            f,
+            "sensitivities at typical, 50 uA: loop gain {:.1} dB, dVOUT/dVREF {:.4}, dVOUT/dISS {:.2e} mV/uA, line {:.2e} mV/V, load {:.2e} mV/mA",
+            s.loop_gain_db,
+            s.vout_per_vref,
+            s.vout_per_tail_mv_per_ua,
+            s.line_mv_per_v,
+            s.load_mv_per_ma
+        )
     }
 }

@@ -1,5 +1,7 @@
-use crate::netlist::{Device, Element, Subcircuit};
+use crate::netlist::{self, ldo_amp, ldo_core, ldo_ctrl, Device, Element, Subcircuit};
+use crate::sizing::Sizing;
 use anyhow::{bail, Context, Result};
+use std::fmt;
 
 /// The sign of one path's DC loop gain, as +1 or -1, with what it was read from.
 #[derive(Clone, Debug, PartialEq)]
@@ -7,6 +9,12 @@ pub struct PathSign {
     pub path: &'static str,
     pub sign: i32,
     pub reading: String,
+}
+
+impl fmt::Display for PathSign {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        write!(f, "sign: {} negative ({})", self.path, self.reading)
+    }
 }
 
 fn device<'a>(cell: &'a Subcircuit, test: impl Fn(&Device) -> bool) -> Option<&'a Device> {
@@ -28,7 +36,7 @@ fn fast(amp: &Subcircuit) -> Result<PathSign> {
         .elements
         .iter()
         .find_map(|e| match e {
-            Element::Instance { nets, cell, .. } if cell == crate::pair::CELL => Some(nets),
+            Element::Instance { nets, cell, .. } if cell == crate::netlist::ldo_pair::CELL => Some(nets),
             _ => None,
         })
         .context("ldo_amp has no ldo_pair")?;
@@ -124,4 +132,12 @@ pub fn check(amp: &Subcircuit, ctrl: &Subcircuit, core: &Subcircuit) -> Result<V
         }
     }
     Ok(signs)
+}
+
+/// Every path's sign, read from the subcircuits that the sizing gives.
+pub fn of_sizing(sizing: &Sizing) -> Result<Vec<PathSign>> {
+    let amp = netlist::subcircuit(ldo_amp::CELL, sizing)?;
+    let ctrl = netlist::subcircuit(ldo_ctrl::CELL, sizing)?;
+    let core = netlist::subcircuit(ldo_core::CELL, sizing)?;
+    check(&amp, &ctrl, &core)
 }

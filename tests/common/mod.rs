@@ -1,14 +1,14 @@
 #![allow(dead_code)]
 
-use mesquite::draw::Layers;
-use mesquite::kit::Kit;
-use mesquite::layout::{Layer, Library, Rect};
+use mesquite::layout::rules::Layers;
+use mesquite::inputs::kit::Kit;
+use mesquite::layout::gds::{Layer, Library, Rect};
 use mesquite::sizing::Sizing;
-use mesquite::{generate, Drawn};
-use mesquite::lookup::Tables;
+use mesquite::layout::{generate, Drawn};
+use mesquite::inputs::lookup::Tables;
 use mesquite::solver::{self, Solution};
-use mesquite::spec::Spec;
-use mesquite::tables::log_errors;
+use mesquite::inputs::spec::Spec;
+use mesquite::inputs::tables::log_errors;
 use std::path::{Path, PathBuf};
 use std::collections::HashMap;
 use std::process::{Command, Stdio};

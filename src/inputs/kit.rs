@@ -2,6 +2,39 @@ use anyhow::{anyhow, bail, Context, Result};
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 
+#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
+pub enum Polarity {
+    N,
+    P,
+}
+
+impl Polarity {
+    /// The kit's thick-oxide device of this polarity.
+    pub fn model(&self) -> &'static str {
+        match self {
+            Polarity::N => "sg13_hv_nmos",
+            Polarity::P => "sg13_hv_pmos",
+        }
+    }
+
+    /// The tap that ties the body: a p-tap to the substrate for an NMOS, an n-tap to its
+    /// well for a PMOS.
+    pub fn body_tap(&self) -> Polarity {
+        match self {
+            Polarity::N => Polarity::P,
+            Polarity::P => Polarity::N,
+        }
+    }
+
+    /// The kit's rule for the shortest gate of the 3.3 V device.
+    pub fn least_length_rule(&self) -> &'static str {
+        match self {
+            Polarity::N => "Gat.a3",
+            Polarity::P => "Gat.a4",
+        }
+    }
+}
+
 /// Layer numbers and design rules of an installed kit, read from the kit's own files.
 pub struct Kit {
     pub name: String,

@@ -1,8 +1,10 @@
-use crate::draw::{contact_cell, cut_array, port_pad, track_height, via1_cell, via1_on_track, Layers, Rules, CONTACT_CELL};
-use crate::layout::{Cell, Library, Rect};
-use crate::mos::{farthest_from_ring, tap_ring, Pitch, Polarity, Row};
+use crate::layout::draw::{contact_cell, cut_array, port_pad, track_height, via1_cell, via1_on_track, CONTACT_CELL};
+use crate::layout::rules::{Layers, Rules};
+use crate::layout::gds::{Cell, Library, Rect};
+use crate::inputs::kit::Polarity;
+use crate::layout::mos::{farthest_from_ring, tap_ring, Pitch, Row};
 use crate::netlist::{Device, Subcircuit};
-use crate::Drawn;
+use super::Drawn;
 use anyhow::{bail, Result};
 
 /// One multi-finger transistor as the analog cells place it.

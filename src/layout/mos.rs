@@ -1,39 +1,8 @@
-use crate::draw::{cut_array, Layers, Rules, CONTACT_CELL};
-use crate::layout::{Cell, Rect};
+use crate::inputs::kit::Polarity;
+use crate::layout::draw::{cut_array, CONTACT_CELL};
+use crate::layout::rules::{Layers, Rules};
+use crate::layout::gds::{Cell, Rect};
 use anyhow::{bail, Result};
-
-#[derive(Clone, Copy, Debug, PartialEq, Eq, Hash)]
-pub enum Polarity {
-    N,
-    P,
-}
-
-impl Polarity {
-    /// The kit's thick-oxide device of this polarity.
-    pub fn model(&self) -> &'static str {
-        match self {
-            Polarity::N => "sg13_hv_nmos",
-            Polarity::P => "sg13_hv_pmos",
-        }
-    }
-
-    /// The tap that ties the body: a p-tap to the substrate for an NMOS, an n-tap to its
-    /// well for a PMOS.
-    pub fn body_tap(&self) -> Polarity {
-        match self {
-            Polarity::N => Polarity::P,
-            Polarity::P => Polarity::N,
-        }
-    }
-
-    /// Shortest gate of the 3.3 V device, Gat.a3 or Gat.a4.
-    pub fn least_length(&self, rules: &Rules) -> i32 {
-        match self {
-            Polarity::N => rules.Gat_a3,
-            Polarity::P => rules.Gat_a4,
-        }
-    }
-}
 
 /// One multi-finger row of thick-oxide transistors on a shared diffusion, its lower left corner
 /// at (x0, y0). Strips between the gates alternate source and drain, starting with a source.
@@ -116,7 +85,7 @@ impl Row {
 
     /// Draws the diffusion, the gates from poly_y0 to poly_y1 and a contact column on each strip.
     pub fn draw(&self, cell: &mut Cell, poly_y0: i32, poly_y1: i32, layers: &Layers, rules: &Rules) -> Result<()> {
-        let least = self.polarity.least_length(rules);
+        let least = rules.least_length(self.polarity);
         if self.length < least {
             bail!("gate length {} nm of {} is under its least of {least} nm", self.length, self.polarity.model());
         }

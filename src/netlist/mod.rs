@@ -1,4 +1,15 @@
-use crate::mos::Polarity;
+pub mod ldo;
+pub mod ldo_amp;
+pub mod ldo_core;
+pub mod ldo_cout;
+pub mod ldo_ctrl;
+pub mod ldo_div;
+pub mod ldo_pair;
+pub mod ldo_pass;
+
+use crate::inputs::kit::Polarity;
+use crate::sizing::{Capacitor, CapacitorSizing, Sizing};
+use crate::inputs::spec::parse_value;
 use anyhow::{anyhow, bail, Context, Result};
 
 #[derive(Clone, Debug, PartialEq)]
@@ -146,39 +157,63 @@ impl Subcircuit {
     }
 }
 
-/// A SPICE number with an optional scale suffix.
-pub fn parse_value(text: &str) -> Result<f64> {
-    let lower = text.to_ascii_lowercase();
-    if let Ok(value) = lower.parse::<f64>() {
-        if value.is_finite() {
-            return Ok(value);
-        }
-        bail!("not a finite number: {text:?}");
+
+/// The cells that only the netlister writes, after the drawn ldo_pass and ldo_pair.
+pub const UNDRAWN: [&str; 6] = [ldo_amp::CELL, ldo_ctrl::CELL, ldo_div::CELL, ldo_cout::CELL, ldo_core::CELL, ldo::CELL];
+
+/// The subcircuit of one undrawn cell from the solved sizing.
+pub fn subcircuit(cell: &str, sizing: &Sizing) -> Result<Subcircuit> {
+    match cell {
+        ldo_amp::CELL => ldo_amp::subcircuit(sizing),
+        ldo_ctrl::CELL => ldo_ctrl::subcircuit(sizing),
+        ldo_div::CELL => ldo_div::subcircuit(sizing),
+        ldo_cout::CELL => ldo_cout::subcircuit(sizing),
+        ldo_core::CELL => ldo_core::subcircuit(sizing),
+        ldo::CELL => Ok(ldo::subcircuit()),
+        _ => bail!("no netlist for cell {cell:?}"),
     }
-    let (number, scale) = match lower.find(|c: char| c.is_ascii_alphabetic()) {
-        Some(i) => {
-            let suffix = &lower[i..];
-            let scale = if suffix.starts_with("meg") {
-                1e6
-            } else {
-                match &suffix[..1] {
-                    "f" => 1e-15,
-                    "p" => 1e-12,
-                    "n" => 1e-9,
-                    "u" => 1e-6,
-                    "m" => 1e-3,
-                    "k" => 1e3,
-                    "g" => 1e9,
-                    _ => bail!("unknown scale in {text:?}"),
-                }
-            };
-            (&lower[..i], scale)
-        }
-        None => (lower.as_str(), 1.0),
-    };
-    let value: f64 = number.parse().with_context(|| format!("not a number: {text:?}"))?;
-    if !value.is_finite() {
-        bail!("not a finite number: {text:?}");
-    }
-    Ok(value * scale)
+}
+
+// TOPOLOGY
+// Each cell lists the drain, gate, source and bulk of its transistors by the names that the
+// sizing gives.
+
+const N: Polarity = Polarity::N;
+const P: Polarity = Polarity::P;
+
+type Transistor = (&'static str, Polarity, [&'static str; 4]);
+
+fn transistors(sizing: &Sizing, list: &[Transistor]) -> Result<Vec<Device>> {
+    list.iter()
+        .map(|(name, polarity, nets)| {
+            let size = sizing.device(name)?;
+            let nm = |um: f64| (um * 1000.0).round() as i32;
+            Ok(Device::new(*polarity, name, *nets, nm(size.w_um), nm(size.l_um), size.fingers as i32))
+        })
+        .collect()
+}
+
+fn ports(list: &[&str]) -> Vec<String> {
+    list.iter().map(|p| p.to_string()).collect()
+}
+
+fn strings(list: &[&str]) -> Vec<String> {
+    list.iter().map(|p| p.to_string()).collect()
+}
+
+fn capacitors(sizing: &Sizing) -> Result<&CapacitorSizing> {
+    sizing.capacitors.as_ref().context("the sizing has no capacitors; run `mesquite size`")
+}
+
+fn cmim(name: &str, plus: &str, minus: &str, c: &Capacitor) -> Element {
+    Element::Cmim { name: name.to_string(), nets: [plus.to_string(), minus.to_string()], w_um: c.side_um, l_um: c.side_um }
+}
+
+fn rhigh(sizing: &Sizing, name: &str, nets: [&str; 3], resistor: &str) -> Result<Element> {
+    let r = sizing.resistors.get(resistor).with_context(|| format!("the sizing has no resistor {resistor}"))?;
+    Ok(Element::Rhigh { name: name.to_string(), nets: nets.map(str::to_string), w_um: r.width_um, l_um: r.length_um })
+}
+
+fn instance(name: &str, cell: &str, nets: &[&str]) -> Element {
+    Element::Instance { name: name.to_string(), nets: strings(nets), cell: cell.to_string() }
 }

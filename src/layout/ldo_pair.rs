@@ -1,13 +1,12 @@
-use crate::draw::{contact_cell, cut_array, port_pad, track_height, via1_cell, via1_on_track, Layers, Rules, CONTACT_CELL};
-use crate::layout::{Cell, Label, Library, Rect};
-use crate::mos::{farthest_from_ring, tap_ring, tap_ring_width, Pitch, Polarity, Row};
-use crate::netlist::{Device, Subcircuit};
+use crate::layout::draw::{contact_cell, cut_array, port_pad, track_height, via1_cell, via1_on_track, CONTACT_CELL};
+use crate::layout::rules::{Layers, Rules};
+use crate::layout::gds::{Cell, Label, Library, Rect};
+use crate::inputs::kit::Polarity;
+use crate::layout::mos::{farthest_from_ring, tap_ring, tap_ring_width, Pitch, Row};
+use crate::netlist::ldo_pair::{self, CELL};
 use crate::sizing::{on_grid, Sizing};
-use crate::Drawn;
+use super::Drawn;
 use anyhow::{bail, Result};
-
-pub const CELL: &str = "ldo_pair";
-pub const PORTS: [&str; 6] = ["TAIL", "INN", "INP", "D1", "D2", "VSS"];
 
 /// Gates of one unit, which share the drain strip between them and a source strip with each
 /// neighbour.
@@ -192,29 +191,9 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
     }
 
     let library = Library { top: cell, subcells: vec![contact_cell(layers, rules), via1_cell(layers, rules)] };
-    let subcircuit = subcircuit(width, length);
-    Ok(Drawn { library, subcircuit })
-}
-
-/// MD1 and MD2 with every unit of theirs, then each dummy unit with all four terminals on TAIL.
-fn subcircuit(finger_width: i32, length: i32) -> Subcircuit {
     // Each kind of unit stands as often in the lower row as in the upper one.
     let units = |wanted: Unit| UPPER_ROW.iter().filter(|u| **u == wanted).count() as i32 * 2;
-    let device = |name: &str, nets: [&str; 4], units: i32| {
-        let fingers = units * UNIT_FINGERS;
-        Device::new(Polarity::P, name, nets, finger_width * fingers, length, fingers)
-    };
-    let mut devices = vec![
-        device("MD1", ["D1", "INN", "TAIL", "TAIL"], units(Unit::A)),
-        device("MD2", ["D2", "INP", "TAIL", "TAIL"], units(Unit::B)),
-    ];
-    for number in 1..=units(Unit::Dummy) {
-        devices.push(device(&format!("MDUMMY{number}"), ["TAIL"; 4], 1));
-    }
-    Subcircuit {
-        name: CELL.to_string(),
-        ports: PORTS.iter().map(|p| p.to_string()).collect(),
-        devices,
-        elements: Vec::new(),
-    }
+    let fingers = [units(Unit::A) * UNIT_FINGERS, units(Unit::B) * UNIT_FINGERS];
+    let subcircuit = ldo_pair::subcircuit(width, length, fingers, units(Unit::Dummy), UNIT_FINGERS);
+    Ok(Drawn { library, subcircuit })
 }

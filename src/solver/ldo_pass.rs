@@ -1,7 +1,8 @@
 use super::corners::{self, Corner};
-use crate::lookup::{Table, Tables};
+use crate::inputs::lookup::{Table, Tables};
 use crate::sizing::{PassSizing, SenseSizing};
 use anyhow::{bail, Context, Result};
+use std::fmt;
 
 pub const LENGTH_UM: f64 = 0.4;
 pub const FINGER_UM: f64 = 10.0;
@@ -29,6 +30,23 @@ pub struct PassStep {
     pub margin: f64,
     pub dropout_mv: Vec<(Corner, f64)>,
     pub half_width_dropout_mv: f64,
+    pub dropout_limit_mv: f64,
+}
+
+impl fmt::Display for PassStep {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        writeln!(
+            f,
+            "pass: {:.1} um needed at {} (VG {VG_FLOOR_V} V, {:.0} mV), margin {:.3} for a VG floor {FLOOR_MISS_V} V higher, {} fingers of {FINGER_UM} um = {} um",
+            self.least_width_um,
+            self.worst.name(),
+            self.dropout_limit_mv,
+            self.margin,
+            self.sizing.fingers,
+            self.width_um
+        )?;
+        write!(f, "pass: the half-width design drops {:.1} mV at {}", self.half_width_dropout_mv, self.worst.name())
+    }
 }
 
 /// The width that carries `load` with the gate at `vg`, the input at `vin` and the output at
@@ -94,6 +112,7 @@ pub fn solve(tables: &Tables, output_v: f64, dropout_limit_mv: f64, load: f64) -
         margin,
         dropout_mv,
         half_width_dropout_mv: half,
+        dropout_limit_mv,
     })
 }
 

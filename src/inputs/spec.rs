@@ -1,4 +1,3 @@
-use crate::netlist::parse_value;
 use anyhow::{anyhow, bail, Context, Result};
 use serde::Deserialize;
 use std::collections::{BTreeMap, BTreeSet};
@@ -414,4 +413,41 @@ fn check_ranges(ranges: &Ranges, lock: &Lock) -> Result<()> {
         }
     }
     Ok(())
+}
+
+/// A SPICE number with an optional scale suffix.
+pub fn parse_value(text: &str) -> Result<f64> {
+    let lower = text.to_ascii_lowercase();
+    if let Ok(value) = lower.parse::<f64>() {
+        if value.is_finite() {
+            return Ok(value);
+        }
+        bail!("not a finite number: {text:?}");
+    }
+    let (number, scale) = match lower.find(|c: char| c.is_ascii_alphabetic()) {
+        Some(i) => {
+            let suffix = &lower[i..];
+            let scale = if suffix.starts_with("meg") {
+                1e6
+            } else {
+                match &suffix[..1] {
+                    "f" => 1e-15,
+                    "p" => 1e-12,
+                    "n" => 1e-9,
+                    "u" => 1e-6,
+                    "m" => 1e-3,
+                    "k" => 1e3,
+                    "g" => 1e9,
+                    _ => bail!("unknown scale in {text:?}"),
+                }
+            };
+            (&lower[..i], scale)
+        }
+        None => (lower.as_str(), 1.0),
+    };
+    let value: f64 = number.parse().with_context(|| format!("not a number: {text:?}"))?;
+    if !value.is_finite() {
+        bail!("not a finite number: {text:?}");
+    }
+    Ok(value * scale)
 }

@@ -1,8 +1,7 @@
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, Result};
 use gds21::{
     GdsArrayRef, GdsBoundary, GdsDateTimes, GdsElement, GdsLibrary, GdsPoint, GdsStruct, GdsTextElem,
 };
-use std::path::Path;
 
 /// Largest GDS file that a generator may write, in bytes.
 pub const FILE_LIMIT_BYTES: usize = 50_000;
@@ -203,17 +202,6 @@ pub fn check_file_size(name: &str, bytes: &[u8]) -> Result<()> {
             bytes.len()
         );
     }
-    Ok(())
-}
-
-/// Writes through a temporary file, so that a failed write leaves no partial file.
-pub fn write_atomically(path: &Path, bytes: &[u8]) -> Result<()> {
-    if let Some(folder) = path.parent() {
-        std::fs::create_dir_all(folder).with_context(|| format!("creating {}", folder.display()))?;
-    }
-    let partial = path.with_extension("partial");
-    std::fs::write(&partial, bytes).with_context(|| format!("writing {}", partial.display()))?;
-    std::fs::rename(&partial, path).with_context(|| format!("renaming to {}", path.display()))?;
     Ok(())
 }
 

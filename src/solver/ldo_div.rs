@@ -1,14 +1,15 @@
 use super::complex::Complex;
 use super::corners::{self, Corner};
-use crate::lookup::{Passives, Tables};
+use crate::inputs::lookup::{Passives, Tables};
 use crate::sizing::DividerSizing;
 use anyhow::{bail, Result};
 use std::f64::consts::PI;
+use std::fmt;
 
 pub const UNIT_WIDTH_UM: f64 = 1.0;
 pub const DUMMIES: u32 = 2;
 
-/// The divider's share of the quiescent budget at its worst corner (the plan's budget table).
+/// The divider's share of the quiescent budget at its worst corner.
 pub const CURRENT_MAX_A: f64 = 1.6e-6;
 
 /// Frequencies over which the capacitor across R1 flattens FB / VSENSE.
@@ -19,6 +20,29 @@ pub struct DividerStep {
     pub sizing: DividerSizing,
     pub worst: Corner,
     pub current_a: Vec<(Corner, f64)>,
+}
+
+impl DividerStep {
+    /// The divider's current at one corner, not a number for a corner that the step did not see.
+    pub fn current_at(&self, corner: Corner) -> f64 {
+        self.current_a.iter().find(|(c, _)| *c == corner).map(|(_, i)| *i).unwrap_or(f64::NAN)
+    }
+}
+
+impl fmt::Display for DividerStep {
+    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
+        let d = &self.sizing;
+        write!(
+            f,
+            "divider: {} + {} units of {} um by {} um, {:.3} Mohm typical, longest at {}",
+            d.upper_units,
+            d.lower_units,
+            d.unit_width_um,
+            d.unit_length_um,
+            d.total_kohm / 1e3,
+            self.worst.name()
+        )
+    }
 }
 
 /// Upper and lower unit counts for the ratio VREF / VOUT, in the least whole units.

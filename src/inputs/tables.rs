@@ -1,7 +1,5 @@
-use crate::draw::Rules;
-use crate::kit::Kit;
-use crate::layout::write_atomically;
-use crate::mos::Polarity;
+use super::kit::{Kit, Polarity};
+use crate::files::write_atomically;
 use anyhow::{anyhow, bail, Context, Result};
 use indicatif::{ProgressBar, ProgressStyle};
 use std::collections::HashMap;
@@ -64,10 +62,10 @@ pub const PASSIVES: [(&str, &str); 9] = [
 ];
 
 /// Table lengths of one polarity: the kit's shortest thick-oxide gate, then 1 to 8 um.
-pub fn lengths_um(polarity: Polarity, rules: &Rules) -> Vec<f64> {
-    let mut lengths = vec![polarity.least_length(rules) as f64 / 1000.0];
+pub fn lengths_um(polarity: Polarity, kit: &Kit) -> Result<Vec<f64>> {
+    let mut lengths = vec![kit.rule(polarity.least_length_rule())? as f64 / 1000.0];
     lengths.extend(LONGER_LENGTHS_UM);
-    lengths
+    Ok(lengths)
 }
 
 pub fn gate_points() -> usize {
@@ -99,7 +97,7 @@ pub enum RunKind {
 }
 
 /// Every run of the tables, in a fixed order.
-pub fn runs(rules: &Rules) -> Vec<Run> {
+pub fn runs(kit: &Kit) -> Result<Vec<Run>> {
     let mut runs = Vec::new();
     for corner in CORNERS {
         for temp in TEMPERATURES {
@@ -108,7 +106,7 @@ pub fn runs(rules: &Rules) -> Vec<Run> {
                     name: transistor_table_name(polarity, corner.name, temp),
                     corner,
                     temp,
-                    kind: RunKind::Transistor { polarity, lengths_um: lengths_um(polarity, rules) },
+                    kind: RunKind::Transistor { polarity, lengths_um: lengths_um(polarity, kit)? },
                 });
             }
             runs.push(Run {
@@ -119,7 +117,7 @@ pub fn runs(rules: &Rules) -> Vec<Run> {
             });
         }
     }
-    runs
+    Ok(runs)
 }
 
 impl Run {
@@ -455,12 +453,11 @@ fn simulate(kit: &Kit, run: &Run, folder: &Path, spiceinit: &Path) -> Result<Str
 /// Runs every table's sweep and writes the tables into `out`. A run that fails removes its
 /// table, so that no solver reads an old one, and the build then fails naming every such run.
 pub fn build(kit: &Kit, out: &Path, runs_folder: &Path, jobs: usize) -> Result<usize> {
-    let rules = Rules::of(kit)?;
     let spiceinit = kit.root.join("libs.tech/ngspice/.spiceinit");
     if !spiceinit.is_file() {
         bail!("the kit has no ngspice set-up at {}", spiceinit.display());
     }
-    let runs = runs(&rules);
+    let runs = runs(kit)?;
     std::fs::create_dir_all(out).with_context(|| format!("creating {}", out.display()))?;
 
     let progress = ProgressBar::new(runs.len() as u64);

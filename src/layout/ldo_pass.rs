@@ -1,14 +1,13 @@
-use crate::current;
-use crate::draw::{contact_cell, cut_array, via1_cell, Layers, Rules, CONTACT_CELL, VIA1_CELL};
-use crate::layout::{Cell, Library, Rect};
-use crate::mos::{farthest_from_ring, tap_ring, tap_ring_width, Pitch, Polarity, Row};
-use crate::netlist::{Device, Subcircuit};
+use super::current;
+use crate::layout::draw::{contact_cell, cut_array, via1_cell, CONTACT_CELL, VIA1_CELL};
+use crate::layout::rules::{Layers, Rules};
+use crate::layout::gds::{Cell, Library, Rect};
+use crate::inputs::kit::Polarity;
+use crate::layout::mos::{farthest_from_ring, tap_ring, tap_ring_width, Pitch, Row};
+use crate::netlist::ldo_pass::{self, CELL};
 use crate::sizing::{on_grid, Sizing};
-use crate::Drawn;
+use super::Drawn;
 use anyhow::{bail, Result};
-
-pub const CELL: &str = "ldo_pass";
-pub const PORTS: [&str; 4] = ["VIN", "VG", "VOUT", "SENSE"];
 
 /// The specification's largest load, which the straps and vias must carry.
 pub const LOAD_UA: f64 = 1000.0;
@@ -202,14 +201,6 @@ pub fn draw(sizing: &Sizing, layers: &Layers, rules: &Rules) -> Result<Drawn> {
         top: cell,
         subcells: vec![contact_cell(layers, rules), via1_cell(layers, rules)],
     };
-    let subcircuit = Subcircuit {
-        name: CELL.to_string(),
-        ports: PORTS.iter().map(|p| p.to_string()).collect(),
-        devices: vec![
-            Device::new(Polarity::P, "MP", ["VOUT", "VG", "VIN", "VIN"], width * pass_gates, length, pass_gates),
-            Device::new(Polarity::P, "MS", ["SENSE", "VG", "VIN", "VIN"], sense_width * sense_gates, length, sense_gates),
-        ],
-        elements: Vec::new(),
-    };
+    let subcircuit = ldo_pass::subcircuit(width, length, pass_gates, sense_width, sense_gates);
     Ok(Drawn { library, subcircuit })
 }

@@ -1,5 +1,5 @@
-use crate::mos::Polarity;
-use crate::tables::{
+use crate::inputs::kit::Polarity;
+use crate::inputs::tables::{
     passives_table_name, transistor_table_name, COLUMNS, CORNERS, DEVICES, GATE_MAX_V, PASSIVES,
     TEMPERATURES,
 };
@@ -157,8 +157,8 @@ impl Table {
             values[slot] = quantities;
         }
         let width_um = rows[0][index("id_a")] / rows[0][index("id_per_w")];
-        if (width_um - crate::tables::WIDTH_UM).abs() > 1e-3 {
-            bail!("ID/W gives a width of {width_um} um, not {} um", crate::tables::WIDTH_UM);
+        if (width_um - crate::inputs::tables::WIDTH_UM).abs() > 1e-3 {
+            bail!("ID/W gives a width of {width_um} um, not {} um", crate::inputs::tables::WIDTH_UM);
         }
         Ok(Table { lengths_um, drains_v, gates_v, values })
     }
@@ -188,7 +188,7 @@ impl Table {
                 }
             }
         }
-        let width = crate::tables::WIDTH_UM;
+        let width = crate::inputs::tables::WIDTH_UM;
         let id = q[LOG_ID].exp();
         let gm = q[GM_OVER_ID] * id;
         let gds = q[LOG_GDS].exp();

@@ -1,0 +1,4 @@
+pub mod kit;
+pub mod lookup;
+pub mod spec;
+pub mod tables;

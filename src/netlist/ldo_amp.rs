@@ -1,0 +1,36 @@
+use super::{capacitors, cmim, ldo_pair, ports, rhigh, strings, transistors, Element, Subcircuit, Transistor, N, P};
+use crate::sizing::Sizing;
+use anyhow::Result;
+
+pub const CELL: &str = "ldo_amp";
+pub const PORTS: [&str; 12] = ["VIN", "VSS", "VG", "FB", "VREF", "VOUT", "D1", "PB", "NB", "NBC", "PBC", "PDB"];
+
+pub const TRANSISTORS: &[Transistor] = &[
+    ("MT", P, ["TAIL", "PB", "VIN", "VIN"]),
+    ("MN1", N, ["F1", "NB", "VSS", "VSS"]),
+    ("MN2", N, ["F2", "NB", "VSS", "VSS"]),
+    ("MNC1", N, ["D1", "NBC", "F1", "VSS"]),
+    ("MNC2", N, ["VG", "NBC", "F2", "VSS"]),
+    ("MPC1", P, ["D1", "PBC", "S1", "VIN"]),
+    ("MPC2", P, ["VG", "PBC", "S2", "VIN"]),
+    ("MP1", P, ["S1", "D1", "VIN", "VIN"]),
+    ("MP2", P, ["S2", "D1", "VIN", "VIN"]),
+    ("MLSB", P, ["GAB", "PB", "VIN", "VIN"]),
+    ("MLS", P, ["VSS", "D1", "GAB", "VIN"]),
+    ("MPU", P, ["VG", "GAB", "VIN", "VIN"]),
+    ("MPD", N, ["VG", "PDB", "SPD", "VSS"]),
+];
+
+pub fn subcircuit(sizing: &Sizing) -> Result<Subcircuit> {
+    let caps = capacitors(sizing)?;
+    let elements = vec![
+        Element::Instance {
+            name: "PAIR".to_string(),
+            nets: strings(&["TAIL", "FB", "VREF", "F1", "F2", "VSS"]),
+            cell: ldo_pair::CELL.to_string(),
+        },
+        rhigh(sizing, "RPD", ["SPD", "VSS", "VSS"], "pulldown")?,
+        cmim("CPD", "VOUT", "SPD", &caps.pulldown),
+    ];
+    Ok(Subcircuit { name: CELL.to_string(), ports: ports(&PORTS), devices: transistors(sizing, TRANSISTORS)?, elements })
+}
