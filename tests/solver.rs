@@ -172,7 +172,7 @@ fn pulldown_stays_put_on_a_line_step_at_fast_hot() {
     let steps = report_values("line step 1.3 to 3.3 V at ff 85 C", &["sinks", "before and"]);
     assert_eq!(steps.len(), 2, "one line each at 50 uA and 1 mA");
     // Referred to VSS it sees the step only as the rise of its drain, so it never fires
-    let standing_na = mesquite::solver::amplifier::PULLDOWN_STANDING_A * 1e9;
+    let standing_na = mesquite::solver::bias::PULLDOWN_STANDING_A * 1e9;
     for step in steps {
         assert!(step[1] < 2.0 * standing_na, "{step:?}");
     }

@@ -1,4 +1,4 @@
-use super::amplifier::{PULLDOWN_RESISTOR_OHM, PULLDOWN_RESISTOR_WIDTH_UM};
+use super::ldo_amp::{PULLDOWN_RESISTOR_OHM, PULLDOWN_RESISTOR_WIDTH_UM};
 use super::compensation::Compensation;
 use super::device;
 use crate::inputs::lookup::Passives;

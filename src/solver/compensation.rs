@@ -1,4 +1,6 @@
-use super::amplifier::{self, AmplifierStep, Bias, MNX_RANGE_MIN_A};
+use super::bias::{Bias, CONTROL_LIGHT_A, MNX_RANGE_MIN_A};
+use super::ldo_pair::PAIR_FINGERS;
+use super::transistors::{self, Transistors};
 use super::corners::{self, Corner, TYPICAL};
 use super::device::rising_root;
 use super::ldo_div::{self, DividerStep};
@@ -29,7 +31,7 @@ pub struct Fixed<'a> {
 }
 
 impl<'a> Fixed<'a> {
-    pub fn loop_at(&self, amp: &'a AmplifierStep, bias: Bias, corner: Corner, vin: f64, load: f64, feedforward: f64) -> poles::Loop<'a> {
+    pub fn loop_at(&self, amp: &'a Transistors, bias: Bias, corner: Corner, vin: f64, load: f64, feedforward: f64) -> poles::Loop<'a> {
         poles::Loop {
             tables: self.tables,
             corner,
@@ -39,7 +41,7 @@ impl<'a> Fixed<'a> {
             load_a: load,
             cout_f: self.cout,
             pass_width_um: self.pass_width_um,
-            pair_width_um: amp.pair.finger_width_um * amplifier::PAIR_FINGERS,
+            pair_width_um: amp.pair.finger_width_um * PAIR_FINGERS,
             divider: self.divider,
             feedforward_f: feedforward,
             devices: &amp.devices,
@@ -60,7 +62,7 @@ pub struct Attempt {
 /// The chosen bias, the amplifier sized for it, and the capacitors that compensate the loop.
 pub struct Compensation {
     pub bias: Bias,
-    pub amp: AmplifierStep,
+    pub transistors: Transistors,
     pub pulldown: MosSizing,
     pub feedforward: f64,
     pub feedforward_error_deg: f64,
@@ -87,10 +89,10 @@ pub fn solve(fixed: &Fixed, targets: &Targets, divider: &DividerStep) -> Result<
     let mut attempts = Vec::new();
     for floor in TAIL_FLOORS_A {
         let mut bias = Bias::with_control_share(floor, targets.ibias, targets.light);
-        let pulldown = amplifier::pulldown_device(fixed.tables)?;
+        let pulldown = transistors::pulldown_device(fixed.tables)?;
         bias.mnx_fixed = worst_standing(fixed, &pulldown, divider)? + MNX_RANGE_MIN_A;
         let bias = control_floor(fixed, bias, targets)?;
-        let amp = amplifier::solve(fixed.tables, &bias, fixed.pass_width_um, ldo_pass::SENSE_UM, targets.light, targets.heavy, targets.vref)?;
+        let amp = transistors::solve(fixed.tables, &bias, fixed.pass_width_um, ldo_pass::SENSE_UM, targets.light, targets.heavy, targets.vref)?;
         let c_fb = fixed.loop_at(&amp, bias, TYPICAL, 1.8, targets.light, 0.0).figures()?.c_fb;
         let (feedforward, error) = ldo_div::feedforward(TYPICAL.passives(fixed.tables)?, fixed.divider, c_fb);
         let attempt = best_cc(fixed, &amp, bias, feedforward, targets.light)?;
@@ -100,7 +102,7 @@ pub fn solve(fixed: &Fixed, targets: &Targets, divider: &DividerStep) -> Result<
         if met {
             let last = attempts.last().expect("just pushed");
             poles::check_margin(last.pm_deg, &last.at)?;
-            return Ok(Compensation { bias, amp, pulldown, feedforward, feedforward_error_deg: error, cc, cm, attempts });
+            return Ok(Compensation { bias, transistors: amp, pulldown, feedforward, feedforward_error_deg: error, cc, cm, attempts });
         }
     }
     bail!("no tail floor and Cc give {} degrees at every corner and load", poles::MARGIN_MIN_DEG)
@@ -123,21 +125,21 @@ fn worst_standing(fixed: &Fixed, pulldown: &MosSizing, divider: &DividerStep) ->
 fn control_floor(fixed: &Fixed, bias: Bias, targets: &Targets) -> Result<Bias> {
     let spread = |floor: f64| -> Result<f64> {
         let bias = bias.with_control_floor(floor, targets.light);
-        let amp = amplifier::solve(fixed.tables, &bias, fixed.pass_width_um, ldo_pass::SENSE_UM, targets.light, targets.heavy, targets.vref)?;
+        let amp = transistors::solve(fixed.tables, &bias, fixed.pass_width_um, ldo_pass::SENSE_UM, targets.light, targets.heavy, targets.vref)?;
         let ratio = |load: f64| -> Result<f64> {
             let f = fixed.loop_at(&amp, bias, TYPICAL, 1.8, load, 0.0).figures()?;
             Ok(f.gm_control * f.gm_mnx / (f.gm_pair * f.gm_pair))
         };
         Ok(ratio(targets.light)? / ratio(0.0)?)
     };
-    let (low, high) = (CONTROL_FLOOR_MIN_A.ln(), (amplifier::CONTROL_LIGHT_A * 0.9).ln());
+    let (low, high) = (CONTROL_FLOOR_MIN_A.ln(), (CONTROL_LIGHT_A * 0.9).ln());
     let floor = rising_root(low, high, |x| Ok(DOUBLET_SPREAD - spread(x.exp())?))?;
     Ok(bias.with_control_floor(floor.exp(), targets.light))
 }
 
 /// The least Cc, on its search step, that holds the margin at every point, or else the one
 /// with the best least margin.
-fn best_cc(fixed: &Fixed, amp: &AmplifierStep, bias: Bias, feedforward: f64, light: f64) -> Result<Attempt> {
+fn best_cc(fixed: &Fixed, amp: &Transistors, bias: Bias, feedforward: f64, light: f64) -> Result<Attempt> {
     let loop_at = |corner: Corner, vin: f64, load: f64| fixed.loop_at(amp, bias, corner, vin, load, feedforward);
     let mut figures = Vec::new();
     for (corner, vin, load) in points() {

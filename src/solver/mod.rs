@@ -1,16 +1,21 @@
-pub mod amplifier;
+pub mod bias;
 pub mod capacitors;
 pub mod compensation;
 pub mod complex;
 pub mod corners;
 pub mod device;
+pub mod ldo_amp;
+pub mod ldo_core;
+pub mod ldo_ctrl;
 pub mod ldo_div;
+pub mod ldo_pair;
 pub mod ldo_pass;
 pub mod poles;
 pub mod prediction;
 pub mod sensitivity;
 pub mod signs;
 pub mod transients;
+pub mod transistors;
 
 use crate::inputs::lookup::Tables;
 use crate::inputs::spec::Spec;
@@ -81,19 +86,19 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
         kit: spec.kit.clone(),
         pass: pass.sizing.clone(),
         sense: pass.sense.clone(),
-        pair: compensation.amp.pair.clone(),
+        pair: compensation.transistors.pair.clone(),
         bias: Some(compensation.bias.sizing()),
         divider: Some(divider.sizing.clone()),
         capacitors: Some(capacitors::solve(TYPICAL.passives(tables)?, &compensation, targets.cout)?),
         resistors: capacitors::resistors(TYPICAL.passives(tables)?),
-        devices: compensation.amp.devices.clone(),
+        devices: compensation.transistors.devices.clone(),
     };
 
     lines(&mut report, &signs::of_sizing(&sizing)?);
     lines(&mut report, &transients::balances(&fixed, &compensation, &divider)?);
     lines(&mut report, &transients::line_steps(&fixed, &compensation, &divider, &targets)?);
 
-    let reference = fixed.loop_at(&compensation.amp, compensation.bias, TYPICAL, 1.8, 0.0, compensation.feedforward);
+    let reference = fixed.loop_at(&compensation.transistors, compensation.bias, TYPICAL, 1.8, 0.0, compensation.feedforward);
     let corners = prediction::corners(&fixed, &compensation, &reference, &targets, &pass)?;
     let _ = writeln!(report, "{corners}");
     lines(&mut report, &transients::holds(tables, &sizing, targets.vref)?);

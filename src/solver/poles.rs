@@ -1,4 +1,5 @@
-use super::amplifier::{Bias, PAIR_LENGTH_UM, PULLDOWN_STANDING_A, SINK_EXCESS};
+use super::bias::{Bias, PULLDOWN_STANDING_A, SINK_EXCESS};
+use super::ldo_pair::PAIR_LENGTH_UM;
 use super::complex::Complex;
 use super::corners::Corner;
 use super::device::at_current;

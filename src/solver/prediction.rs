@@ -1,4 +1,6 @@
-use super::amplifier::{self, Bias};
+use super::bias::{self, Bias};
+use super::ldo_core::HOLD_SINK_A;
+use super::ldo_pair::PAIR_FINGERS;
 use super::compensation::{Compensation, Fixed};
 use super::corners::{Corner, SPECIFIED};
 use super::device::figure;
@@ -92,7 +94,7 @@ pub fn inputs_with(own: f64) -> Vec<f64> {
 /// Loop, quiescent current, dropout and transients at each corner of the specification.
 pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, targets: &Targets, pass: &PassStep) -> Result<Corners> {
     let (bias, cc, cm) = (&compensation.bias, compensation.cc, compensation.cm);
-    let pair_width = compensation.amp.pair.finger_width_um * amplifier::PAIR_FINGERS;
+    let pair_width = compensation.transistors.pair.finger_width_um * PAIR_FINGERS;
     let headroom_v = transients::headroom_input(fixed.tables, bias, pair_width, fixed.vref, 0.15)?;
     let mut list = Vec::new();
     for (name, corner, own_vin) in SPECIFIED {
@@ -152,17 +154,17 @@ fn quiescent(bias: &Bias, divider_a: f64, pass_width_um: f64, vin: f64, corner: 
     let control = bias.control(divider_a);
     let vg = transients::gate_at(tables, corner, pass_width_um, vin, vout, divider_a)?;
     let standing = transients::standing_sink(tables, corner, pulldown, vg)?;
-    let mnx = amplifier::SINK_EXCESS * tail + standing;
+    let mnx = bias::SINK_EXCESS * tail + standing;
     let sense = divider_a * ldo_pass::SENSE_UM / pass_width_um;
     Ok(bias.ibias + divider_a + sense
         + 2.0 * tail
         + 4.0 * tail / 4.0
         + tail + 2.0 * mnx
         + 3.0 * control
-        + 2.0 * amplifier::PULLDOWN_REFERENCE_A
-        + amplifier::PULLDOWN_STANDING_A
-        + 2.0 * amplifier::CLAMP_REFERENCE_A
-        + amplifier::HOLD_SINK_A)
+        + 2.0 * bias::PULLDOWN_REFERENCE_A
+        + bias::PULLDOWN_STANDING_A
+        + 2.0 * bias::CLAMP_REFERENCE_A
+        + HOLD_SINK_A)
 }
 
 /// The file's predictions from the corners and the figures at the typical corner.

@@ -1,4 +1,4 @@
-use super::amplifier::Bias;
+use super::bias::{Bias, SINK_EXCESS};
 use super::corners::TYPICAL;
 use super::device;
 use super::ldo_pass;
@@ -27,7 +27,7 @@ pub fn at(f: &Figures, beta: f64, control_gain: f64, gds_pass: f64) -> Sensitivi
         loop_gain_db: 20.0 * t.log10(),
         vout_per_vref: t / (1.0 + t) / beta,
         // The sink excess turns a change of the tail into an offset current at VG
-        vout_per_tail_mv_per_ua: super::amplifier::SINK_EXCESS * 1e-6 / transconductance / beta * 1e3,
+        vout_per_tail_mv_per_ua: SINK_EXCESS * 1e-6 / transconductance / beta * 1e3,
         line_mv_per_v: gds_pass * f.r_out / (1.0 + t) * 1e3,
         load_mv_per_ma: f.r_out / (1.0 + t) * 1e-3 * 1e3,
     }

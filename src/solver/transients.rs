@@ -1,4 +1,7 @@
-use super::amplifier::{Bias, PAIR_LENGTH_UM, PULLDOWN_RESISTOR_OHM, PULLDOWN_STANDING_A, SINK_EXCESS};
+use super::bias::{Bias, PULLDOWN_STANDING_A, SINK_EXCESS};
+use super::ldo_amp::PULLDOWN_RESISTOR_OHM;
+use super::ldo_core::{HOLD_RISE_V, HOLD_SINK_A};
+use super::ldo_pair::PAIR_LENGTH_UM;
 use super::corners::{self, Corner};
 use super::device::{at_current, vgs_for_current};
 use super::compensation::{Compensation, Fixed};
@@ -184,7 +187,7 @@ pub fn hold_threshold(tables: &Tables, corner: Corner, detector: &MosSizing, sin
 }
 
 pub fn check_hold(rising_v: f64) -> Result<()> {
-    let [low, high] = super::amplifier::HOLD_RISE_V;
+    let [low, high] = HOLD_RISE_V;
     if !(rising_v >= low && rising_v <= high) {
         bail!("the start-up hold lets go at {rising_v:.3} V at slow_cold, outside {low} to {high} V");
     }
@@ -207,7 +210,7 @@ impl fmt::Display for Hold {
 pub fn holds(tables: &Tables, sizing: &Sizing, vref: f64) -> Result<Vec<Hold>> {
     let mut list = Vec::new();
     for corner in corners::all() {
-        let rising_v = hold_threshold(tables, corner, &sizing.device("MHA")?, super::amplifier::HOLD_SINK_A, vref)?;
+        let rising_v = hold_threshold(tables, corner, &sizing.device("MHA")?, HOLD_SINK_A, vref)?;
         if corner == corners::SPECIFIED[1].1 {
             check_hold(rising_v)?;
         }
