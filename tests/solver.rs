@@ -148,7 +148,7 @@ fn pulldown_from_vin_or_through_its_gate_is_refused() {
     assert!(error.contains("transient pull-down has a positive DC loop gain"), "{error}");
 }
 
-// PLAN REVIEW 21 TO 25
+// LINE STEP, BALANCE, DOUBLET AND DIVIDER
 /// The figures of every report line that starts with `prefix`, in nA, after each `word`.
 fn report_values(prefix: &str, words: &[&str]) -> Vec<Vec<f64>> {
     solved()
@@ -260,7 +260,7 @@ fn pass_width_at_slow_cold_beside_one_device() {
     );
     close("pass current at the least width", hand_run("pass_slow_cold", &deck)["drain_current"], 1e-3, 0.03);
 
-    // The plan's kit point: 150 um at VIN = 1.39 V and VG = 0 drops 91 mV
+    // An ngspice operating point of the kit's device: 150 um at VIN = 1.39 V and VG = 0 drops 91 mV
     let dropout = ldo_pass::dropout_v(table, 150.0, 1.39 - 0.091, 0.0, 1e-3).unwrap();
     close("dropout of 150 um with VG at 0 V", dropout, 0.091, 0.06);
 }

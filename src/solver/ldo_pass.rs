@@ -8,9 +8,9 @@ pub const LENGTH_UM: f64 = 0.4;
 pub const FINGER_UM: f64 = 10.0;
 pub const SENSE_UM: f64 = 2.0;
 
-/// The gate voltage that the amplifier must reach in dropout, from the kit's points in the plan
-/// (150 um drops 91 mV at 0 V and 112 mV at 0.1 V at slow_cold), and the amount by which the
-/// drawn floor may miss it, which sets the width margin.
+/// The gate voltage that the amplifier must reach in dropout, and the amount by which the drawn
+/// floor may miss it, which sets the width margin. At slow_cold and 1 mA, 150 um drops 91 mV
+/// with VG at 0 V and 112 mV at 0.1 V in an ngspice operating point of the kit's device.
 pub const VG_FLOOR_V: f64 = 0.1;
 pub const FLOOR_MISS_V: f64 = 0.1;
 

@@ -99,8 +99,8 @@ fn compensation(core: &Subcircuit) -> Result<PathSign> {
 }
 
 /// The transient pull-down: a device with its drain on VG, its source or gate coupled to VOUT.
-/// A device whose source is at VIN senses VIN - VOUT and fires on every line step (plan review
-/// 21), so it is refused whatever its sign.
+/// A device whose source is at VIN senses VIN - VOUT and fires on every line step, so it is
+/// refused whatever its sign.
 fn pulldown(amp: &Subcircuit) -> Result<PathSign> {
     let coupled: Vec<&str> = amp
         .elements
