@@ -19,6 +19,14 @@ sections "The regulator" and "Solver".
 | ldo_div | VSENSE FB VSS | seven rhigh units from VSENSE to FB, five to VSS, a dummy at each end, and the capacitor across R1 |
 | ldo_cout | VOUT VSS | 13 cap_cmim units |
 
+We draw ldo_core at block level in doc/ldo_core.sch. The four cells are our own symbols, and the
+other devices are the kit's, grouped in framed areas by function. The drawing shows no sizes,
+because the solver sets them. `make drawing` writes the picture below from the schematic with
+xschem. tests/drawing.rs netlists the schematic with xschem and fails on every device, cell or
+connection that differs from cells/ldo_core.spice.
+
+![ldo_core at block level](ldo_core.svg)
+
 FB drives MD1, whose branch feeds the mirror's diode, so a rise of VOUT raises VG. The control
 section's non-inverting input is FB, and MNX adds current into the same diode. Cc joins VOUT and
 VG, and the pull-down's source is coupled to VOUT. The solver reads these four signs from the
