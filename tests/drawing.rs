@@ -326,19 +326,70 @@ fn missing_schematic_is_an_error() {
 
 #[test]
 fn garbled_netlist_line_is_an_error() {
-    let line = "XMSN SENSE SENSE VSS VSS sg13_hv_nmos w=15.5u l=1u ng=2";
+    // The first transistor of the committed netlist, whatever the solver made of its sizes
+    let text = fs::read_to_string(netlist()).unwrap();
+    let line = text.lines().nth(3).unwrap();
+    let tokens: Vec<&str> = line.split_whitespace().collect();
+    assert!(tokens.len() >= 8 && tokens[0].starts_with('X') && tokens[6].contains('='), "line 4 of the netlist is {line:?}");
+    let (head, nets, model, parameters) = (tokens[0], &tokens[1..5], tokens[5], &tokens[6..]);
     let garbles = [
-        ("model_after_parameter", "XMSN SENSE SENSE VSS VSS w=15.5u sg13_hv_nmos l=1u ng=2"),
-        ("cut_short", "XMSN SENSE"),
-        ("broken_parameter", "XMSN SENSE SENSE VSS VSS sg13_hv_nmos w= l=1u ng=2"),
-        ("not_an_instance", "MSN SENSE SENSE VSS VSS sg13_hv_nmos w=15.5u l=1u ng=2"),
+        ("model_after_parameter", format!("{head} {} {} {model} {}", nets.join(" "), parameters[0], parameters[1..].join(" "))),
+        ("cut_short", format!("{head} {}", nets[0])),
+        ("broken_parameter", format!("{head} {} {model} w= {}", nets.join(" "), parameters[1..].join(" "))),
+        ("not_an_instance", line[1..].to_string()),
     ];
     for (name, garbled) in garbles {
         let folder = scratch(&format!("garbled_{name}"));
-        let copy = netlist_copy(&folder, |text| changed(text, line, garbled));
+        let copy = netlist_copy(&folder, |text| changed(text, line, &garbled));
         let error = check(&schematic(), &copy, &folder, None).expect_err(&format!("{garbled:?} must not pass"));
-        assert!(error.contains(":4:") && error.contains(garbled), "{name}: {error}");
+        assert!(error.contains(":4:") && error.contains(&garbled), "{name}: {error}");
     }
+}
+
+// THE COMMITTED SVG
+
+/// `make drawing` run on `schematic` into `folder`, with a home of its own.
+fn draw(schematic: &Path, folder: &Path) -> Result<Vec<u8>, String> {
+    let home = folder.join("home");
+    fs::create_dir_all(home.join(".xschem")).map_err(|e| format!("{}: {e}", home.display()))?;
+    let svg = folder.join("ldo_core.svg");
+    let output = Command::new("make")
+        .args(["-s", "--no-print-directory", "drawing"])
+        .arg(format!("DRAWING_SCHEMATIC={}", schematic.display()))
+        .arg(format!("DRAWING_SVG={}", svg.display()))
+        .arg(format!("DRAWING_BUILD={}", folder.join("build").display()))
+        .current_dir(root())
+        .env("HOME", &home)
+        .env("PDK_ROOT", std::env::var_os("PDK_ROOT").unwrap_or_else(|| "/opt/pdk".into()))
+        .stdin(Stdio::null())
+        .output()
+        .map_err(|e| format!("make could not be started ({e})"))?;
+    if !output.status.success() {
+        return Err(format!("make drawing failed: {}{}", String::from_utf8_lossy(&output.stdout), String::from_utf8_lossy(&output.stderr)));
+    }
+    fs::read(&svg).map_err(|e| format!("{}: {e}", svg.display()))
+}
+
+#[test]
+fn committed_svg_is_drawn_from_the_schematic() {
+    let drawn = draw(&schematic(), &scratch("svg_committed")).unwrap_or_else(|e| panic!("{e}"));
+    let committed = fs::read(root().join("doc/ldo_core.svg")).unwrap();
+    assert!(drawn == committed, "doc/ldo_core.svg is not what `make drawing` draws from doc/ldo_core.sch; run `make drawing`");
+}
+
+#[test]
+fn changed_schematic_draws_another_svg() {
+    let folder = scratch("svg_changed");
+    let copy = drawing_copy(&folder, |text| changed(text, "lab=SPDR}", "lab=SPDX}"));
+    let drawn = draw(&copy, &folder).unwrap_or_else(|e| panic!("{e}"));
+    let committed = fs::read(root().join("doc/ldo_core.svg")).unwrap();
+    assert!(drawn != committed, "a changed label left the SVG as it was");
+}
+
+#[test]
+fn missing_schematic_draws_nothing() {
+    let folder = scratch("svg_missing");
+    assert!(draw(&folder.join("ldo_core.sch"), &folder).is_err(), "make drawing passed without a schematic");
 }
 
 #[test]
