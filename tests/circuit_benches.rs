@@ -275,11 +275,9 @@ fn load_step_figures_beside_the_waveform() {
 /// into RS takes the place of the capacitor, so RS stands high whenever the detector output HD
 /// is low, that is whenever VIN is below the detector's threshold.
 fn level_hold_cells() -> String {
-    changed(
-        &committed_cells(),
-        "XCR VIN RS cap_cmim w=25.75u l=25.75u\n",
-        "XMCR RS PDB2 VIN VIN sg13_hv_pmos w=2u l=4u ng=1\n",
-    )
+    let cells = committed_cells();
+    let capacitor = cells.lines().find(|line| line.starts_with("XCR VIN RS cap_cmim ")).expect("ldo_core has no XCR from VIN to RS");
+    changed(&cells, &format!("{capacitor}\n"), "XMCR RS PDB2 VIN VIN sg13_hv_pmos w=2u l=4u ng=1\n")
 }
 
 /// The node voltages that a run printed as its initial transient solution, as a .nodeset line,
