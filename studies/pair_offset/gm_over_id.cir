@@ -4,7 +4,7 @@ gm/ID of one ldo_pair device at 0.5 uA, source at 1.5 V, drain at the gate, tt, 
 
 VSOURCE source 0 1.5
 IBIAS gate 0 0.5u
-XM1 gate gate source source sg13_hv_pmos w=24u l=2u ng=8
+XM1 gate gate source source sg13_hv_pmos w=28.8u l=2u ng=8
 
 .control
 set num_threads=1
