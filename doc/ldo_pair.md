@@ -2,33 +2,37 @@
 
 ldo_pair is the PMOS input pair of the fast-path error amplifier in the implant LDO, the regulator
 built after "A Design of Telemetry System for Small Animals", section III.B.2. MD1 takes FB on INN
-and works on the diode side of the mirror load. MD2 takes VREF on INP. `mesquite layout` draws the
-cell, and `mesquite netlist` writes its subcircuit, cells/ldo_pair.spice, from the drawn sizes.
+and feeds the folding node F1, whose branch ends at the diode of the mirror load. MD2 takes VREF on
+INP and feeds F2, whose branch drives VG. `mesquite layout` draws the cell, and `mesquite netlist`
+writes its subcircuit, cells/ldo_pair.spice, from the drawn sizes.
 
-In the regulator a 1 uA tail feeds the pair, each device carries 0.5 uA, and INP sits at
-VREF = 0.5 V. An offset at the input reaches VOUT multiplied by VOUT/VREF = 1.2/0.5 = 2.4.
+The tail follows the load. The solver gives it a floor of 0.1 uA and a fiftieth of the pass
+current on top, about 1.1 uA at a 50 uA load. We study the pair at a 1 uA tail, 0.5 uA in each
+device, with INP at VREF = 0.5 V. An offset at the input reaches VOUT multiplied by
+VOUT/VREF = 1.2/0.5 = 2.4.
 
 ## Ports
 
 | port | net in the regulator | inside the cell |
 | --- | --- | --- |
-| TAIL | tail current, 1 uA | sources and bulks of MD1 and MD2, every terminal of the dummies, n-tap guard ring |
+| TAIL | tail current, 0.1 uA plus a fiftieth of the pass current | sources and bulks of MD1 and MD2, every terminal of the dummies, n-tap guard ring |
 | INN | FB | gate of MD1 |
 | INP | VREF, 0.5 V | gate of MD2 |
-| D1 | diode side of the mirror load | drain of MD1 |
-| D2 | output side of the mirror load | drain of MD2 |
+| D1 | F1, folded into the diode side of the mirror load | drain of MD1 |
+| D2 | F2, folded into the output side, VG | drain of MD2 |
 | VSS | ground | p-tap ring only, no device terminal |
 
 ## Sizes
 
 | device | d g s b | type | w | l | ng | finger width | gate area |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| MD1 | D1 INN TAIL TAIL | sg13_hv_pmos | 24 um | 2 um | 8 | 3 um | 48 um2 |
-| MD2 | D2 INP TAIL TAIL | sg13_hv_pmos | 24 um | 2 um | 8 | 3 um | 48 um2 |
-| MDUMMY1 to MDUMMY4 | all on TAIL | sg13_hv_pmos | 6 um | 2 um | 2 | 3 um | 12 um2 each |
+| MD1 | D1 INN TAIL TAIL | sg13_hv_pmos | 28.8 um | 2 um | 8 | 3.6 um | 57.6 um2 |
+| MD2 | D2 INP TAIL TAIL | sg13_hv_pmos | 28.8 um | 2 um | 8 | 3.6 um | 57.6 um2 |
+| MDUMMY1 to MDUMMY4 | all on TAIL | sg13_hv_pmos | 7.2 um | 2 um | 2 | 3.6 um | 14.4 um2 each |
 
-Each of MD1 and MD2 is drawn as four units of two 3 um fingers. The upper row reads dummy, A, B,
-B, A, dummy. The lower row is the upper one turned by 180 degrees with A and B exchanged, so the
+The sizes are those of cells/ldo_pair.spice and of the solver's build/ldo/sizing.toml. Each of
+MD1 and MD2 is drawn as four units of two 3.6 um fingers. The upper row reads dummy, A, B, B, A,
+dummy. The lower row is the upper one turned by 180 degrees with A and B exchanged, so the
 rows read ABBA over BAAB and both devices share one centroid. The four dummy units close the ends
 of the rows.
 
@@ -75,16 +79,20 @@ file, on a cut and a garbled file, and on a file without the cell.
 
 | figure | value |
 | --- | --- |
-| ldo_pair.area_um2 | 589.06 |
-| ldo_pair.wiring_fF | 68.21 |
+| ldo_pair.area_um2 | 631.54 |
+| ldo_pair.wiring_fF | 70.95 |
 
-Both come from `signoff run signoff/ldo.toml` in `make test`, where DRC, LVS and extraction of
-ldo_pair passed and netgen matched MD1 and MD2 with the four dummies dropped.
+Both come from `signoff run signoff/ldo.toml` in `make` at commit 366b0b2, where DRC, LVS and
+extraction of ldo_pair passed and netgen matched MD1 and MD2 with the four dummies dropped. The
+bounding box of build/gds/ldo_pair.gds from the same run, read with KLayout, is 35.4 um by
+17.84 um.
 
 Summed over the capacitors of the extracted netlist of the same run
-(build/signoff/ldo/netlists/ldo_pair.spice), D1 and D2 carry 21.40 fF each and INN and INP
-29.83 fF each. The TAIL pad on the top side of the ring has an unlabelled twin on the bottom
-side for this reason. Without the twin, INP read 29.83 fF against 29.49 fF on INN.
+(build/signoff/ldo/netlists/ldo_pair.spice), D1 and D2 carry 21.64 fF each and INN and INP
+31.33 fF each. The TAIL pad on the top side of the ring has an unlabelled twin on the bottom
+side for this reason. We drew a throw-away copy of commit 366b0b2 without the twin and extracted
+it with `signoff run signoff/ldo.toml --only pex`. There INP read 31.33 fF against 30.99 fF on
+INN.
 
 ## Operating point
 
@@ -96,12 +104,13 @@ writes build/studies/pair_offset/gm_over_id.log.
 | quantity | value |
 | --- | --- |
 | ID | 0.500 uA |
-| gm | 9.87 uS |
-| gm/ID | 19.74 1/V |
-| source-gate voltage | 0.640 V |
+| gm | 10.19 uS |
+| gm/ID | 20.38 1/V |
+| source-gate voltage | 0.631 V |
 | threshold (PSP vth) | 0.680 V |
 
-The gate sits 40 mV short of the threshold, so the pair works near weak inversion.
+These are from the run at commit 2022fe0, whose deck holds the drawn width of 28.8 um. The gate
+sits 49 mV short of the threshold, so the pair works near weak inversion.
 
 ## Mismatch model of the kit
 
@@ -119,8 +128,8 @@ values.
 | l | agauss, mean l, sigma dl_mm, not scaled by area | dl_mm = 3 nm |
 
 The third argument of every agauss is 1, so the sigma of each draw equals its second argument.
-The instance parameter w is the total width of all eight fingers, so the area is 24 um times
-2 um, 48 um2, with m = 1. factuo scales the mobility and so the current factor. MD1 and MD2 draw
+The instance parameter w is the total width of all eight fingers, so the area is 28.8 um times
+2 um, 57.6 um2, with m = 1. factuo scales the mobility and so the current factor. MD1 and MD2 draw
 independently, so the pair difference of each parameter is sqrt(2) times the sigma of one device.
 
 ## Hand calculation
@@ -131,10 +140,10 @@ add as the root of the sum of their squares.
 
 | term | one device | pair difference | at the input |
 | --- | --- | --- | --- |
-| threshold, delvto | 4.5 mV / sqrt(48) = 0.650 mV | 0.919 mV | 0.919 mV |
-| current factor, factuo | 0.004 / sqrt(48) = 577 ppm | 817 ppm | 817 ppm / 19.74 1/V = 41 uV |
-| sum of both | | | 0.919 mV |
-| at VOUT, times 2.4 | | | 2.21 mV |
+| threshold, delvto | 4.5 mV / sqrt(57.6) = 0.593 mV | 0.839 mV | 0.839 mV |
+| current factor, factuo | 0.004 / sqrt(57.6) = 527 ppm | 745 ppm | 745 ppm / 20.38 1/V = 37 uV |
+| sum of both | | | 0.839 mV |
+| at VOUT, times 2.4 | | | 2.01 mV |
 
 The threshold term carries the offset. The current-factor term adds 0.1 % to the sum.
 
@@ -142,9 +151,10 @@ The hand calculation leaves out the variation of w and l. We estimate its size w
 proportional to W/L.
 
 - 3 nm on L = 2 um is 1500 ppm of current per device and 2120 ppm for the pair. Divided by gm/ID
-  that is 107 uV at the input.
-- 3 nm on the total W of 24 um is 125 ppm per device and 177 ppm for the pair, 9 uV at the input.
-- With both in, the sum rises from 0.919 mV to 0.926 mV, under 1 %.
+  that is 104 uV at the input.
+- 3 nm on the total W of 28.8 um is 104 ppm per device and 147 ppm for the pair, 7 uV at the
+  input.
+- With both in, the sum rises from 0.839 mV to 0.846 mV, under 1 %.
 
 The Monte Carlo below keeps the w and l draws in.
 
@@ -158,7 +168,7 @@ The deck is studies/pair_offset/pair_offset.cir, and studies/pair_offset/Makefil
 - Voltage sources hold both drains at 0.5 V, so VDS equals VGS as in the gm/ID run.
 - A behavioural source drives INN until the two drain currents are equal, with 1 mV per pA of
   difference near balance. The offset is V(INN) minus V(INP) at balance.
-- The loop leaves at most 2.9 pA between the drains over all 1000 seeds, which is 0.3 uV at the
+- The loop leaves at most 2.7 pA between the drains over all 1000 seeds, which is 0.3 uV at the
   input.
 - Each seed is one ngspice run with one thread in its own folder under
   build/studies/pair_offset, with the kit's .spiceinit beside the deck and `set rndseed=N`.
@@ -167,24 +177,26 @@ The deck is studies/pair_offset/pair_offset.cir, and studies/pair_offset/Makefil
 - statistics.awk gathers the seed logs into offset_SAMPLES.log. SAMPLES sets the count of seeds,
   1 to 200 by default.
 
-A clean rerun of the 200 seeds gave the same figures, and the 1000-seed run reuses seeds 1 to 200.
+A clean rerun of the 200 seeds at the same commit gave the same figures, and the 1000-seed run reuses seeds 1 to 200.
 
 | figure | hand calculation | Monte Carlo, 200 seeds | Monte Carlo, 1000 seeds |
 | --- | --- | --- | --- |
-| offset sigma at the input | 0.919 mV | 0.885 mV | 0.923 mV |
-| ratio to the hand calculation | 1 | 0.963 | 1.003 |
-| offset sigma at VOUT | 2.21 mV | 2.13 mV | 2.21 mV |
-| mean offset at the input | 0 | 57 uV | 7 uV |
-| pair difference of the drawn delvto | 0.919 mV | 0.874 mV | 0.907 mV |
+| offset sigma at the input | 0.839 mV | 0.808 mV | 0.843 mV |
+| ratio to the hand calculation | 1 | 0.963 | 1.004 |
+| offset sigma at VOUT | 2.01 mV | 1.94 mV | 2.02 mV |
+| mean offset at the input | 0 | 51 uV | 7 uV |
+| pair difference of the drawn delvto | 0.839 mV | 0.798 mV | 0.828 mV |
+
+Both runs were made at commit 366b0b2, on the 28.8 um pair of cells/ldo_pair.spice.
 
 | run | command | log |
 | --- | --- | --- |
-| 200 seeds | `make -C studies/pair_offset -j8 offset` | build/studies/pair_offset/offset_200.log |
-| 1000 seeds | `make -C studies/pair_offset -j8 SAMPLES=1000 offset` | build/studies/pair_offset/offset_1000.log |
+| 200 seeds | `make -C studies/pair_offset -j4 offset` | build/studies/pair_offset/offset_200.log |
+| 1000 seeds | `make -C studies/pair_offset -j4 SAMPLES=1000 offset` | build/studies/pair_offset/offset_1000.log |
 
 The 200-seed sigma lies 3.7 % below the hand calculation, inside the 20 % that we allow. A sigma
 taken from 200 samples has a standard error of about 5 %. The 200 draws themselves came out with
-a delvto difference 4.8 % below the model's 0.919 mV, which accounts for the shortfall. Over 1000
+a delvto difference 4.8 % below the model's 0.839 mV, which accounts for the shortfall. Over 1000
 seeds the simulated sigma lies within 0.4 % of the hand calculation. The mean stays within one
 standard error of zero in both runs, since the netlist holds no systematic difference between MD1
 and MD2.
@@ -200,8 +212,8 @@ side of 1.2 V.
 
 | source | sigma at VOUT | worst of 30, 2.5 sigma | half of the window | share |
 | --- | --- | --- | --- | --- |
-| ldo_pair offset, hand calculation | 2.21 mV | 5.5 mV | 50 mV | 11 % |
-| ldo_pair offset, Monte Carlo of 200 seeds | 2.13 mV | 5.3 mV | 50 mV | 11 % |
+| ldo_pair offset, hand calculation | 2.01 mV | 5.0 mV | 50 mV | 10 % |
+| ldo_pair offset, Monte Carlo of 200 seeds | 1.94 mV | 4.9 mV | 50 mV | 10 % |
 
 This line is the share of the pair alone. The reference, the divider, the folding sinks, the
 mirror load and the control section take their own shares, and this note makes no claim that the
