@@ -1,10 +1,18 @@
 # The regulator at transistor level
 
-The regulator is sized by `mesquite size spec/ldo.toml` and written by `mesquite netlist` into
-eight subcircuits in cells/. Every device is a kit sg13_hv_nmos, sg13_hv_pmos, rhigh or
-cap_cmim, and no cell holds an ideal element. This note gives the cells, the solver's steps and
-what the schematic measures today. The plan behind it is "Architecture of mesquite-sizer",
-sections "The regulator" and "Solver".
+The regulator holds VOUT at 1.2 V from an input of 1.5 to 3.3 V, for loads up to 1 mA, with a
+100 pF output capacitor and at most 15 uA of quiescent current. A PMOS pass device carries the
+load. Two paths drive its gate VG.
+
+- The fast path is a folded cascode with a PMOS input pair. Its cascoded mirror load delivers
+  the full gm of the pair at VG, and Cc from VOUT to VG splits the poles.
+- The slow path is a two-stage Miller control section. It adds current into the mirror's diode
+  through MNX and sets the output's accuracy and its line and load regulation at DC.
+
+A sense finger beside the pass copies a share of the load current into the bias, so that the
+tail and the folding sinks follow the load. `mesquite size spec/ldo.toml` sizes the regulator,
+and `mesquite netlist` writes it into eight subcircuits in cells/. Every device is a kit
+sg13_hv_nmos, sg13_hv_pmos, rhigh or cap_cmim, and no cell holds an ideal element.
 
 ## Cells
 
@@ -70,21 +78,24 @@ uncapped share pulled the sum node to ground and the operating point failed at s
 | pull-down | 80 nA standing, 1 pF coupling, about 500 kohm to VSS |
 | output capacitor | 13 units of 7.69 pF |
 
-These come from `mesquite size spec/ldo.toml` at commit d32636c. It takes about 6 s on one
-core, against 1.2 s for the tables on eight workers and 3.1 s on two.
+These come from `mesquite size spec/ldo.toml` at commit d32636c, and `make` at commit 366b0b2
+wrote the same sizing.toml. At 366b0b2 the solver took 7.1 and 8.0 s in two runs on one core,
+against 1.2 s for the tables on eight workers and 3.1 s on two.
 
 ## Simulation set-up
 
 signoff/ldo.toml gives every simulation 100 Gohm from each node to ground (`rshunt`). Without
 it, Newton, gmin and source stepping all failed at -20 C, where some nodes are held only by
-junction leakage. It adds at most 33 pA to a node, against the smallest branch current of 2 nA.
-The operating point by transient is switched off, because it stopped before the slow nodes had
-settled, and its figures would have read as a solved operating point.
+junction leakage, and 1 Tohm still failed at slow_cold with no load. It adds at most 33 pA to a
+node, against the smallest branch current of 2 nA. The operating point by transient is switched
+off, because it stopped before the slow nodes had settled, and its figures would have read as a
+solved operating point.
 
 ## Measured on the schematic
 
-`signoff sim signoff/ldo.toml dc dropout line --schematic` at commit d32636c gave these figures.
-The mismatch columns are 30 fixed-seed samples at the typical corner.
+`signoff sim signoff/ldo.toml dc dropout line --schematic` at commit d32636c gave these figures,
+and the sign-off run of `make` at commit 366b0b2 gave the same to the printed digits. The
+mismatch columns are 30 fixed-seed samples at the typical corner.
 
 | figure | typical | slow_cold | fast_hot | over mismatch | limit |
 | --- | --- | --- | --- | --- | --- |
@@ -133,7 +144,7 @@ figure.
 ## Dynamics on the schematic
 
 `signoff run signoff/ldo.toml` at commit 445c54c gave these figures on the schematic, each the
-same as `signoff sim ... --schematic` at adc0c6a. Two values in a cell are at 1.5 and 3.3 V, or
+same as `signoff sim ... --schematic` at adc0c6a and as the sign-off run of `make` at 366b0b2. Two values in a cell are at 1.5 and 3.3 V, or
 at 50 uA and 1 mA for the line step and the PSRR. The mismatch column is 30 samples at the
 typical corner and its 1.8 V.
 
@@ -155,9 +166,18 @@ typical corner and its 1.8 V.
 
 Every loop point has one unity-gain crossing. The least VOUT after the release meets its row at
 the corners by 1.3 mV at fast_hot and 1.5 V, and falls to 1.142 V in one mismatch sample, which
-no row judges. The misses are those that the node currents of the same cells explain in
-"Architecture of mesquite-sizer", section "Gate drive, revised from the schematic". They stand in
-signoff/pending with their worst figures until the gate drive is redrawn.
+no row judges. Node currents read from runs of the same cells at commit 9d1712a explain the
+misses. We did not trace them again.
+
+- The class-AB pull-up MPU never conducts, because its level shift leaves its gate within a few
+  millivolts of VIN. After a release only the mirror pulls VG up, and the load-tracking share
+  collapses before VG has risen.
+- Cc ties VG to VOUT. On a 2 V/us input edge VOUT stands still, so VG follows VIN only if
+  Cc x 2 V/us, 10 uA at 5.1 pF, flows into it. The same tie passes about 0.9 of the input ripple
+  to the gate of the pass at 20 MHz.
+- After the start-up hold lets go, no current flows into VG while VIN still rises.
+
+The misses stand in signoff/pending with their worst figures until the gate drive is redrawn.
 
 ## Predictions beside the benches
 
@@ -171,7 +191,8 @@ of signoff/pending lists it, and a listing row with no miss under it fails too. 
 garbled input is an error that no row excuses.
 
 `mesquite compare` after the sign-off run at commit 445c54c, with the prediction of `mesquite
-size` at the same commit, gave these ratios of simulated over predicted.
+size` at the same commit, gave these ratios of simulated over predicted. `make compare` after
+`make` at commit 366b0b2 gave the same.
 
 | figure | pairs | least ratio | greatest ratio | beyond 1.5 |
 | --- | --- | --- | --- | --- |
