@@ -16,9 +16,9 @@ into the tail and both folding sinks. The unity-gain frequency then follows the 
 from a low floor at no load up to 1 mA.
 
 This note holds the twenty findings on the first plan of the regulator. For each one we give
-the failing case, its severity, the fix that the present plan carries and the test or run
-that covers it. Ten findings are serious and ten are minor. Every finding has a fix in the
-plan, and none of the fixes eases a limit of the specification.
+the failing case, its severity, the fix that the design carries and the test or run that
+covers it. Ten findings are serious and ten are minor. Every finding has a fix, and none of the
+fixes eases a limit of the specification.
 
 The fixes add four binding rows to the locked limits.
 
@@ -30,7 +30,7 @@ The fixes add four binding rows to the locked limits.
 How coverage is named
 ---------------------
 
-The last column of the table names the covering test in the plan's own terms.
+The last column of the table names the covering test by its name in the project.
 
 - A ``spec:`` name is a row of the locked limits, judged by signoff at the three corners.
   Rows ending in ``_mc`` are the twins over 30 fixed-seed mismatch samples at the typical
@@ -44,8 +44,10 @@ The last column of the table names the covering test in the plan's own terms.
 Findings and their coverage
 ---------------------------
 
-The covering tests below are the ones that the plan assigns, and most of them are not built
-yet.
+The covering tests below are built and run in CI, with two exceptions. The comparison variant
+of finding 10 is not built, so ``signoff run signoff/ldo_stack.toml`` does not run yet. The
+file-size test of finding 8 holds ldo_pass only, because no MIM unit is drawn yet. Where a
+covering row misses on the schematic, the list after the last table says so.
 
 .. list-table::
    :header-rows: 1
@@ -139,7 +141,8 @@ yet.
      - Mismatch twins stay only where matching matters, and the comparison variant runs
        without transients. Transients start from the operating point and end 10 us after the
        last edge, and each bench is timed once.
-     - The CI wall time printed by .ci/run, and the bench times written into the plan.
+     - The CI wall time printed by .ci/run, and the bench times in "The regulator at transistor
+       level", section "Run times".
    * - 10
      - The comparison variant is expected to miss the output row. Under binding rows it
        would fail CI when run whole, or block every release from the pending list.
@@ -202,7 +205,7 @@ yet.
      - The output pole was written as gm(MP) / CL without the gate node. That gives 1.6 MHz,
        where the full expression with C1 gives about 0.9 MHz at 50 uA.
      - minor
-     - The plan and the solver use the full expression gm(MP) Cc / (C1 CL + Cc (C1 + CL)).
+     - The solver uses the full expression gm(MP) Cc / (C1 CL + Cc (C1 + CL)).
      - ``mesquite compare``, and an independent calculation of p2.
    * - 20
      - The ratio mismatch of the divider was stated as 0.3 %, while twelve units 1 um wide
@@ -277,15 +280,15 @@ Review of the changed parts
 The plan was changed to carry the fixes of the four cases above and the new locked row
 ``load_release_min_v``. A review of the changed parts then raised five more faults, which we
 number 21 to 25 after the first twenty. Three are serious and two are minor, and no limit was
-eased to fix them. "Architecture of mesquite-sizer" carries each fix in its section "Circuit",
-under the transient pull-down, the transient pull-up and start-up, the control section and the
-feedback divider, and the solver's part in its section "Solver". The solver's figures below come
-from ``mesquite size spec/ldo.toml`` and the sign-off figures from the sign-off run on the
-schematic, both at commit d32636c, and the figures of finding 23 from ``make -C studies/hold``
-and the solver's tests on the same committed cells. All five are built and covered by the
-solver's tests. For findings 21 to 23 we have since run the line-step and DC benches on the
-schematic at commit adc0c6a with ``signoff sim``, and each row below names its run. The loop
-bench's rows of findings 24 and 25 come from the sign-off run at commit 445c54c.
+eased to fix them. The solver's figures below come from ``mesquite size spec/ldo.toml`` and
+the sign-off figures from the sign-off run on the schematic, both at commit d32636c, and the
+figures of finding 23 from ``make -C studies/hold`` and the solver's tests on the same committed
+cells. All five are built and covered by the solver's tests. For findings 21 to 23 we have since
+run the line-step and DC benches on the schematic at commit adc0c6a with ``signoff sim``, and
+each row below names its run. The loop bench's rows of findings 24 and 25 come from the sign-off
+run at commit 445c54c. At commit 366b0b2, ``make`` with its sign-off run and ``cargo test
+--release --locked --test solver --test circuit_benches -- --nocapture`` gave the same figures.
+We did not run ``make -C studies/hold`` again.
 
 .. list-table::
    :header-rows: 1
@@ -391,7 +394,7 @@ bench's rows of findings 24 and 25 come from the sign-off run at commit 445c54c.
        doublet three times further below the unity-gain frequency at no load than at 50 uA. The
        search ends at its 2 nA bound, because at no load the share of the divider current alone
        already sets the control current. The predicted doublet therefore sits 8 to 10 times
-       below the unity-gain frequency at no load, short of the 30 times that the plan asks for,
+       below the unity-gain frequency at no load, short of the 30 times that the search aims for,
        and 8 to 11 times below from 50 uA up.
      - ``no_load_margin_holds_with_the_doublet_at_slow_cold_and_fast_hot``, with predicted
        no-load margins of 55.3 degrees at slow_cold and 64.8 degrees at fast_hot with the

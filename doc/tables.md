@@ -42,7 +42,7 @@ same for cap_typ, cap_wcs and cap_bcs.
 - The four further units, each with both terminals on one AC source and bn at ground, give the
   rhigh capacitance to bn as -imag(i) / (2 pi f) at 1 MHz, as the squares do.
 
-Figures from `make tables` at this issue's final commit:
+The tables that `make` built at commit 366b0b2, where they were missing, hold these figures.
 
 | corner | temp (C) | rhigh sheet (ohm) | narrowing (um) | heads (ohm um) | cmim area (fF/um2) | cmim perimeter (fF/um) |
 | --- | --- | --- | --- | --- | --- | --- |
@@ -102,8 +102,9 @@ Each kind of figure in the tables is held against a second source in tests/table
 | rhigh capacitance to bn of one unit, w = 1 um, l = 60 um, tt, 27 C | a hand-written AC run of that unit at 100 kHz | 2 % | 8.5704 fF both |
 
 The "found" column is from `cargo test --release --test tables -- --nocapture` on the same
-tables. The first comparison shares the model with the table, so it checks the sweep, the
-columns and the signs rather than the model. The second is the error of the interpolation.
+tables, and the run at commit 366b0b2 gave the same. The first comparison shares the model with
+the table, so it checks the sweep, the columns and the signs rather than the model. The second is
+the error of the interpolation.
 
 ## Build time
 
