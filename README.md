@@ -6,6 +6,125 @@ block: SPICE subcircuits, GDS, LEF, a Verilog-A model and a datasheet. Its first
 supply regulator of an inductively powered animal implant, the low-quiescent LDO of "A Design of
 Telemetry System for Small Animals" (section III.B.2).
 
+## The regulator
+
+`ldo` holds VOUT at 1.2 V from an input of 1.5 to 3.3 V, for loads up to 1 mA, with a 100 pF
+output capacitor and at most 15 uA of quiescent current. It is the core `ldo_core` and the output
+capacitor `ldo_cout`. The block drawing of the core is doc/ldo_core.svg, which `make drawing`
+writes from the xschem schematic doc/ldo_core.sch.
+
+| pin | use | in the benches |
+| --- | --- | --- |
+| VIN | input, the rectifier output, 1.5 to 3.3 V | a voltage source at the row's input, ramped or stepped in the transient benches |
+| VSS | ground and substrate | ground |
+| VOUT | regulated output, 1.2 V | a load current of 0 to 1 mA, or a resistor in the start-up bench |
+| VSENSE | top of the feedback divider | tied to VOUT by a 0 V source, the loop bench's probe in its place |
+| VREF | reference, 0.5 V | an ideal 0.5 V source |
+| IBIAS | bias current, 1 uA into a diode-connected NMOS | an ideal 1 uA source from VIN, which follows VIN in the start-up bench |
+
+VREF and IBIAS arrive on pins. The regulator holds no reference and no bias generator of its own,
+so the ideal sources of VREF and IBIAS stand only in the benches in benches/. spec/ldo.toml gives
+their values in its design inputs.
+
+## Build and check
+
+On this machine cargo is rustup's, and rustup looks for its toolchains under HOME. Where HOME is
+not /root, set RUSTUP_HOME first, or cargo stops at once without a toolchain.
+
+```sh
+export RUSTUP_HOME=/root/.rustup
+make
+```
+
+`make` builds the tool, builds the gm/ID tables when they are missing and sizes the regulator.
+It then draws ldo_pass and ldo_pair, writes every subcircuit, runs our guard-ring check and ends
+with `signoff run signoff/ldo.toml`. It does not run `make compare`. On a fresh clone at commit
+366b0b2 with an empty HOME it took 676 s on two cores (`taskset -c 0,1`), of which 71 s built the
+tool and 437 s went to the specification's benches. In a work tree at the same commit it took
+215 s on eight cores.
+
+```sh
+bash .ci/run
+```
+
+`bash .ci/run` is what CI runs. It sets RUSTUP_HOME itself, builds the tables from nothing, runs
+the tool's own tests, the generator samples, the whole sign-off and `mesquite compare`, prints the
+open items of signoff/pending and ends with the wall time, signoff's verdict, compare's verdict
+and the count of tests that passed and failed. On a fresh clone at commit 4717974, whose code is
+that of 366b0b2, with an empty HOME it took 796 s on two cores (`taskset -c 0,1`) and ended with
+184 passed and 0 failed. On eight cores it took 257 s at 366b0b2.
+
+## Where the results land
+
+| file | what it holds |
+| --- | --- |
+| build/signoff/ldo/spec/table.md | one line per row of the specification, with its limit, its worst figure and where that was found, its least and greatest figure, and whether it was met |
+| build/signoff/ldo/report.json | the verdict, every check with its items (the worst figure of each row and where it was found) and figures such as the areas of the drawn cells |
+| build/signoff/ldo/spec/values.csv | every point of every row, one line each with the row, the conditions, the value, the unit and the netlist |
+| build/signoff/ldo/spec/BENCH/RUN/run.log | each ngspice run's log with the figures that its bench printed, beside the deck run.sp |
+| build/ldo/sizing.toml | the solver's sizes |
+| build/ldo/prediction.toml | the solver's figures at every corner, input and load |
+| build/gds/, build/cells/ | the drawn cells and the subcircuits written from the sizing |
+
+A run folder is named by its corner and the conditions that its bench takes, for example
+build/signoff/ldo/spec/dc/typical_iload_50u_vdd_1.5/run.log or
+build/signoff/ldo/spec/load_step/slow_cold_vdd_3.3/run.log. A mismatch sample adds
+`_sample_N`.
+
+`make compare` reads the last sign-off run beside build/ldo/prediction.toml and prints a table of
+predicted against simulated dropout, quiescent current, phase margin and unity-gain frequency at
+every point, with the ratio and its state. Its last line is the verdict. After `make` at commit
+366b0b2 it read `compare: OPEN, 15 of 57 pairs open on the pending list, 42 within 1.5`. It
+writes no file.
+
+## Reading the verdict
+
+The last line of a sign-off run is its verdict, and only `SIGNOFF PASS` is signed off. Today a
+run ends in `SIGNOFF OPEN ldo (not signed off)`. OPEN means that every item that failed stands in
+signoff/pending, and the exit code is 0. A failure that is not on the pending list gives
+`SIGNOFF FAIL`.
+
+Most cells are not drawn yet, so signoff judges the regulator on its schematic. Each row of the
+specification has two items.
+
+- ROW is the row on the extracted regulator. It fails with "ldo has no layout yet" until the
+  regulator is drawn, and the words after it say how the schematic fared. The repeated line
+  `fail output_v: ldo has no layout yet; met on the schematic` therefore means that the row holds
+  on the schematic. Its figure is in table.md, and the bracket after the line gives the reason of
+  its row in signoff/pending.
+- ROW/schematic holds the schematic to the row. The terminal shows it only where it fails, with
+  the worst figure and where it was found.
+
+In the run of `make` at commit 366b0b2 the terminal listed 12 of the spec check's 25 failed items
+and left the other 13 to report.json, which holds them all.
+
+signoff/pending is the list of what is not built or not met. Each row is a key and a reason.
+
+- `ldo:spec:ROW` for every row not yet measured on the extracted regulator, and
+  `ldo:spec:ROW/schematic` for each row missed on the schematic, with its worst figure.
+- `build:part:`, `build:cell:` and `build:fault:` for the parts of the tool, the cells and the
+  planted faults that are not built or not caught.
+- `stretch:` for the stretch rows, and `release2:` for the blocks of the next release.
+
+CI prints the list after its tests.
+
+## One bench alone
+
+`signoff sim` runs one or more benches without a sign-off. Give it `--out`, because it empties
+its output folder first, and by default that is build/signoff/ldo, where the last sign-off run
+lies.
+
+```sh
+signoff sim signoff/ldo.toml load_step --schematic --corner typical --samples 0 --at vdd=1.8 --out build/sim/load_step
+```
+
+At commit 366b0b2 this took 3 s. It printed an undershoot of 148.55 mV, a release peak of
+1.3775 V and a least VOUT after the release of 1.1573 V, and for each of the three rows whether
+the figure meets it. The run lies in
+build/sim/load_step/spec/load_step/typical_vdd_1.8/, and table.md and values.csv in
+build/sim/load_step/spec/. `--at` sets only the conditions that the bench takes, so load_step,
+whose load steps itself, refuses `--at iload=...`. `signoff sim --help` lists the other options.
+
 ## What works today
 
 | step | state |
@@ -23,15 +142,12 @@ conditions, and adds the load, input and temperature ranges and the design input
 current and the output capacitor). A row that differs from the locked one stops the tool with a
 message that names it.
 
-signoff judges the regulator on its schematic until its layout exists. Eight benches in benches/
-measure every row of the specification: the operating point, the dropout and line sweeps, the
-load step and its release, the line step out of dropout, start-up, the loop gain by double
-injection and the supply rejection. The note "The regulator at transistor level" gives the
-cells, the solver's steps, the benches and their figures. The DC rows, the undershoot and the
-phase margins are met on the schematic. The release peak, both line-step rows and both start-up
-rows are missed there and wait for the redrawn gate drive. signoff/pending lists every row,
-cell, part and fault of the specification that is not built or not met yet, each missed figure
-with its worst value.
+Eight benches in benches/ measure every row of the specification: the operating point, the
+dropout and line sweeps, the load step and its release, the line step out of dropout, start-up,
+the loop gain by double injection and the supply rejection. The note "The regulator at
+transistor level" gives the cells, the solver's steps, the benches and their figures. The DC
+rows, the undershoot and the phase margins are met on the schematic. The release peak, both
+line-step rows and both start-up rows are missed there and wait for the redrawn gate drive.
 
 ## Commands
 
@@ -45,10 +161,6 @@ with its worst value.
 | `make netlists` | rewrites the committed subcircuits in cells/ after a change of sizes or generators |
 | `make guard-ring` | runs our guard-ring check on ldo_pair, which fails when the n-tap ring around the pair is missing, open or outside the pair's well |
 | `make samples` | draws the generator samples and runs signoff's DRC, LVS and extraction on them alone |
-
-CI runs `bash .ci/run`, which installs what it needs, calls `make test` and prints the open items.
-Its last lines give the wall time, signoff's verdict on ldo and the count of the tool's own tests
-that passed and failed.
 
 ## Tools the project needs
 
