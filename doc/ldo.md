@@ -222,11 +222,16 @@ not drawn yet, so a fully extracted regulator is not timed.
 
 On two cores (`taskset -c 0,1`, a fresh clone at commit 061c575 with an empty HOME) CI took
 673 s in all. Its spec group took 397 s for about 380 runs, against 183 s for the three DC
-benches alone in the same kind of run at commit b39bb69, and the faults took 125 s. If every run of a fully extracted regulator takes three
-times as long as on the schematic, which is more than the 1.1 to 2.1 times seen with two cells
-extracted and is an assumption, not a measurement, the spec group grows to about 20 minutes
-and the faults to about 6, so CI stays near 35 minutes with the layouts' DRC, LVS and
-extraction added.
+benches alone in the same kind of run at commit b39bb69, and the faults took 125 s. The same kind
+of run at commit 4717974, whose code is that of 366b0b2, took 796 s, with 460 s in the spec group
+and 152 s in the faults.
+
+If every run of a fully extracted regulator takes three times as long as on the schematic, which
+is more than the 1.1 to 2.1 times seen with two cells extracted and is an assumption, not a
+measurement, the spec group of the run at 061c575 grows to about 20 minutes and the faults to
+about 6, so CI stays near 35 minutes with the layouts' DRC, LVS and extraction added. From the
+run at 4717974 the same assumption gives about 23 minutes for the spec group and 8 for the
+faults, and CI near 40 minutes.
 
 ## Not built yet
 
