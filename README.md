@@ -161,6 +161,41 @@ line-step rows and both start-up rows are missed there and wait for the redrawn 
 | `make netlists` | rewrites the committed subcircuits in cells/ after a change of sizes or generators |
 | `make guard-ring` | runs our guard-ring check on ldo_pair, which fails when the n-tap ring around the pair is missing, open or outside the pair's well |
 | `make samples` | draws the generator samples and runs signoff's DRC, LVS and extraction on them alone |
+| `make drawing` | writes doc/ldo_core.svg from the xschem schematic doc/ldo_core.sch |
+| `make unchanged BASE=COMMIT` | builds the tool at COMMIT in build/base and fails unless its sizing, predictions, subcircuits and GDS files equal those of this tree, from the same specification and tables |
+
+## Source tree
+
+The tool reads its inputs, sizes the regulator in steps, and writes each cell's views. A cell's
+sizing, subcircuit and drawing sit in files named after the cell, for example
+src/solver/ldo_pass.rs, src/netlist/ldo_pass.rs and src/layout/ldo_pass.rs.
+
+| folder | what it holds |
+| --- | --- |
+| src/inputs/ | the specification held against the lock (spec.rs), the installed kit (kit.rs), the table runs (tables.rs) and the table reader (lookup.rs) |
+| src/solver/ | `size` in mod.rs, which calls each step in turn and gathers its report lines, and one file per step |
+| src/sizing.rs | build/ldo/sizing.toml, which the solver writes and the views read |
+| src/netlist/ | the SPICE writer and one file per cell, from ldo.rs to ldo_pass.rs |
+| src/layout/ | the generators of ldo_pass, ldo_pair and the multi-finger transistor, the kit's layers and rules (rules.rs), shared shapes (draw.rs, mos.rs), the current limits of metal and cuts (current.rs) and the GDS writer (gds.rs) |
+| src/compare.rs | `mesquite compare` |
+
+The solver's steps run in this order.
+
+| step | file | what it sets |
+| --- | --- | --- |
+| pass | ldo_pass.rs | the pass width and the sense finger |
+| divider | ldo_div.rs | the rhigh units of R1 and R2 |
+| compensation | compensation.rs | the tail floor, MNX's range, the control floor, every transistor (transistors.rs, from units shared by ldo_pair.rs, ldo_amp.rs, ldo_ctrl.rs and ldo_core.rs), the capacitor across R1, Cc and Cm |
+| capacitors | capacitors.rs | every cap_cmim, the output units of ldo_cout among them, and the pull-down's resistor |
+| signs | signs.rs | refuses a positive loop sign read from the written subcircuits |
+| balance and line step | transients.rs | refuses a no-load VG that MNX can't balance, and reports the pull-down on a line step |
+| predictions | prediction.rs | the loop, quiescent current, dropout and transients at the specification's corners |
+| start-up hold | transients.rs | refuses a hold that lets go outside its window at slow_cold |
+| sensitivities | sensitivity.rs | the DC loop gain and the sensitivities at typical and 50 uA |
+
+Beside the steps, bias.rs holds the bias currents, corners.rs the corners of the tables and of
+the specification, device.rs the width and VGS lookups, and poles.rs the loop model with its
+arithmetic in complex.rs.
 
 ## Tools the project needs
 
