@@ -1,4 +1,4 @@
-use super::{capacitors, cmim, ldo_pair, ports, rhigh, strings, transistors, Element, Subcircuit, Transistor, N, P};
+use super::{capacitors, cmim, instance, ldo_pair, rhigh, strings, transistors, Subcircuit, Transistor, N, P};
 use crate::sizing::Sizing;
 use anyhow::Result;
 
@@ -24,13 +24,9 @@ pub const TRANSISTORS: &[Transistor] = &[
 pub fn subcircuit(sizing: &Sizing) -> Result<Subcircuit> {
     let caps = capacitors(sizing)?;
     let elements = vec![
-        Element::Instance {
-            name: "PAIR".to_string(),
-            nets: strings(&["TAIL", "FB", "VREF", "F1", "F2", "VSS"]),
-            cell: ldo_pair::CELL.to_string(),
-        },
+        instance("PAIR", ldo_pair::CELL, &["TAIL", "FB", "VREF", "F1", "F2", "VSS"]),
         rhigh(sizing, "RPD", ["SPD", "VSS", "VSS"], "pulldown")?,
         cmim("CPD", "VOUT", "SPD", &caps.pulldown),
     ];
-    Ok(Subcircuit { name: CELL.to_string(), ports: ports(&PORTS), devices: transistors(sizing, TRANSISTORS)?, elements })
+    Ok(Subcircuit { name: CELL.to_string(), ports: strings(&PORTS), devices: transistors(sizing, TRANSISTORS)?, elements })
 }

@@ -1,4 +1,4 @@
-use super::{capacitors, cmim, instance, ldo_amp, ldo_ctrl, ldo_div, ldo_pass, ports, rhigh, transistors, Subcircuit, Transistor, N, P};
+use super::{capacitors, cmim, instance, ldo_amp, ldo_ctrl, ldo_div, ldo_pass, rhigh, strings, transistors, Subcircuit, Transistor, N, P};
 use crate::sizing::Sizing;
 use anyhow::Result;
 
@@ -56,5 +56,5 @@ pub fn subcircuit(sizing: &Sizing) -> Result<Subcircuit> {
         cmim("CR", "VIN", "RS", &caps.rise),
         rhigh(sizing, "RPDR", ["SPDR", "VSS", "VSS"], "pulldown")?,
     ];
-    Ok(Subcircuit { name: CELL.to_string(), ports: ports(&PORTS), devices: transistors(sizing, TRANSISTORS)?, elements })
+    Ok(Subcircuit { name: CELL.to_string(), ports: strings(&PORTS), devices: transistors(sizing, TRANSISTORS)?, elements })
 }

@@ -1,4 +1,4 @@
-use super::{capacitors, cmim, ports, transistors, Subcircuit, Transistor, N, P};
+use super::{capacitors, cmim, strings, transistors, Subcircuit, Transistor, N, P};
 use crate::sizing::Sizing;
 use anyhow::Result;
 
@@ -23,7 +23,7 @@ pub fn subcircuit(sizing: &Sizing) -> Result<Subcircuit> {
     let caps = capacitors(sizing)?;
     Ok(Subcircuit {
         name: CELL.to_string(),
-        ports: ports(&PORTS),
+        ports: strings(&PORTS),
         devices: transistors(sizing, TRANSISTORS)?,
         elements: vec![cmim("CM", "O1", "CTRL", &caps.miller)],
     })

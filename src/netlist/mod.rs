@@ -193,10 +193,6 @@ fn transistors(sizing: &Sizing, list: &[Transistor]) -> Result<Vec<Device>> {
         .collect()
 }
 
-fn ports(list: &[&str]) -> Vec<String> {
-    list.iter().map(|p| p.to_string()).collect()
-}
-
 fn strings(list: &[&str]) -> Vec<String> {
     list.iter().map(|p| p.to_string()).collect()
 }
