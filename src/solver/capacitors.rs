@@ -1,6 +1,6 @@
-use super::ldo_amp::{PULLDOWN_RESISTOR_OHM, PULLDOWN_RESISTOR_WIDTH_UM};
 use super::compensation::Compensation;
 use super::device;
+use super::ldo_amp::{PULLDOWN_RESISTOR_OHM, PULLDOWN_RESISTOR_WIDTH_UM};
 use crate::inputs::lookup::Passives;
 use crate::sizing::{Capacitor, CapacitorSizing, ResistorSizing};
 use anyhow::{bail, Result};

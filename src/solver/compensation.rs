@@ -1,12 +1,11 @@
 use super::bias::{Bias, CONTROL_LIGHT_A, MNX_RANGE_MIN_A};
-use super::ldo_pair::PAIR_FINGERS;
-use super::transistors::{self, Transistors};
 use super::corners::{self, Corner, TYPICAL};
 use super::device::rising_root;
 use super::ldo_div::{self, DividerStep};
-use super::{ldo_pass, poles, transients, Targets, INPUTS_V, LOADS_A};
-use crate::inputs::lookup::Tables;
-use crate::sizing::{DividerSizing, MosSizing};
+use super::poles::{self, Fixed};
+use super::transistors::{self, Transistors};
+use super::{ldo_pass, transients, Targets, INPUTS_V, LOADS_A};
+use crate::sizing::MosSizing;
 use anyhow::{bail, Context, Result};
 use std::fmt;
 
@@ -19,36 +18,6 @@ pub const DOUBLET_SPREAD: f64 = 3.0;
 /// The least control floor we mirror from the bias current; below it the share of the divider
 /// current sets the control section's current at no load anyway.
 pub const CONTROL_FLOOR_MIN_A: f64 = 2e-9;
-
-/// What every loop of one solution shares: the tables, the targets, the pass and the divider.
-pub struct Fixed<'a> {
-    pub tables: &'a Tables,
-    pub vout: f64,
-    pub vref: f64,
-    pub cout: f64,
-    pub pass_width_um: f64,
-    pub divider: &'a DividerSizing,
-}
-
-impl<'a> Fixed<'a> {
-    pub fn loop_at(&self, amp: &'a Transistors, bias: Bias, corner: Corner, vin: f64, load: f64, feedforward: f64) -> poles::Loop<'a> {
-        poles::Loop {
-            tables: self.tables,
-            corner,
-            vin,
-            vout: self.vout,
-            vref: self.vref,
-            load_a: load,
-            cout_f: self.cout,
-            pass_width_um: self.pass_width_um,
-            pair_width_um: amp.pair.finger_width_um * PAIR_FINGERS,
-            divider: self.divider,
-            feedforward_f: feedforward,
-            devices: &amp.devices,
-            bias,
-        }
-    }
-}
 
 /// One tail floor tried, with the least margin that its best Cc gave and where.
 pub struct Attempt {

@@ -1,8 +1,8 @@
 use super::bias::{Bias, SINK_EXCESS};
+use super::corners::TYPICAL;
 use super::device::{mos, scaled, width_for};
 use super::ldo_pair::PAIR_GM_OVER_ID;
 use super::transistors::Units;
-use super::corners::TYPICAL;
 use crate::inputs::lookup::Tables;
 use crate::sizing::MosSizing;
 use anyhow::Result;

@@ -21,8 +21,8 @@ use crate::inputs::lookup::Tables;
 use crate::inputs::spec::Spec;
 use crate::sizing::Sizing;
 use anyhow::{Context, Result};
-use compensation::Fixed;
 use corners::TYPICAL;
+use poles::Fixed;
 use prediction::Prediction;
 use std::fmt::{Display, Write};
 

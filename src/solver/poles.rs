@@ -1,9 +1,10 @@
 use super::bias::{Bias, PULLDOWN_STANDING_A, SINK_EXCESS};
-use super::ldo_pair::PAIR_LENGTH_UM;
 use super::complex::Complex;
 use super::corners::Corner;
 use super::device::at_current;
 use super::ldo_div;
+use super::ldo_pair::{PAIR_FINGERS, PAIR_LENGTH_UM};
+use super::transistors::Transistors;
 use crate::inputs::lookup::Tables;
 use crate::sizing::{DividerSizing, MosSizing};
 use anyhow::{bail, Context, Result};
@@ -19,6 +20,36 @@ pub const FB_WIRING_F: f64 = 10e-15;
 pub const MARGIN_MIN_DEG: f64 = 55.0;
 /// The doublet sits this far below the unity-gain frequency at 50 uA.
 pub const DOUBLET_RATIO: f64 = 10.0;
+
+/// What every loop of one solution shares: the tables, the targets, the pass and the divider.
+pub struct Fixed<'a> {
+    pub tables: &'a Tables,
+    pub vout: f64,
+    pub vref: f64,
+    pub cout: f64,
+    pub pass_width_um: f64,
+    pub divider: &'a DividerSizing,
+}
+
+impl<'a> Fixed<'a> {
+    pub fn loop_at(&self, amp: &'a Transistors, bias: Bias, corner: Corner, vin: f64, load: f64, feedforward: f64) -> Loop<'a> {
+        Loop {
+            tables: self.tables,
+            corner,
+            vin,
+            vout: self.vout,
+            vref: self.vref,
+            load_a: load,
+            cout_f: self.cout,
+            pass_width_um: self.pass_width_um,
+            pair_width_um: amp.pair.finger_width_um * PAIR_FINGERS,
+            divider: self.divider,
+            feedforward_f: feedforward,
+            devices: &amp.devices,
+            bias,
+        }
+    }
+}
 
 /// What the loop needs from the sized circuit at one corner and one load.
 #[derive(Clone, Copy)]

@@ -1,10 +1,11 @@
 use super::bias::{self, Bias};
-use super::ldo_core::HOLD_SINK_A;
-use super::ldo_pair::PAIR_FINGERS;
-use super::compensation::{Compensation, Fixed};
+use super::compensation::Compensation;
 use super::corners::{Corner, SPECIFIED};
 use super::device::figure;
+use super::ldo_core::HOLD_SINK_A;
+use super::ldo_pair::PAIR_FINGERS;
 use super::ldo_pass::{self, PassStep};
+use super::poles::Fixed;
 use super::poles::{self, Loop, Margin};
 use super::sensitivity::SensitivityStep;
 use super::transients::{self, Step};

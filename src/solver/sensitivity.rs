@@ -1,9 +1,9 @@
+use super::Targets;
 use super::bias::{Bias, SINK_EXCESS};
 use super::corners::TYPICAL;
 use super::device;
 use super::ldo_pass;
 use super::poles::{Figures, Loop};
-use super::Targets;
 use crate::inputs::lookup::Tables;
 use crate::sizing::Sizing;
 use anyhow::Result;

@@ -1,12 +1,13 @@
 use super::bias::{Bias, PULLDOWN_STANDING_A, SINK_EXCESS};
-use super::ldo_amp::PULLDOWN_RESISTOR_OHM;
-use super::ldo_core::{HOLD_RISE_V, HOLD_SINK_A};
-use super::ldo_pair::PAIR_LENGTH_UM;
+use super::compensation::Compensation;
 use super::corners::{self, Corner};
 use super::device::{at_current, vgs_for_current};
-use super::compensation::{Compensation, Fixed};
+use super::ldo_amp::PULLDOWN_RESISTOR_OHM;
+use super::ldo_core::{HOLD_RISE_V, HOLD_SINK_A};
 use super::ldo_div::DividerStep;
+use super::ldo_pair::PAIR_LENGTH_UM;
 use super::ldo_pass::LENGTH_UM;
+use super::poles::Fixed;
 use super::{Targets, INPUTS_V};
 use crate::inputs::lookup::Tables;
 use crate::sizing::{MosSizing, Sizing};
