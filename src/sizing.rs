@@ -31,11 +31,11 @@ pub struct BiasSizing {
     pub ibias_ua: f64,
     pub tail_floor_ua: f64,
     pub tail_share: f64,
-    pub control_floor_ua: f64,
-    pub control_share: f64,
-    pub sink_excess: f64,
+    pub sink_ratio: f64,
+    pub control_ua: f64,
     pub pulldown_standing_ua: f64,
     pub mnx_fixed_range_ua: f64,
+    pub ramp_ua: f64,
 }
 
 #[derive(Debug, Clone, Deserialize, Serialize)]
@@ -65,7 +65,8 @@ pub struct CapacitorSizing {
     pub miller: Capacitor,
     pub feedforward: Capacitor,
     pub pulldown: Capacitor,
-    pub rise: Capacitor,
+    pub ramp: Capacitor,
+    pub reference: Capacitor,
     pub output: Capacitor,
 }
 

@@ -15,16 +15,16 @@ pub const TRANSISTORS: &[Transistor] = &[
     ("MPC2", P, ["VG", "PBC", "S2", "VIN"]),
     ("MP1", P, ["S1", "D1", "VIN", "VIN"]),
     ("MP2", P, ["S2", "D1", "VIN", "VIN"]),
-    ("MLSB", P, ["GAB", "PB", "VIN", "VIN"]),
-    ("MLS", P, ["VSS", "D1", "GAB", "VIN"]),
-    ("MPU", P, ["VG", "GAB", "VIN", "VIN"]),
     ("MPD", N, ["VG", "PDB", "SPD", "VSS"]),
 ];
 
 pub fn subcircuit(sizing: &Sizing) -> Result<Subcircuit> {
     let caps = capacitors(sizing)?;
+    // Cc enters F2, the source of the output cascode, so that VG carries only the pass's own
+    // capacitance and follows VIN on an input edge
     let elements = vec![
         instance("PAIR", ldo_pair::CELL, &["TAIL", "FB", "VREF", "F1", "F2", "VSS"]),
+        cmim("CC", "VOUT", "F2", &caps.compensation),
         rhigh(sizing, "RPD", ["SPD", "VSS", "VSS"], "pulldown")?,
         cmim("CPD", "VOUT", "SPD", &caps.pulldown),
     ];

@@ -1,9 +1,11 @@
 pub mod ldo;
 pub mod ldo_amp;
+pub mod ldo_bias;
 pub mod ldo_core;
 pub mod ldo_cout;
 pub mod ldo_ctrl;
 pub mod ldo_div;
+pub mod ldo_hold;
 pub mod ldo_pair;
 pub mod ldo_pass;
 
@@ -159,13 +161,15 @@ impl Subcircuit {
 
 
 /// The cells that only the netlister writes, after the drawn ldo_pass and ldo_pair.
-pub const UNDRAWN: [&str; 6] = [ldo_amp::CELL, ldo_ctrl::CELL, ldo_div::CELL, ldo_cout::CELL, ldo_core::CELL, ldo::CELL];
+pub const UNDRAWN: [&str; 8] = [ldo_amp::CELL, ldo_ctrl::CELL, ldo_bias::CELL, ldo_hold::CELL, ldo_div::CELL, ldo_cout::CELL, ldo_core::CELL, ldo::CELL];
 
 /// The subcircuit of one undrawn cell from the solved sizing.
 pub fn subcircuit(cell: &str, sizing: &Sizing) -> Result<Subcircuit> {
     match cell {
         ldo_amp::CELL => ldo_amp::subcircuit(sizing),
         ldo_ctrl::CELL => ldo_ctrl::subcircuit(sizing),
+        ldo_bias::CELL => ldo_bias::subcircuit(sizing),
+        ldo_hold::CELL => ldo_hold::subcircuit(sizing),
         ldo_div::CELL => ldo_div::subcircuit(sizing),
         ldo_cout::CELL => ldo_cout::subcircuit(sizing),
         ldo_core::CELL => ldo_core::subcircuit(sizing),

@@ -1,6 +1,7 @@
 use super::compensation::Compensation;
 use super::device;
 use super::ldo_amp::{PULLDOWN_RESISTOR_OHM, PULLDOWN_RESISTOR_WIDTH_UM};
+use super::ldo_hold::{RAMP_F, REFERENCE_F};
 use crate::inputs::lookup::Passives;
 use crate::sizing::{Capacitor, CapacitorSizing, ResistorSizing};
 use anyhow::{bail, Result};
@@ -8,9 +9,6 @@ use std::collections::BTreeMap;
 
 /// The pull-down's coupling capacitor, 1 pF as in the macro model of the pull-down.
 pub const PULLDOWN_COUPLING_F: f64 = 1e-12;
-/// The hold's arming capacitor: 150 nA on the slowest start-up ramp, 0.15 V/us, against the
-/// 30 nA that releases the switch.
-pub const HOLD_RISE_COUPLING_F: f64 = 1e-12;
 pub const OUTPUT_UNITS: u32 = 13;
 pub const OUTPUT_UNIT_SIDE_MAX_UM: f64 = 75.0;
 pub const CAPACITOR_SIDE_MIN_UM: f64 = 2.0;
@@ -35,7 +33,8 @@ pub fn solve(typical: &Passives, compensation: &Compensation, cout: f64) -> Resu
         miller: capacitor(typical, compensation.cm, 1),
         feedforward: capacitor(typical, compensation.feedforward, 1),
         pulldown: capacitor(typical, PULLDOWN_COUPLING_F, 1),
-        rise: capacitor(typical, HOLD_RISE_COUPLING_F, 1),
+        ramp: capacitor(typical, RAMP_F, 1),
+        reference: capacitor(typical, REFERENCE_F, 1),
         output: capacitor(typical, cout / OUTPUT_UNITS as f64, OUTPUT_UNITS),
     };
     if capacitors.output.side_um > OUTPUT_UNIT_SIDE_MAX_UM {

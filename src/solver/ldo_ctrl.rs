@@ -1,4 +1,4 @@
-use super::bias::{Bias, SINK_EXCESS};
+use super::bias::{Bias, MNX_LIMIT_SHARE};
 use super::corners::TYPICAL;
 use super::device::{mos, scaled, width_for};
 use super::ldo_pair::PAIR_GM_OVER_ID;
@@ -12,9 +12,9 @@ use anyhow::Result;
 /// window.
 pub const CONTROL_INPUT_AREA_UM2: f64 = 8.0;
 
-pub fn transistors(tables: &Tables, u: &Units, bias: &Bias, light_load_a: f64) -> Result<Vec<(&'static str, MosSizing)>> {
+pub fn transistors(tables: &Tables, u: &Units, bias: &Bias) -> Result<Vec<(&'static str, MosSizing)>> {
     let p = TYPICAL.pmos(tables)?;
-    let input_width = width_for(p, bias.control(light_load_a) / 2.0, PAIR_GM_OVER_ID, 1.0, 0.5)?.max(CONTROL_INPUT_AREA_UM2 / 1.0);
+    let input_width = width_for(p, bias.control / 2.0, PAIR_GM_OVER_ID, 1.0, 0.5)?.max(CONTROL_INPUT_AREA_UM2 / 1.0);
     let input = MosSizing { fingers: 2, ..mos(input_width, 1.0) };
     let input = MosSizing { w_um: ((input.w_um / 2.0 / 0.05).ceil() * 0.05 * 2.0 * 1000.0).round() / 1000.0, ..input };
     Ok(vec![
@@ -29,7 +29,7 @@ pub fn transistors(tables: &Tables, u: &Units, bias: &Bias, light_load_a: f64) -
 
         // MNX AND ITS CURRENT LIMIT
         ("MNX", u.mnx),
-        ("MNXL", scaled(u.sink, 2.0 * SINK_EXCESS)),
+        ("MNXL", scaled(u.sink, MNX_LIMIT_SHARE)),
         ("MNXF", scaled(u.reference, bias.mnx_fixed / bias.ibias)),
 
         // CLAMP OF THE CONTROL OUTPUT

@@ -5,9 +5,10 @@ pub mod complex;
 pub mod corners;
 pub mod device;
 pub mod ldo_amp;
-pub mod ldo_core;
+pub mod ldo_bias;
 pub mod ldo_ctrl;
 pub mod ldo_div;
+pub mod ldo_hold;
 pub mod ldo_pair;
 pub mod ldo_pass;
 pub mod poles;
@@ -101,11 +102,10 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
     let reference = fixed.loop_at(&compensation.transistors, compensation.bias, TYPICAL, 1.8, 0.0, compensation.feedforward);
     let corners = prediction::corners(&fixed, &compensation, &reference, &targets, &pass)?;
     let _ = writeln!(report, "{corners}");
-    lines(&mut report, &transients::holds(tables, &sizing, targets.vref)?);
 
     let sensitivities = sensitivity::solve(tables, &sizing, &compensation.bias, &reference, &targets, pass.width_um)?;
     let _ = writeln!(report, "{sensitivities}");
 
-    let prediction = prediction::assemble(corners, &compensation, &pass, &sensitivities);
+    let prediction = prediction::assemble(corners, &compensation, &pass, &sensitivities, targets.vout);
     Ok(Solution { sizing, prediction, report })
 }

@@ -1,7 +1,8 @@
-use super::bias::{Bias, PULLDOWN_STANDING_A, SINK_EXCESS};
+use super::bias::{Bias, CLAMP_REFERENCE_A, PULLDOWN_STANDING_A};
 use super::complex::Complex;
 use super::corners::Corner;
 use super::device::at_current;
+use super::ldo_amp::PULLDOWN_RESISTOR_OHM;
 use super::ldo_div;
 use super::ldo_pair::{PAIR_FINGERS, PAIR_LENGTH_UM};
 use super::transistors::Transistors;
@@ -11,15 +12,25 @@ use anyhow::{bail, Context, Result};
 use std::collections::BTreeMap;
 use std::f64::consts::PI;
 
-/// Capacitance at VG beside the pass gate: the drains of the cascodes, the pull-up, the hold
-/// and the pull-down, and their wiring.
-pub const VG_OTHER_F: f64 = 50e-15;
+/// Capacitance of a drain or source junction and its overlap per um of device width.
+pub const JUNCTION_F_PER_UM: f64 = 0.35e-15;
+/// Wiring at VG and at each folding node.
+pub const NODE_WIRING_F: f64 = 10e-15;
 /// Capacitance at FB beside the two input gates: wiring and the divider's contact heads.
 pub const FB_WIRING_F: f64 = 10e-15;
 
 pub const MARGIN_MIN_DEG: f64 = 55.0;
-/// The doublet sits this far below the unity-gain frequency at 50 uA.
-pub const DOUBLET_RATIO: f64 = 10.0;
+/// The local loop through Cc, which the loop bench's probe at VSENSE does not open, keeps this
+/// margin on its own. With Cc at 1.8 pF and the cascode at half the tail the regulator rang at
+/// 3 to 6 MHz on a load step while the loop bench read 97 degrees.
+pub const LOCAL_MARGIN_MIN_DEG: f64 = 45.0;
+/// The least phase below the unity-gain frequency stays above this. The model reads the phase
+/// below the crossing lower than the loop bench at no load, where the slow path's integrator
+/// and the pole at VG meet before the doublet, so the bound keeps only a degree from -180.
+pub const LEAST_PHASE_MIN_DEG: f64 = -179.0;
+/// The doublet sits this far below the unity-gain frequency at no load, where that frequency
+/// is lowest.
+pub const DOUBLET_RATIO: f64 = 5.0;
 
 /// What every loop of one solution shares: the tables, the targets, the pass and the divider.
 pub struct Fixed<'a> {
@@ -69,16 +80,26 @@ pub struct Loop<'a> {
     pub bias: Bias,
 }
 
-/// Poles, zeros and gains of the loop at one point.
+/// The small-signal elements of the loop at one point.
 #[derive(Clone, Copy, Debug)]
 pub struct Figures {
     pub gm_pass: f64,
+    pub gds_pass: f64,
     pub gm_pair: f64,
+    pub gm_cascode: f64,
+    pub gm_mirror: f64,
     pub gm_control: f64,
+    pub control_gain: f64,
+    /// The control section's two stages: gm and output conductance of each, and the
+    /// capacitance at each output beside Cm.
+    pub control_stages: [(f64, f64, f64); 2],
     pub gm_mnx: f64,
+    pub gm_pulldown: f64,
     pub r_vg: f64,
     pub r_out: f64,
     pub c_gate: f64,
+    pub c_fold: f64,
+    pub c_diode: f64,
     pub c_fb: f64,
     pub divider_current: f64,
 }
@@ -97,38 +118,108 @@ impl Loop<'_> {
             .with_context(|| format!("pass at {} and {:e} A", self.corner.name(), self.load_a))?;
         let gm_pass = pass.gm_over_id * pass_current;
         let gds_pass = gm_pass / pass.gm_over_gds;
-        let c_gate = pass.cgg_per_w * self.pass_width_um + VG_OTHER_F;
+        let device = |name: &str| self.devices.get(name).copied().with_context(|| format!("no device {name}"));
 
         let tail = self.bias.tail(pass_current);
         let (_, pair) = at_current(p, self.pair_width_um, PAIR_LENGTH_UM, tail / 2.0, 0.7)?;
         let gm_pair = pair.gm_over_id * tail / 2.0;
 
-        // Output resistance at VG, each side a cascode over a source
-        let branch = (1.0 + SINK_EXCESS) * tail - tail / 2.0;
-        let side = |table, sink: &MosSizing, cascode: &MosSizing| -> Result<f64> {
-            let (_, s) = at_current(table, sink.w_um, sink.l_um, branch, 0.3)?;
-            let (_, c) = at_current(table, cascode.w_um, cascode.l_um, branch, 0.5)?;
-            let r_sink = s.gm_over_gds / (s.gm_over_id * branch);
+        // OUTPUT RESISTANCE AT VG
+        // Each side is a cascode over a source, at the branch current.
+        // Each side is a cascode over a source, at the branch current. The source's drain sits
+        // at its cascode bias diode's gate voltage less the cascode's, which leaves the sinks
+        // close to triode.
+        let branch = self.bias.branch(pass_current);
+        let quarter = tail / 4.0;
+        let side = |table, sink: MosSizing, cascode: MosSizing, diode: MosSizing, current: f64| -> Result<f64> {
+            let (vgs_diode, _) = at_current(table, diode.w_um, diode.l_um, quarter, 0.5)?;
+            let (vgs_cascode, c) = at_current(table, cascode.w_um, cascode.l_um, branch, 0.5)?;
+            let vds = (vgs_diode - vgs_cascode).max(crate::inputs::tables::DRAIN_V[0]);
+            let (_, s) = at_current(table, sink.w_um, sink.l_um, current, vds)?;
+            let r_sink = s.gm_over_gds / (s.gm_over_id * current);
             Ok(c.gm_over_gds * r_sink)
         };
-        let device = |name: &str| self.devices.get(name).with_context(|| format!("no device {name}"));
-        let r_n = side(n, device("MN2")?, device("MNC2")?)?;
-        let r_p = side(p, device("MP2")?, device("MPC2")?)?;
+        let (mn2, mnc2, mp2, mpc2) = (device("MN2")?, device("MNC2")?, device("MP2")?, device("MPC2")?);
+        let r_n = side(n, mn2, mnc2, device("MNCB")?, self.bias.sink(pass_current))?;
+        let r_p = side(p, mp2, mpc2, device("MPCB")?, branch)?;
         let r_vg = r_n * r_p / (r_n + r_p);
         let r_out = 1.0 / (gds_pass + 1.0 / r_divider);
 
-        let control = self.bias.control(pass_current);
+        // CASCODE, FOLDING NODES AND MIRROR
+        let (_, cascode) = at_current(n, mnc2.w_um, mnc2.l_um, branch, 0.5)?;
+        let gm_cascode = cascode.gm_over_id * branch;
+        let (_, load) = at_current(p, mp2.w_um, mp2.l_um, branch, 0.3)?;
+        let gm_mirror = load.gm_over_id * branch;
+        let side_width = self.pair_width_um / 2.0;
+        let c_fold = 2.0 / 3.0 * cascode.cgg_per_w * mnc2.w_um + JUNCTION_F_PER_UM * (mn2.w_um + mnc2.w_um + side_width) + NODE_WIRING_F;
+        let mnx = device("MNX")?;
+        let c_diode = 2.0 * load.cgg_per_w * mp2.w_um + JUNCTION_F_PER_UM * (mnc2.w_um + mpc2.w_um + mnx.w_um) + NODE_WIRING_F;
+        let pulldown = device("MPD")?;
+        let c_gate = pass.cgg_per_w * self.pass_width_um + JUNCTION_F_PER_UM * (mnc2.w_um + mpc2.w_um + pulldown.w_um) + NODE_WIRING_F;
+
+        // SLOW PATH
+        let x_cgg = |table, d: MosSizing| -> Result<f64> { Ok(at_current(table, d.w_um, d.l_um, PULLDOWN_STANDING_A, 0.5)?.1.cgg_per_w * d.w_um) };
+        let control = self.bias.control;
         let mc = device("MC2")?;
         let (_, input) = at_current(p, mc.w_um, mc.l_um, control / 2.0, 0.5)?;
         let gm_control = input.gm_over_id * control / 2.0;
-        let mnx_current = SINK_EXCESS * tail + PULLDOWN_STANDING_A;
-        let mnx = device("MNX")?;
-        let (_, x) = at_current(n, mnx.w_um, mnx.l_um, mnx_current, 0.5)?;
-        let gm_mnx = x.gm_over_id * mnx_current;
+        // MNX's source sits on its current limit, whose devices run in triode below their
+        // saturated current and degenerate it
+        let thermal = 8.617e-5 * (self.corner.temp as f64 + 273.15);
+        let (vgs_x, x) = at_current(n, mnx.w_um, mnx.l_um, PULLDOWN_STANDING_A, 0.5)?;
+        let limit = self.bias.mnx_max(pass_current);
+        let g_source = (limit - PULLDOWN_STANDING_A).max(0.0) / thermal;
+        let gm_raw = x.gm_over_id * PULLDOWN_STANDING_A;
+        let gm_mnx = gm_raw * g_source / (g_source + gm_raw);
+        let source_v = -thermal * (1.0 - (PULLDOWN_STANDING_A / limit).min(0.999)).ln();
+
+        // The clamp follows CTRL from a gate of two diodes at its reference, and its
+        // subthreshold current loads the second stage
+        let (mcb1, mcb2, mclp) = (device("MCB1")?, device("MCB2")?, device("MCLP")?);
+        let (upper, _) = at_current(n, mcb1.w_um, mcb1.l_um, CLAMP_REFERENCE_A, 0.5)?;
+        let (lower, _) = at_current(n, mcb2.w_um, mcb2.l_um, CLAMP_REFERENCE_A, 0.5)?;
+        let clamp_vgs = (upper + lower - vgs_x - source_v).max(0.0);
+        let clamp = n.at(clamp_vgs, (self.vin - vgs_x).clamp(crate::inputs::tables::DRAIN_V[0], 3.3), mclp.l_um)?;
+        let g_clamp = clamp.gm_over_id * clamp.id_per_w * mclp.w_um;
+
+        // Each stage's gain against both devices at its output
+        let gds = |table, d: MosSizing, current: f64, vds: f64| -> Result<(f64, f64)> {
+            let (_, point) = at_current(table, d.w_um, d.l_um, current, vds)?;
+            Ok((point.gm_over_id * current, point.gm_over_id * current / point.gm_over_gds))
+        };
+        let (gm1, gds1) = gds(p, mc, control / 2.0, 0.5)?;
+        let (_, gds1_load) = gds(n, device("MCN2")?, control / 2.0, 0.5)?;
+        let (mco, mcl) = (device("MCO")?, device("MCL")?);
+        let (gm2, gds2) = gds(n, mco, control, 0.5)?;
+        let (_, gds2_load) = gds(p, mcl, control, 0.5)?;
+        let control_gain = gm1 / (gds1 + gds1_load) * gm2 / (gds2 + gds2_load + g_clamp);
+        let (_, second) = at_current(n, mco.w_um, mco.l_um, control, 0.5)?;
+        let c_first = second.cgg_per_w * mco.w_um + JUNCTION_F_PER_UM * (mc.w_um + device("MCN2")?.w_um) + NODE_WIRING_F;
+        let c_control = x_cgg(n, mnx)? + JUNCTION_F_PER_UM * (mco.w_um + mcl.w_um) + NODE_WIRING_F;
+        let (_, pd) = at_current(n, pulldown.w_um, pulldown.l_um, PULLDOWN_STANDING_A, 0.5)?;
+        let gm_pulldown = pd.gm_over_id * PULLDOWN_STANDING_A;
 
         let md = p.at(0.75, 0.7, PAIR_LENGTH_UM)?;
         let c_fb = md.cgg_per_w * self.pair_width_um + input.cgg_per_w * mc.w_um + FB_WIRING_F;
-        Ok(Figures { gm_pass, gm_pair, gm_control, gm_mnx, r_vg, r_out, c_gate, c_fb, divider_current })
+        Ok(Figures {
+            gm_pass,
+            gds_pass,
+            gm_pair,
+            gm_cascode,
+            gm_mirror,
+            gm_control,
+            control_gain,
+            control_stages: [(gm1, gds1 + gds1_load, c_first), (gm2, gds2 + gds2_load + g_clamp, c_control)],
+            gm_mnx,
+            gm_pulldown,
+            r_vg,
+            r_out,
+            c_gate,
+            c_fold,
+            c_diode,
+            c_fb,
+            divider_current,
+        })
     }
 }
 
@@ -137,14 +228,19 @@ impl Loop<'_> {
 pub struct Margin {
     pub ugf_hz: f64,
     pub pm_deg: f64,
-    pub output_pole_hz: f64,
+    pub least_phase_deg: f64,
+    pub local_hz: f64,
+    pub local_pm_deg: f64,
     pub doublet_hz: f64,
-    pub dc_gain_db: f64,
 }
 
-/// The output pole with the gate node, p2 = gm Cc / (C1 CL + Cc (C1 + CL)), in Hz.
-pub fn output_pole_hz(gm_pass: f64, c_gate: f64, c_load: f64, cc: f64) -> f64 {
-    gm_pass * cc / (c_gate * c_load + cc * (c_gate + c_load)) / (2.0 * PI)
+/// Where the local loop from VOUT through Cc and the output cascode into VG crosses unity, in
+/// Hz: sqrt(gm(pass) gm(cascode) / (CL C(VG))) where the cascode limits the current through Cc,
+/// and gm(pass) Cc / (CL C(VG)) where Cc does.
+pub fn local_hz(f: &Figures, c_load: f64, cc: f64) -> f64 {
+    let limited = (f.gm_pass * f.gm_cascode / (c_load * f.c_gate)).sqrt();
+    let through_cc = f.gm_pass * cc / (c_load * f.c_gate);
+    limited.min(through_cc) / (2.0 * PI)
 }
 
 /// The slow path's zero: gm(control input) gm(MNX) / (Cm gm(pair)), in Hz.
@@ -152,67 +248,176 @@ pub fn doublet_hz(f: &Figures, cm: f64) -> f64 {
     f.gm_control * f.gm_mnx / (cm * f.gm_pair) / (2.0 * PI)
 }
 
-/// The loop gain broken at VSENSE, with the phase kept unwrapped as a sum of its parts.
-pub fn loop_gain(l: &Loop, f: &Figures, cc: f64, cm: f64, hz: f64) -> (f64, f64) {
-    let passives = l.corner.passives(l.tables).expect("checked in figures");
-    let divider = ldo_div::transfer(passives, l.divider, f.c_fb, l.feedforward_f, hz);
-    let w = 2.0 * PI * hz;
-    let p1 = 1.0 / (f.r_vg * (f.c_gate + cc * (1.0 + f.gm_pass * f.r_out)));
-    let p2 = 2.0 * PI * output_pole_hz(f.gm_pass, f.c_gate, l.cout_f, cc);
-    let z_rhp = f.gm_pass / cc;
-    let wz = 2.0 * PI * doublet_hz(f, cm);
-
-    let forward = f.gm_pair * f.r_vg * f.gm_pass * f.r_out;
-    let slow = Complex::ONE + Complex::new(0.0, -wz / w);
-    let magnitude = divider.abs() * forward * slow.abs() * (1.0 + (w / z_rhp).powi(2)).sqrt()
-        / ((1.0 + (w / p1).powi(2)).sqrt() * (1.0 + (w / p2).powi(2)).sqrt());
-    let phase = divider.degrees() + slow.degrees() - (w / z_rhp).atan().to_degrees()
-        - (w / p1).atan().to_degrees()
-        - (w / p2).atan().to_degrees();
-    (magnitude, phase)
+/// Solves a small complex system in place by elimination with partial pivoting.
+fn solve_linear<const N: usize>(mut a: [[Complex; N]; N], mut b: [Complex; N]) -> [Complex; N] {
+    for k in 0..N {
+        let pivot = (k..N).max_by(|&i, &j| a[i][k].abs().total_cmp(&a[j][k].abs())).expect("rows remain");
+        a.swap(k, pivot);
+        b.swap(k, pivot);
+        for i in k + 1..N {
+            let factor = a[i][k] / a[k][k];
+            for j in k..N {
+                a[i][j] = a[i][j] - factor * a[k][j];
+            }
+            b[i] = b[i] - factor * b[k];
+        }
+    }
+    let mut x = [Complex::ZERO; N];
+    for k in (0..N).rev() {
+        let mut sum = b[k];
+        for j in k + 1..N {
+            sum = sum - a[k][j] * x[j];
+        }
+        x[k] = sum / a[k][k];
+    }
+    x
 }
 
-/// Unity-gain frequency and the least margin over every crossing, on a log scan.
-pub fn margin(l: &Loop, f: &Figures, cc: f64, cm: f64) -> Result<Margin> {
-    let f = *f;
+/// The loop gain broken at FB, from the node equations of VG, F2, VOUT and the pull-down's
+/// source with FB driven at 1. The branch of FB through F1 and the mirror's diode, and the slow
+/// path through the control section and MNX, enter VG as currents.
+pub fn loop_gain(l: &Loop, f: &Figures, cc: f64, cm: f64, hz: f64) -> Complex {
+    let passives = l.corner.passives(l.tables).expect("checked in figures");
+    let beta = ldo_div::transfer(passives, l.divider, f.c_fb, l.feedforward_f, hz);
+    let s = Complex::new(0.0, 2.0 * PI * hz);
+    let c = Complex::real;
+    let cpd = 1e-12;
+
+    // Half the pair's current change reaches F1 and leaves the mirror's diode through MNC1, and
+    // MNX adds the slow path there. The mirror copies the sum into VG.
+    let fold = c(f.gm_cascode) / (c(f.gm_cascode) + s * c(f.c_fold));
+    // The control section's two stages with Cm across the second, its right-half-plane zero
+    // at gm2 / Cm included
+    let [(gm1, g1, c1), (gm2, g2, c2)] = f.control_stages;
+    let first = [[c(g1) + s * c(c1 + cm), -(s * c(cm))], [c(gm2) - s * c(cm), c(g2) + s * c(c2 + cm)]];
+    let [_, control] = solve_linear(first, [-c(gm1), Complex::ZERO]);
+    let drawn = fold * c(f.gm_pair / 2.0) + control * c(f.gm_mnx);
+    let mirror = c(f.gm_mirror) / (c(f.gm_mirror) + s * c(f.c_diode));
+    let into_vg = mirror * drawn;
+
+    // Unknowns VG, F2, VOUT, SPD
+    let g_pd = c(1.0 / PULLDOWN_RESISTOR_OHM + f.gm_pulldown);
+    let a = [
+        [c(1.0 / f.r_vg) + s * c(f.c_gate), -c(f.gm_cascode), Complex::ZERO, -c(f.gm_pulldown)],
+        [Complex::ZERO, c(f.gm_cascode) + s * c(cc + f.c_fold), -(s * c(cc)), Complex::ZERO],
+        [c(f.gm_pass), -(s * c(cc)), c(1.0 / f.r_out) + s * c(l.cout_f + cc + cpd), -(s * c(cpd))],
+        [Complex::ZERO, Complex::ZERO, -(s * c(cpd)), g_pd + s * c(cpd)],
+    ];
+    let b = [into_vg, c(f.gm_pair / 2.0), Complex::ZERO, Complex::ZERO];
+    let [_, _, vout, _] = solve_linear(a, b);
+    -(beta * vout)
+}
+
+/// The local loop opened at the pass gate: VG drives the pass, VOUT returns through Cc, F2 and
+/// the output cascode, and through the pull-down's source, with FB held.
+pub fn local_gain(l: &Loop, f: &Figures, cc: f64, hz: f64) -> Complex {
+    let s = Complex::new(0.0, 2.0 * PI * hz);
+    let c = Complex::real;
+    let cpd = 1e-12;
+    let g_pd = c(1.0 / PULLDOWN_RESISTOR_OHM + f.gm_pulldown);
+    // Unknowns F2, VOUT, SPD
+    let a = [
+        [c(f.gm_cascode) + s * c(cc + f.c_fold), -(s * c(cc)), Complex::ZERO],
+        [-(s * c(cc)), c(1.0 / f.r_out) + s * c(l.cout_f + cc + cpd), -(s * c(cpd))],
+        [Complex::ZERO, -(s * c(cpd)), g_pd + s * c(cpd)],
+    ];
+    let [f2, _, spd] = solve_linear(a, [Complex::ZERO, -c(f.gm_pass), Complex::ZERO]);
+    let vg = (c(f.gm_cascode) * f2 + c(f.gm_pulldown) * spd) / (c(1.0 / f.r_vg) + s * c(f.c_gate));
+    -vg
+}
+
+/// The local loop's least margin where its gain falls through unity, or 180 where it never does.
+pub fn local_margin(l: &Loop, f: &Figures, cc: f64) -> f64 {
     let steps = 600;
-    let (low, high) = (1.0f64, 1e9f64);
-    let mut crossings = Vec::new();
-    let mut previous = loop_gain(l, &f, cc, cm, low);
+    let (low, high) = (1e3f64, 1e10f64);
+    let first = local_gain(l, f, cc, low);
+    let mut previous = (first.abs(), first.degrees());
+    let mut least = 180.0f64;
     for k in 1..=steps {
         let hz = low * (high / low).powf(k as f64 / steps as f64);
-        let here = loop_gain(l, &f, cc, cm, hz);
+        let t = local_gain(l, f, cc, hz);
+        let mut phase = t.degrees();
+        while phase - previous.1 > 180.0 {
+            phase -= 360.0;
+        }
+        while phase - previous.1 < -180.0 {
+            phase += 360.0;
+        }
+        // Only a fall through unity counts: below its band the local loop rises through unity
+        // with a lead from Cc, which is no margin at all
+        if previous.0 >= 1.0 && t.abs() < 1.0 {
+            let mut margin = 180.0 + phase;
+            while margin > 180.0 {
+                margin -= 360.0;
+            }
+            least = least.min(margin);
+        }
+        previous = (t.abs(), phase);
+    }
+    least
+}
+
+/// Unity-gain frequency, the least margin over every crossing and the least phase below the
+/// first crossing, on a log scan with the phase unwrapped from 0.1 Hz.
+pub fn margin(l: &Loop, f: &Figures, cc: f64, cm: f64) -> Result<Margin> {
+    let steps = 800;
+    let (low, high) = (0.1f64, 1e9f64);
+    let mut crossings = Vec::new();
+    let first = loop_gain(l, f, cc, cm, low);
+    let mut previous = (first.abs(), first.degrees());
+    let mut least_phase = previous.1;
+    for k in 1..=steps {
+        let hz = low * (high / low).powf(k as f64 / steps as f64);
+        let t = loop_gain(l, f, cc, cm, hz);
+        let mut phase = t.degrees();
+        while phase - previous.1 > 180.0 {
+            phase -= 360.0;
+        }
+        while phase - previous.1 < -180.0 {
+            phase += 360.0;
+        }
+        let here = (t.abs(), phase);
         if (previous.0 - 1.0) * (here.0 - 1.0) <= 0.0 {
-            crossings.push((hz, 180.0 + here.1));
+            let mut margin = 180.0 + here.1;
+            while margin > 180.0 {
+                margin -= 360.0;
+            }
+            crossings.push((hz, margin));
+        }
+        if crossings.is_empty() && here.0 > 1.0 {
+            least_phase = least_phase.min(here.1);
         }
         previous = here;
     }
     if crossings.is_empty() {
         bail!("the loop gain never crosses 1 between {low} Hz and {high} Hz at {}", l.corner.name());
     }
-    let ugf_hz = crossings[0].0;
-    let pm_deg = crossings.iter().map(|c| c.1).fold(f64::INFINITY, f64::min);
-    let beta = l.vref / l.vout;
-    let dc = beta * f.gm_pair * f.r_vg * f.gm_pass * f.r_out;
     Ok(Margin {
-        ugf_hz,
-        pm_deg,
-        output_pole_hz: output_pole_hz(f.gm_pass, f.c_gate, l.cout_f, cc),
-        doublet_hz: doublet_hz(&f, cm),
-        dc_gain_db: 20.0 * dc.log10(),
+        ugf_hz: crossings[0].0,
+        pm_deg: crossings.iter().map(|c| c.1).fold(f64::INFINITY, f64::min),
+        least_phase_deg: least_phase,
+        local_hz: local_hz(f, l.cout_f, cc),
+        local_pm_deg: local_margin(l, f, cc),
+        doublet_hz: doublet_hz(f, cm),
     })
 }
 
-/// Cm that places the doublet one decade below the unity-gain frequency at this point.
-pub fn miller_for(l: &Loop, f: &Figures, cc: f64) -> f64 {
-    let beta = l.vref / l.vout;
-    let ugf = beta * f.gm_pair / cc / (2.0 * PI);
-    f.gm_control * f.gm_mnx / (f.gm_pair * 2.0 * PI * ugf / DOUBLET_RATIO)
+/// Cm that places the doublet DOUBLET_RATIO below the unity-gain frequency at this point.
+pub fn miller_for(l: &Loop, f: &Figures, cc: f64) -> Result<f64> {
+    let ugf = margin(l, f, cc, 1e-9)?.ugf_hz;
+    Ok(f.gm_control * f.gm_mnx / (f.gm_pair * 2.0 * PI * ugf / DOUBLET_RATIO))
 }
 
 pub fn check_margin(pm_deg: f64, at: &str) -> Result<()> {
     if !(pm_deg >= MARGIN_MIN_DEG) {
         bail!("the predicted phase margin is {pm_deg:.1} degrees at {at}, under {MARGIN_MIN_DEG}");
+    }
+    Ok(())
+}
+
+pub fn check_least_phase(least_deg: f64, at: &str) -> Result<()> {
+    if !(least_deg >= LEAST_PHASE_MIN_DEG) {
+        bail!("the predicted phase falls to {least_deg:.1} degrees below the crossing at {at}, under {LEAST_PHASE_MIN_DEG}");
     }
     Ok(())
 }

@@ -1,20 +1,25 @@
 use super::bias::{self, Bias};
 use super::compensation::Compensation;
 use super::corners::{Corner, SPECIFIED};
-use super::device::figure;
-use super::ldo_core::HOLD_SINK_A;
-use super::ldo_pair::PAIR_FINGERS;
+use super::device::{at_current, figure, vgs_for_current};
 use super::ldo_pass::{self, PassStep};
-use super::poles::Fixed;
-use super::poles::{self, Loop, Margin};
+use super::poles::{self, Fixed, Loop, Margin, JUNCTION_F_PER_UM, NODE_WIRING_F};
 use super::sensitivity::SensitivityStep;
-use super::transients::{self, Step};
+use super::transients::{self, Macro};
 use super::{Targets, INPUTS_V, LOADS_A};
 use crate::inputs::lookup::Tables;
 use crate::sizing::MosSizing;
-use anyhow::Result;
+use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::fmt;
+
+/// The worst-corner quiescent current that the floors may spend, under the limit of 15 uA.
+pub const IQ_BUDGET_UA: f64 = 12.0;
+/// Overlap capacitance from the pass gate to its drain, per um of width.
+pub const PASS_OVERLAP_F_PER_UM: f64 = 0.2e-15;
+/// The start-up bench's loads and the output window that its settling time is read against.
+pub const STARTUP_LOADS_OHM: [f64; 2] = [1.2e3, 24e3];
+pub const OUTPUT_WINDOW_V: (f64, f64) = (1.15, 1.25);
 
 #[derive(Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
@@ -22,9 +27,9 @@ pub struct LoadPrediction {
     pub load_ua: f64,
     pub ugf_hz: f64,
     pub pm_deg: f64,
-    pub output_pole_hz: f64,
+    pub least_phase_deg: f64,
+    pub local_hz: f64,
     pub doublet_hz: f64,
-    pub dc_gain_db: f64,
 }
 
 /// The loop and the quiescent current at one input of a corner.
@@ -36,8 +41,35 @@ pub struct InputPrediction {
     pub load: Vec<LoadPrediction>,
 }
 
-/// One corner of the specification. Dropout and the transients are predicted at the corner's
-/// own input `vin`, the loop and the quiescent current at every input of `input`.
+#[derive(Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LoadStepPrediction {
+    pub vin: f64,
+    pub undershoot_mv: f64,
+    pub release_peak_v: f64,
+    pub release_min_v: f64,
+}
+
+#[derive(Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct LineStepPrediction {
+    pub load_ua: f64,
+    pub peak_v: f64,
+    pub dip_v: f64,
+}
+
+#[derive(Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct StartupPrediction {
+    pub vin: f64,
+    pub rload_kohm: f64,
+    pub peak_v: f64,
+    pub settle_us: f64,
+}
+
+/// One corner of the specification. Dropout is predicted at the corner's own input `vin`, the
+/// loop and the quiescent current at every input of `input`, and the transients at the
+/// conditions of their benches.
 #[derive(Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct CornerPrediction {
@@ -46,22 +78,21 @@ pub struct CornerPrediction {
     pub temp: i32,
     pub vin: f64,
     pub dropout_mv: f64,
-    pub undershoot_mv: f64,
-    pub release_peak_v: f64,
-    pub startup_peak_v: f64,
     pub input: Vec<InputPrediction>,
+    pub load_step: Vec<LoadStepPrediction>,
+    pub line_step: Vec<LineStepPrediction>,
+    pub startup: Vec<StartupPrediction>,
 }
 
 #[derive(Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
 pub struct Prediction {
+    pub vout_v: f64,
     pub corner: Vec<CornerPrediction>,
     pub fb_capacitance_ff: f64,
     pub feedforward_phase_error_deg: f64,
     pub half_width_dropout_mv: f64,
-    pub loop_gain_db: f64,
     pub vout_per_vref: f64,
-    pub vout_per_tail_mv_per_ua: f64,
     pub line_mv_per_v: f64,
     pub load_mv_per_ma: f64,
 }
@@ -71,14 +102,12 @@ pub struct CornerStep {
     pub prediction: CornerPrediction,
     pub own_loads: Vec<(f64, Margin)>,
     pub iq_ua: f64,
+    pub worst_iq_ua: f64,
     pub dropout_mv: f64,
-    pub step: Step,
-    pub startup_peak_v: f64,
 }
 
 pub struct Corners {
     pub list: Vec<CornerStep>,
-    pub headroom_v: f64,
 }
 
 /// The inputs at which a corner's loop and quiescent current are predicted: those of the
@@ -92,16 +121,61 @@ pub fn inputs_with(own: f64) -> Vec<f64> {
     inputs
 }
 
+/// The macro model of one corner, with VG's capacitances split by where they end.
+pub fn macro_at<'a>(fixed: &Fixed<'a>, compensation: &'a Compensation, corner: Corner, vin: f64, targets: &Targets) -> Result<Macro<'a>> {
+    let amp = &compensation.transistors;
+    let device = |name: &str| amp.devices.get(name).copied().with_context(|| format!("no device {name}"));
+    let f = fixed.loop_at(amp, compensation.bias, corner, vin, targets.light, compensation.feedforward).figures()?;
+    let (mnc2, mpc2, mpd, mpb, mss) = (device("MNC2")?, device("MPC2")?, device("MPD")?, device("MPB")?, device("MSS")?);
+    let c_vss = JUNCTION_F_PER_UM * (mnc2.w_um + mpd.w_um) + NODE_WIRING_F;
+    let c_vout = PASS_OVERLAP_F_PER_UM * fixed.pass_width_um;
+    let c_vin = (f.c_gate - c_vss).max(0.0) + JUNCTION_F_PER_UM * mpc2.w_um;
+    let (p, n) = (corner.pmos(fixed.tables)?, corner.nmos(fixed.tables)?);
+    let alive_v = vgs_for_current(p, mpb.w_um, mpb.l_um, compensation.bias.tail_floor, 0.5)? + 0.15;
+    let switch_v = vgs_for_current(n, mss.w_um, mss.l_um, 10e-9, 0.5)?;
+    let branch = compensation.bias.branch(targets.light + f.divider_current);
+    let (_, cascode) = at_current(n, mnc2.w_um, mnc2.l_um, branch, 0.5)?;
+    let mp1 = device("MP1")?;
+    let (_, mirror) = at_current(p, mp1.w_um, mp1.l_um, branch, 0.3)?;
+    let (_, pulldown) = at_current(n, mpd.w_um, mpd.l_um, bias::PULLDOWN_STANDING_A, 0.5)?;
+    let (mn1, mnb) = (device("MN1")?, device("MNB")?);
+    let quarter = compensation.bias.tail(targets.light + f.divider_current) / 4.0;
+    let (_, diode) = at_current(n, mnb.w_um, mnb.l_um, quarter, 0.5)?;
+    let c_share = diode.cgg_per_w * (2.0 * mn1.w_um + mnb.w_um * 2.0 + device("MNXL")?.w_um);
+    Ok(Macro {
+        tables: fixed.tables,
+        corner,
+        bias: compensation.bias,
+        pass_width_um: fixed.pass_width_um,
+        divider_ohm: fixed.vout / f.divider_current,
+        vout: fixed.vout,
+        vref: fixed.vref,
+        cout: fixed.cout,
+        cc: compensation.cc,
+        heavy_a: targets.heavy,
+        c_vin,
+        c_vss,
+        c_vout,
+        c_fold: f.c_fold,
+        cascode_gm_over_id: cascode.gm_over_id,
+        c_diode: f.c_diode,
+        mirror_gm_over_id: mirror.gm_over_id,
+        pulldown_slope_v: 1.0 / pulldown.gm_over_id,
+        c_share,
+        share_gm_over_id: diode.gm_over_id,
+        switch_v,
+        alive_v,
+    })
+}
+
 /// Loop, quiescent current, dropout and transients at each corner of the specification.
 pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, targets: &Targets, pass: &PassStep) -> Result<Corners> {
     let (bias, cc, cm) = (&compensation.bias, compensation.cc, compensation.cm);
-    let pair_width = compensation.transistors.pair.finger_width_um * PAIR_FINGERS;
-    let headroom_v = transients::headroom_input(fixed.tables, bias, pair_width, fixed.vref, 0.15)?;
     let mut list = Vec::new();
     for (name, corner, own_vin) in SPECIFIED {
         let mut input = Vec::new();
         let mut own_loads = Vec::new();
-        let mut own_iq_ua = f64::NAN;
+        let (mut own_iq_ua, mut worst_iq_ua) = (f64::NAN, 0.0f64);
         for vin in inputs_with(own_vin) {
             let mut load = Vec::new();
             for load_a in LOADS_A {
@@ -111,9 +185,9 @@ pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, tar
                     load_ua: load_a * 1e6,
                     ugf_hz: figure(m.ugf_hz),
                     pm_deg: figure(m.pm_deg),
-                    output_pole_hz: figure(m.output_pole_hz),
+                    least_phase_deg: figure(m.least_phase_deg),
+                    local_hz: figure(m.local_hz),
                     doublet_hz: figure(m.doublet_hz),
-                    dc_gain_db: figure(m.dc_gain_db),
                 });
                 if vin == own_vin {
                     own_loads.push((load_a, m));
@@ -124,61 +198,83 @@ pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, tar
             if vin == own_vin {
                 own_iq_ua = iq_ua;
             }
+            worst_iq_ua = worst_iq_ua.max(iq_ua);
             input.push(InputPrediction { vin, iq_ua: figure(iq_ua), load });
         }
-        let vin = own_vin;
-        let dropout_mv = pass.dropout_mv.iter().find(|(c, _)| *c == corner).map(|(_, v)| *v).unwrap();
-        let heavy_loop = Loop { corner, vin, load_a: targets.heavy, ..*reference }.figures()?;
-        let step = transients::load_step(fixed.tables, corner, bias, fixed.pass_width_um, vin, fixed.vout, targets.light, targets.heavy, heavy_loop.c_gate, cc)?;
-        let startup_peak_v = (headroom_v - dropout_mv / 1000.0).min(vin).max(fixed.vout);
+        let dropout_mv = pass.dropout_mv.iter().find(|(c, _)| *c == corner).map(|(_, v)| *v).context("no dropout at this corner")?;
+
+        // TRANSIENTS
+        let mut load_step = Vec::new();
+        let mut startup = Vec::new();
+        for vin in INPUTS_V {
+            let m = macro_at(fixed, compensation, corner, vin, targets)?;
+            let (undershoot_mv, release_peak_v, release_min_v) = transients::load_step(&m, vin, targets.light, targets.heavy)?;
+            load_step.push(LoadStepPrediction { vin, undershoot_mv: figure(undershoot_mv), release_peak_v: figure(release_peak_v), release_min_v: figure(release_min_v) });
+            for rload in STARTUP_LOADS_OHM {
+                let (peak_v, settle_us) = transients::startup(&m, vin, rload, OUTPUT_WINDOW_V)?;
+                startup.push(StartupPrediction { vin, rload_kohm: rload / 1e3, peak_v: figure(peak_v), settle_us: figure(settle_us) });
+            }
+        }
+        let mut line_step = Vec::new();
+        let m = macro_at(fixed, compensation, corner, 1.3, targets)?;
+        for load_a in [targets.light, targets.heavy] {
+            let (peak_v, dip_v) = transients::line_step_figures(&m, load_a)?;
+            line_step.push(LineStepPrediction { load_ua: load_a * 1e6, peak_v: figure(peak_v), dip_v: figure(dip_v) });
+        }
+
         let prediction = CornerPrediction {
             name: name.to_string(),
             process: corner.process.to_string(),
             temp: corner.temp,
-            vin,
+            vin: own_vin,
             dropout_mv: figure(dropout_mv),
-            undershoot_mv: figure(step.undershoot_mv),
-            release_peak_v: figure(step.release_peak_v),
-            startup_peak_v: figure(startup_peak_v),
             input,
+            load_step,
+            line_step,
+            startup,
         };
-        list.push(CornerStep { prediction, own_loads, iq_ua: own_iq_ua, dropout_mv, step, startup_peak_v });
+        list.push(CornerStep { prediction, own_loads, iq_ua: own_iq_ua, worst_iq_ua, dropout_mv });
     }
-    Ok(Corners { list, headroom_v })
+    let worst = list.iter().map(|c| c.worst_iq_ua).fold(0.0, f64::max);
+    check_quiescent(worst)?;
+    Ok(Corners { list })
+}
+
+pub fn check_quiescent(worst_ua: f64) -> Result<()> {
+    if !(worst_ua <= IQ_BUDGET_UA) {
+        bail!("the predicted quiescent current reaches {worst_ua:.2} uA, over the budget of {IQ_BUDGET_UA} uA");
+    }
+    Ok(())
 }
 
 /// All that the input source gives at no load: the bias current, the divider and the sense
 /// finger, and every branch of the amplifier, the control section and the bias.
 #[allow(clippy::too_many_arguments)]
-fn quiescent(bias: &Bias, divider_a: f64, pass_width_um: f64, vin: f64, corner: Corner, tables: &Tables, pulldown: &MosSizing, vout: f64) -> Result<f64> {
+pub fn quiescent(bias: &Bias, divider_a: f64, pass_width_um: f64, vin: f64, corner: Corner, tables: &Tables, pulldown: &MosSizing, vout: f64) -> Result<f64> {
     let tail = bias.tail(divider_a);
-    let control = bias.control(divider_a);
     let vg = transients::gate_at(tables, corner, pass_width_um, vin, vout, divider_a)?;
     let standing = transients::standing_sink(tables, corner, pulldown, vg)?;
-    let mnx = bias::SINK_EXCESS * tail + standing;
     let sense = divider_a * ldo_pass::SENSE_UM / pass_width_um;
-    Ok(bias.ibias + divider_a + sense
-        + 2.0 * tail
-        + 4.0 * tail / 4.0
-        + tail + 2.0 * mnx
-        + 3.0 * control
+    // Tail and both sinks' mirror branches, MNX into the diode, the tail's own diode, and the
+    // three bias branches of a quarter of the tail each
+    let amplifier = tail + 2.0 * bias.branch(divider_a) + standing + tail + 3.0 * tail / 4.0;
+    Ok(bias.ibias + divider_a + sense + amplifier + standing
+        + 2.0 * bias.control
         + 2.0 * bias::PULLDOWN_REFERENCE_A
         + bias::PULLDOWN_STANDING_A
-        + 2.0 * bias::CLAMP_REFERENCE_A
-        + HOLD_SINK_A)
+        + 2.0 * bias::CLAMP_REFERENCE_A)
 }
 
 /// The file's predictions from the corners and the figures at the typical corner.
-pub fn assemble(corners: Corners, compensation: &Compensation, pass: &PassStep, sensitivities: &SensitivityStep) -> Prediction {
+pub fn assemble(corners: Corners, compensation: &Compensation, pass: &PassStep, sensitivities: &SensitivityStep, vout: f64) -> Prediction {
     let s = &sensitivities.figures;
     Prediction {
+        vout_v: vout,
         corner: corners.list.into_iter().map(|c| c.prediction).collect(),
         fb_capacitance_ff: figure(sensitivities.c_fb * 1e15),
         feedforward_phase_error_deg: figure(compensation.feedforward_error_deg),
         half_width_dropout_mv: figure(pass.half_width_dropout_mv),
-        loop_gain_db: figure(s.loop_gain_db),
         vout_per_vref: figure(s.vout_per_vref),
-        vout_per_tail_mv_per_ua: figure(s.vout_per_tail_mv_per_ua),
         line_mv_per_v: figure(s.line_mv_per_v),
         load_mv_per_ma: figure(s.load_mv_per_ma),
     }
@@ -190,35 +286,45 @@ impl fmt::Display for CornerStep {
         for (load_a, m) in &self.own_loads {
             writeln!(
                 f,
-                "{} {} V {:>6.0} uA: UGF {:>9.0} Hz, margin {:5.1} deg, output pole {:>9.0} Hz, doublet {:>8.0} Hz ({:.0} times below)",
+                "{} {} V {:>6.0} uA: UGF {:>9.0} Hz, margin {:5.1} deg, least phase {:6.1} deg, local loop {:>10.0} Hz, doublet {:>8.0} Hz ({:.0} times below)",
                 p.name,
                 p.vin,
                 load_a * 1e6,
                 m.ugf_hz,
                 m.pm_deg,
-                m.output_pole_hz,
+                m.least_phase_deg,
+                m.local_hz,
                 m.doublet_hz,
                 m.ugf_hz / m.doublet_hz
             )?;
         }
-        write!(
-            f,
-            "{}: dropout {:.1} mV, quiescent {:.2} uA, undershoot {:.0} mV, release peak {:.3} V, start-up peak {:.3} V",
-            p.name,
-            self.dropout_mv,
-            self.iq_ua,
-            self.step.undershoot_mv,
-            self.step.release_peak_v,
-            self.startup_peak_v
-        )
+        writeln!(f, "{}: dropout {:.1} mV, quiescent {:.2} uA, {:.2} uA at worst", p.name, self.dropout_mv, self.iq_ua, self.worst_iq_ua)?;
+        for s in &p.load_step {
+            writeln!(f, "{} {} V load step: undershoot {:.1} mV, release peak {:.3} V, least {:.3} V", p.name, s.vin, s.undershoot_mv, s.release_peak_v, s.release_min_v)?;
+        }
+        for s in &p.line_step {
+            writeln!(f, "{} {:.0} uA line step: peak {:.3} V, least after the step back {:.3} V", p.name, s.load_ua, s.peak_v, s.dip_v)?;
+        }
+        let last = p.startup.len().saturating_sub(1);
+        for (index, s) in p.startup.iter().enumerate() {
+            write!(f, "{} {} V {} kohm start-up: peak {:.3} V, settled after {:.1} us", p.name, s.vin, s.rload_kohm, s.peak_v, s.settle_us)?;
+            if index < last {
+                writeln!(f)?;
+            }
+        }
+        Ok(())
     }
 }
 
 impl fmt::Display for Corners {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        for corner in &self.list {
-            writeln!(f, "{corner}")?;
+        let last = self.list.len().saturating_sub(1);
+        for (index, corner) in self.list.iter().enumerate() {
+            write!(f, "{corner}")?;
+            if index < last {
+                writeln!(f)?;
+            }
         }
-        write!(f, "start-up: the pair keeps its tail from {:.3} V at slow_cold", self.headroom_v)
+        Ok(())
     }
 }

@@ -1,5 +1,5 @@
 use super::Targets;
-use super::bias::{Bias, SINK_EXCESS};
+use super::bias::Bias;
 use super::corners::TYPICAL;
 use super::device;
 use super::ldo_pass;
@@ -13,9 +13,7 @@ use std::fmt;
 /// beta (gm(pair) + A0 gm(MNX)) R(VG) gm(MP) R(out), where A0 is the control section's gain.
 #[derive(Clone, Copy, Debug)]
 pub struct Sensitivities {
-    pub loop_gain_db: f64,
     pub vout_per_vref: f64,
-    pub vout_per_tail_mv_per_ua: f64,
     pub line_mv_per_v: f64,
     pub load_mv_per_ma: f64,
 }
@@ -24,10 +22,7 @@ pub fn at(f: &Figures, beta: f64, control_gain: f64, gds_pass: f64) -> Sensitivi
     let transconductance = f.gm_pair + control_gain * f.gm_mnx;
     let t = beta * transconductance * f.r_vg * f.gm_pass * f.r_out;
     Sensitivities {
-        loop_gain_db: 20.0 * t.log10(),
         vout_per_vref: t / (1.0 + t) / beta,
-        // The sink excess turns a change of the tail into an offset current at VG
-        vout_per_tail_mv_per_ua: SINK_EXCESS * 1e-6 / transconductance / beta * 1e3,
         line_mv_per_v: gds_pass * f.r_out / (1.0 + t) * 1e3,
         load_mv_per_ma: f.r_out / (1.0 + t) * 1e-3 * 1e3,
     }
@@ -42,7 +37,7 @@ pub struct SensitivityStep {
 pub fn solve(tables: &Tables, sizing: &Sizing, bias: &Bias, reference: &Loop, targets: &Targets, pass_width_um: f64) -> Result<SensitivityStep> {
     let light = targets.light;
     let f = Loop { load_a: light, ..*reference }.figures()?;
-    let control_gain = control_gain(tables, sizing, bias, light + f.divider_current)?;
+    let control_gain = control_gain(tables, sizing, bias)?;
     let gds_pass = {
         let p = TYPICAL.pmos(tables)?;
         let (_, point) = device::at_current(p, pass_width_um, ldo_pass::LENGTH_UM, light + f.divider_current, 0.6)?;
@@ -52,9 +47,9 @@ pub fn solve(tables: &Tables, sizing: &Sizing, bias: &Bias, reference: &Loop, ta
 }
 
 /// The control section's DC gain: each stage's gm/gds at its current.
-fn control_gain(tables: &Tables, sizing: &Sizing, bias: &Bias, pass_a: f64) -> Result<f64> {
+fn control_gain(tables: &Tables, sizing: &Sizing, bias: &Bias) -> Result<f64> {
     let (p, n) = (TYPICAL.pmos(tables)?, TYPICAL.nmos(tables)?);
-    let current = bias.control(pass_a);
+    let current = bias.control;
     let input = sizing.device("MC2")?;
     let second = sizing.device("MCO")?;
     let (_, a) = device::at_current(p, input.w_um, input.l_um, current / 2.0, 0.5)?;
@@ -67,10 +62,8 @@ impl fmt::Display for SensitivityStep {
         let s = &self.figures;
         write!(
             f,
-            "sensitivities at typical, 50 uA: loop gain {:.1} dB, dVOUT/dVREF {:.4}, dVOUT/dISS {:.2e} mV/uA, line {:.2e} mV/V, load {:.2e} mV/mA",
-            s.loop_gain_db,
+            "sensitivities at typical, 50 uA: dVOUT/dVREF {:.4}, line {:.2e} mV/V, load {:.2e} mV/mA",
             s.vout_per_vref,
-            s.vout_per_tail_mv_per_ua,
             s.line_mv_per_v,
             s.load_mv_per_ma
         )

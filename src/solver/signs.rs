@@ -1,4 +1,4 @@
-use crate::netlist::{self, ldo_amp, ldo_core, ldo_ctrl, Device, Element, Subcircuit};
+use crate::netlist::{self, ldo_amp, ldo_bias, ldo_ctrl, Device, Element, Subcircuit};
 use crate::sizing::Sizing;
 use anyhow::{bail, Context, Result};
 use std::fmt;
@@ -80,22 +80,75 @@ fn slow(ctrl: &Subcircuit, amp: &Subcircuit) -> Result<PathSign> {
     })
 }
 
-/// The local loop through Cc from VOUT to VG.
-fn compensation(core: &Subcircuit) -> Result<PathSign> {
-    let cc = core
+/// The local loop through Cc from VOUT into the source of the output cascode: a rise of VOUT
+/// pushes current into that source, the cascode draws less from VG and VG rises.
+fn compensation(amp: &Subcircuit) -> Result<PathSign> {
+    let cc = amp
         .elements
         .iter()
         .find_map(|e| match e {
             Element::Cmim { name, nets, .. } if name == "CC" => Some(nets),
             _ => None,
         })
-        .context("ldo_core has no CC")?;
-    let mut nets = [cc[0].as_str(), cc[1].as_str()];
-    nets.sort();
-    if nets != ["VG", "VOUT"] {
-        bail!("Cc joins {} and {}, not VOUT and VG", nets[0], nets[1]);
+        .context("ldo_amp has no CC")?;
+    let other = if cc[0] == "VOUT" { &cc[1] } else if cc[1] == "VOUT" { &cc[0] } else {
+        bail!("Cc joins {} and {}, neither of them VOUT", cc[0], cc[1]);
+    };
+    if other == "VG" {
+        bail!("Cc joins VOUT and VG, so VG carries Cc on every input edge");
     }
-    Ok(PathSign { path: "Cc local loop", sign: PASS, reading: "Cc from VOUT to VG".to_string() })
+    let cascode = device(amp, |d| !is_p(d) && d.nets[0] == "VG" && d.nets[2] == *other)
+        .with_context(|| format!("Cc enters {other}, which is not the source of an NMOS cascode on VG"))?;
+    Ok(PathSign { path: "Cc local loop", sign: PASS, reading: format!("Cc from VOUT into the source of {}", cascode.name) })
+}
+
+/// The load share through the folding sinks: both sinks sit on one gate that the sense finger
+/// moves, so any difference between them turns a change of the pass current into a current at
+/// VG. Through the high resistance at VG that loop exceeds unity at DC, with the sign of the
+/// difference, so the sinks and their cascodes must be equal.
+fn inner(amp: &Subcircuit) -> Result<PathSign> {
+    let cascode = |drain: &str| device(amp, |d| !is_p(d) && d.nets[0] == drain && amp.devices.iter().any(|s| !is_p(s) && s.nets[0] == d.nets[2]));
+    let output = cascode("VG").context("no NMOS cascode on VG over a sink")?;
+    let diode = amp
+        .devices
+        .iter()
+        .find(|d| !is_p(d) && d.name != output.name && d.nets[1] == output.nets[1] && amp.devices.iter().any(|s| !is_p(s) && s.nets[0] == d.nets[2]))
+        .context("no NMOS cascode beside the output cascode")?;
+    let sink = |node: &str| device(amp, |d| !is_p(d) && d.nets[0] == node && d.nets[2] == "VSS");
+    let (a, b) = (sink(&diode.nets[2]).context("no sink under the diode-side cascode")?, sink(&output.nets[2]).context("no sink under the output cascode")?);
+    let size = |d: &Device| (d.w_nm, d.l_nm, d.fingers);
+    if a.nets[1] != b.nets[1] {
+        bail!("the folding sinks {} and {} sit on {} and {}, not on one gate", a.name, b.name, a.nets[1], b.nets[1]);
+    }
+    if size(a) != size(b) {
+        let more = if (b.w_nm as f64 / b.l_nm as f64) > (a.w_nm as f64 / a.l_nm as f64) { "positive" } else { "negative" };
+        bail!(
+            "the folding sinks {} ({} nm by {} nm) and {} ({} nm by {} nm) differ on {}, so the load share closes a {more} loop at VG",
+            a.name,
+            a.w_nm,
+            a.l_nm,
+            b.name,
+            b.w_nm,
+            b.l_nm,
+            a.nets[1]
+        );
+    }
+    if size(diode) != size(output) {
+        bail!("the cascodes {} and {} differ, so the folding nodes part with the load and the load share closes a loop at VG", diode.name, output.name);
+    }
+    Ok(PathSign { path: "load share", sign: PASS, reading: format!("{} and {} equal on {}", a.name, b.name, a.nets[1]) })
+}
+
+/// The control section's bias: a device on SENSE that feeds its bias node would make its offset
+/// follow the load and close a loop through the slow path.
+fn control_bias(bias: &Subcircuit, ctrl_bias_node: &str) -> Result<()> {
+    for d in bias.devices.iter().filter(|d| d.nets[1] == "SENSE" && d.nets[0] != "SENSE") {
+        let fed = d.nets[0] == ctrl_bias_node || bias.devices.iter().any(|e| e.nets[2] == d.nets[0] && e.nets[0] == ctrl_bias_node);
+        if fed {
+            bail!("{} on SENSE feeds the control section's bias {ctrl_bias_node}, so its offset follows the load", d.name);
+        }
+    }
+    Ok(())
 }
 
 /// The transient pull-down: a device with its drain on VG, its source or gate coupled to VOUT.
@@ -124,8 +177,10 @@ fn pulldown(amp: &Subcircuit) -> Result<PathSign> {
 }
 
 /// Every path's sign, refused where one is positive.
-pub fn check(amp: &Subcircuit, ctrl: &Subcircuit, core: &Subcircuit) -> Result<Vec<PathSign>> {
-    let signs = vec![fast(amp)?, slow(ctrl, amp)?, compensation(core)?, pulldown(amp)?];
+pub fn check(amp: &Subcircuit, ctrl: &Subcircuit, bias: &Subcircuit) -> Result<Vec<PathSign>> {
+    let source = device(ctrl, |d| is_p(d) && d.nets[2] == "VIN" && d.nets[0] == "CT").context("no source on the control section's tail")?;
+    control_bias(bias, &source.nets[1])?;
+    let signs = vec![fast(amp)?, slow(ctrl, amp)?, compensation(amp)?, inner(amp)?, pulldown(amp)?];
     for s in &signs {
         if s.sign > 0 {
             bail!("the {} has a positive DC loop gain ({}); the loop would latch", s.path, s.reading);
@@ -138,6 +193,6 @@ pub fn check(amp: &Subcircuit, ctrl: &Subcircuit, core: &Subcircuit) -> Result<V
 pub fn of_sizing(sizing: &Sizing) -> Result<Vec<PathSign>> {
     let amp = netlist::subcircuit(ldo_amp::CELL, sizing)?;
     let ctrl = netlist::subcircuit(ldo_ctrl::CELL, sizing)?;
-    let core = netlist::subcircuit(ldo_core::CELL, sizing)?;
-    check(&amp, &ctrl, &core)
+    let bias = netlist::subcircuit(ldo_bias::CELL, sizing)?;
+    check(&amp, &ctrl, &bias)
 }

@@ -1,16 +1,18 @@
-use super::bias::{Bias, PULLDOWN_STANDING_A, SINK_EXCESS};
+use super::bias::{Bias, PULLDOWN_STANDING_A, RAMP_A};
 use super::compensation::Compensation;
 use super::corners::{self, Corner};
-use super::device::{at_current, vgs_for_current};
+use super::device::vgs_for_current;
 use super::ldo_amp::PULLDOWN_RESISTOR_OHM;
-use super::ldo_core::{HOLD_RISE_V, HOLD_SINK_A};
+use super::ldo_bias::SHARE_CAP;
+use super::ldo_hold::RAMP_F;
+use super::ldo_pair::PAIR_GM_OVER_ID;
+use super::bias::TAIL_SHARE;
 use super::ldo_div::DividerStep;
-use super::ldo_pair::PAIR_LENGTH_UM;
-use super::ldo_pass::LENGTH_UM;
+use super::ldo_pass::{LENGTH_UM, VG_FLOOR_V};
 use super::poles::Fixed;
 use super::{Targets, INPUTS_V};
 use crate::inputs::lookup::Tables;
-use crate::sizing::{MosSizing, Sizing};
+use crate::sizing::MosSizing;
 use anyhow::{bail, Result};
 use std::fmt;
 
@@ -37,8 +39,8 @@ pub fn gate_at(tables: &Tables, corner: Corner, pass_width_um: f64, vin: f64, vo
     Ok(vin - vgs_for_current(p, pass_width_um, LENGTH_UM, current, (vin - vout).max(0.05))?)
 }
 
-/// The no-load balance of VG at one corner: what MNX must supply against the standing sink and
-/// the sink excess, and what it can.
+/// The no-load balance of VG at one corner: what MNX must supply against the standing sink, and
+/// what it can.
 #[derive(Clone, Copy, Debug)]
 pub struct Balance {
     pub corner: Corner,
@@ -52,8 +54,7 @@ pub struct Balance {
 pub fn balance(tables: &Tables, corner: Corner, bias: &Bias, pulldown: &MosSizing, pass_width_um: f64, vin: f64, vout: f64, divider_a: f64) -> Result<Balance> {
     let vg = gate_at(tables, corner, pass_width_um, vin, vout, divider_a)?;
     let standing_a = standing_sink(tables, corner, pulldown, vg)?;
-    let tail = bias.tail(divider_a);
-    Ok(Balance { corner, vin, vg, standing_a, needed_a: standing_a + SINK_EXCESS * tail, range_a: bias.mnx_max(divider_a) })
+    Ok(Balance { corner, vin, vg, standing_a, needed_a: standing_a, range_a: bias.mnx_max(divider_a) })
 }
 
 impl fmt::Display for Balance {
@@ -147,75 +148,245 @@ pub fn line_steps(fixed: &Fixed, compensation: &Compensation, divider: &DividerS
     Ok(list)
 }
 
-/// Undershoot and release peak from a charge model: VG must move by the change of the pass's
-/// source-gate voltage between the two loads, the amplifier moves part of that charge within
-/// the ramp, and VOUT moves the rest through Cc.
-pub struct Step {
-    pub undershoot_mv: f64,
-    pub release_peak_v: f64,
-}
-
-pub fn load_step(tables: &Tables, corner: Corner, bias: &Bias, pass_width_um: f64, vin: f64, vout: f64, light: f64, heavy: f64, c_gate: f64, cc: f64) -> Result<Step> {
-    let p = corner.pmos(tables)?;
-    let vsd = vin - vout;
-    let swing = vgs_for_current(p, pass_width_um, LENGTH_UM, heavy, vsd)? - vgs_for_current(p, pass_width_um, LENGTH_UM, light, vsd)?;
-    let charge = swing * (c_gate + cc);
-
-    // Current that moves VG within the ramp: the tail at the light load plus the pull-down's
-    // rise, and on release the full sink excess of the heavy load's tail. What it leaves, VOUT
-    // must move through Cc.
-    let down = bias.tail(light) + 4.0 * PULLDOWN_STANDING_A;
-    let up = (1.0 + SINK_EXCESS) * bias.tail(heavy);
-    let sag = |current: f64| -> f64 { ((charge - current * STEP_TIME_S).max(0.0) / cc).min(vout) };
-    Ok(Step { undershoot_mv: 1000.0 * sag(down), release_peak_v: vout + sag(up) })
-}
-
-/// The input at which the pair keeps its tail at slow_cold: VREF plus the pair's source-gate
-/// voltage plus the tail's saturation voltage. Without a hold the output follows the input up
-/// to here on a start-up ramp.
-pub fn headroom_input(tables: &Tables, bias: &Bias, pair_width_um: f64, vref: f64, tail_vdsat: f64) -> Result<f64> {
-    let corner = corners::SPECIFIED[1].1;
-    let p = corner.pmos(tables)?;
-    let (vsg, _) = at_current(p, pair_width_um, PAIR_LENGTH_UM, bias.tail(0.0) / 2.0, 0.5)?;
-    Ok(vref + vsg + tail_vdsat)
-}
-
-/// The input at which the hold's detector lets go at one corner: VREF plus the source-gate
-/// voltage at which its PMOS carries the sink's current.
-pub fn hold_threshold(tables: &Tables, corner: Corner, detector: &MosSizing, sink_a: f64, vref: f64) -> Result<f64> {
-    let p = corner.pmos(tables)?;
-    Ok(vref + vgs_for_current(p, detector.w_um, detector.l_um, sink_a, 0.5)?)
-}
-
-pub fn check_hold(rising_v: f64) -> Result<()> {
-    let [low, high] = HOLD_RISE_V;
-    if !(rising_v >= low && rising_v <= high) {
-        bail!("the start-up hold lets go at {rising_v:.3} V at slow_cold, outside {low} to {high} V");
-    }
-    Ok(())
-}
-
-/// Where the start-up hold lets go of VG at one corner.
-pub struct Hold {
+// MACRO MODEL
+/// The regulator reduced to VOUT, VG and the start-up ramp, for the transient rows. The pass
+/// comes from the tables. The pair splits its tail as a tanh into the folding sinks and the
+/// mirror, Cc and the pull-down's coupling capacitor feed VOUT's slope into VG, and the control
+/// section holds MNX at its standing current over the few microseconds of each run.
+pub struct Macro<'a> {
+    pub tables: &'a Tables,
     pub corner: Corner,
-    pub rising_v: f64,
+    pub bias: Bias,
+    pub pass_width_um: f64,
+    pub divider_ohm: f64,
+    pub vout: f64,
+    pub vref: f64,
+    pub cout: f64,
+    pub cc: f64,
+    pub heavy_a: f64,
+    /// VG's capacitance to VIN, to VSS and to VOUT.
+    pub c_vin: f64,
+    pub c_vss: f64,
+    pub c_vout: f64,
+    /// F2's own capacitance, and the output cascode's gm/ID, which sets how its current
+    /// follows F2.
+    pub c_fold: f64,
+    pub cascode_gm_over_id: f64,
+    /// The mirror's diode node: its capacitance and the diode's gm/ID, which set how fast the
+    /// mirror copies a change into VG.
+    pub c_diode: f64,
+    pub mirror_gm_over_id: f64,
+    /// The source voltage over which the pull-down's current grows by e, 1 / (gm/ID).
+    pub pulldown_slope_v: f64,
+    /// The sinks' gate: its capacitance and the gm/ID of its diode, which carries a quarter of
+    /// the tail, so that the load share reaches the sinks late.
+    pub c_share: f64,
+    pub share_gm_over_id: f64,
+    /// The threshold of the hold's switch, and the input at which the bias comes up.
+    pub switch_v: f64,
+    pub alive_v: f64,
 }
 
-impl fmt::Display for Hold {
-    fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
-        write!(f, "start-up hold at {}: lets go of VG at {:.3} V on a rising input and never holds on a falling one", self.corner.name(), self.rising_v)
+/// The step of the macro model and the spacing of the samples it keeps.
+pub const MACRO_STEP_S: f64 = 0.5e-9;
+pub const SAMPLE_STEPS: usize = 20;
+/// The pull-down's coupling capacitor, which the capacitor sizing repeats.
+const PULLDOWN_COUPLING_F: f64 = super::capacitors::PULLDOWN_COUPLING_F;
+
+/// VOUT, VG, F2 against its balance and the start-up ramp.
+#[derive(Clone, Copy)]
+pub struct State {
+    pub vout: f64,
+    pub vg: f64,
+    pub fold: f64,
+    /// The mirror's output current, or NaN until the first step sets it.
+    pub mirror: f64,
+    /// The pull-down's source against its standing level.
+    pub source: f64,
+    /// The load share as the bias has followed it, or NaN until the first step sets it.
+    pub share: f64,
+    pub ramp: f64,
+}
+
+/// VOUT sampled every SAMPLE_STEPS steps.
+pub struct Trace {
+    pub time: Vec<f64>,
+    pub vout: Vec<f64>,
+}
+
+impl Trace {
+    fn window(&self, from: f64, to: f64) -> impl Iterator<Item = f64> + '_ {
+        self.time.iter().zip(&self.vout).filter(move |(t, _)| **t >= from - 1e-12 && **t <= to + 1e-12).map(|(_, v)| *v)
+    }
+
+    pub fn max(&self, from: f64, to: f64) -> f64 {
+        self.window(from, to).fold(f64::NEG_INFINITY, f64::max)
+    }
+
+    pub fn min(&self, from: f64, to: f64) -> f64 {
+        self.window(from, to).fold(f64::INFINITY, f64::min)
+    }
+
+    pub fn at(&self, when: f64) -> f64 {
+        let index = self.time.iter().position(|t| *t >= when - 1e-12).unwrap_or(self.time.len() - 1);
+        self.vout[index]
     }
 }
 
-/// The hold's threshold at every corner, refused outside its window at slow_cold.
-pub fn holds(tables: &Tables, sizing: &Sizing, vref: f64) -> Result<Vec<Hold>> {
-    let mut list = Vec::new();
-    for corner in corners::all() {
-        let rising_v = hold_threshold(tables, corner, &sizing.device("MHA")?, HOLD_SINK_A, vref)?;
-        if corner == corners::SPECIFIED[1].1 {
-            check_hold(rising_v)?;
+impl Macro<'_> {
+    /// The pass current, which falls linearly to zero below the table's least VDS.
+    pub fn pass_current(&self, vin: f64, vg: f64, vout: f64) -> Result<f64> {
+        let p = self.corner.pmos(self.tables)?;
+        let vsd = vin - vout;
+        if vsd <= 0.0 {
+            return Ok(0.0);
         }
-        list.push(Hold { corner, rising_v });
+        let vsg = (vin - vg).clamp(0.0, crate::inputs::tables::GATE_MAX_V);
+        let least = crate::inputs::tables::DRAIN_V[0];
+        let current = p.at(vsg, vsd.clamp(least, 3.3), LENGTH_UM)?.id_per_w * self.pass_width_um;
+        Ok(if vsd < least { current * vsd / least } else { current })
     }
-    Ok(list)
+
+    /// VOUT and VG held by the loop at `vin` and `load_a`, or in dropout with VG at the floor
+    /// that the output cascode and its sink reach in triode.
+    pub fn settled(&self, vin: f64, load_a: f64) -> Result<State> {
+        let demand = |vout: f64| load_a + vout / self.divider_ohm;
+        if self.pass_current(vin, VG_FLOOR_V, self.vout)? >= demand(self.vout) {
+            let vg = gate_at(self.tables, self.corner, self.pass_width_um, vin, self.vout, demand(self.vout))?;
+            return Ok(State { vout: self.vout, vg, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, ramp: f64::INFINITY });
+        }
+        let (mut low, mut high) = (0.0, vin);
+        for _ in 0..60 {
+            let mid = 0.5 * (low + high);
+            if self.pass_current(vin, VG_FLOOR_V, mid)? > demand(mid) {
+                low = mid;
+            } else {
+                high = mid;
+            }
+        }
+        Ok(State { vout: low, vg: VG_FLOOR_V, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, ramp: f64::INFINITY })
+    }
+
+    /// Integrates from `start` for `until` seconds. `vin` gives the input, `load` the load
+    /// current from the time and VOUT, and `scale` the bias current against its nominal value.
+    pub fn run(&self, start: State, until: f64, vin: impl Fn(f64) -> f64, load: impl Fn(f64, f64) -> f64, scale: impl Fn(f64) -> f64) -> Result<Trace> {
+        let b = &self.bias;
+        let beta = self.vref / self.vout;
+        let c_out = self.cout + self.cc + PULLDOWN_COUPLING_F;
+        let c_gate = self.c_vin + self.c_vss + self.c_vout;
+        let cap = SHARE_CAP * TAIL_SHARE * self.heavy_a;
+        let dt = MACRO_STEP_S;
+        let steps = (until / dt).round() as usize;
+        let mut s = start;
+        let mut trace = Trace { time: Vec::with_capacity(steps / SAMPLE_STEPS + 1), vout: Vec::with_capacity(steps / SAMPLE_STEPS + 1) };
+        for k in 0..=steps {
+            let t = k as f64 * dt;
+            if k % SAMPLE_STEPS == 0 {
+                trace.time.push(t);
+                trace.vout.push(s.vout);
+            }
+            let v = vin(t);
+            let slope_in = (vin(t + dt) - v) / dt;
+            let alive = ((v - self.alive_v) / 0.1).clamp(0.0, 1.0);
+            let fixed = alive * scale(t);
+
+            // AMPLIFIER
+            let pass = self.pass_current(v, s.vg, s.vout)?;
+            let target = alive * (TAIL_SHARE * pass).min(cap);
+            if s.share.is_nan() {
+                s.share = target;
+            }
+            let tail = fixed * b.tail_floor + s.share;
+            let share_lag = self.c_share / (self.share_gm_over_id * tail.max(1e-12) / 4.0);
+            s.share += (target - s.share) * (MACRO_STEP_S / share_lag).min(1.0);
+            let sink = b.sink_ratio * tail;
+            let reference = (s.ramp - self.switch_v).clamp(0.0, self.vref);
+            let error = beta * s.vout - reference;
+            let diode_side = tail / (1.0 + (PAIR_GM_OVER_ID * error).clamp(-50.0, 50.0).exp());
+            let output_side = tail - diode_side;
+            let standing = fixed * PULLDOWN_STANDING_A;
+
+            // VOUT AND F2 TOGETHER, THEN VG
+            // Cc joins the two nodes, so their slopes come from one pair of equations. The
+            // output cascode's current grows exponentially as F2 falls below its balance.
+            let balance = (sink - tail / 2.0).max(0.0);
+            let cascode = balance * (-self.cascode_gm_over_id * s.fold).clamp(-50.0, 50.0).exp();
+            let out = pass - load(t, s.vout) - s.vout / self.divider_ohm;
+            let fold = output_side + cascode - sink;
+            let (c_o, c_f) = (c_out, self.cc + self.c_fold);
+            let det = c_o * c_f - self.cc * self.cc;
+            let slope_out = (out * c_f + self.cc * fold) / det;
+            let slope_fold = (c_o * fold + self.cc * out) / det;
+            // The mirror follows the current that its diode draws with the diode node's time
+            // constant
+            let drawn = (sink - diode_side).max(0.0) + standing;
+            if s.mirror.is_nan() {
+                s.mirror = drawn;
+            }
+            let lag = self.c_diode / (self.mirror_gm_over_id * s.mirror.max(drawn).max(1e-12));
+            let mirror = s.mirror;
+            // The pull-down's source follows VOUT through its capacitor and relaxes through its
+            // resistor; the pull-down grows exponentially as the source falls
+            let pulldown = standing * (-s.source / self.pulldown_slope_v).clamp(-50.0, 50.0).exp();
+            let slope_gate = (mirror - cascode - pulldown + self.c_vin * slope_in + self.c_vout * slope_out) / c_gate;
+
+            s.vout += slope_out * dt;
+            s.fold += slope_fold * dt;
+            s.mirror += (drawn - s.mirror) * (dt / lag).min(1.0);
+            s.source += (slope_out - s.source / (PULLDOWN_RESISTOR_OHM * PULLDOWN_COUPLING_F) - (pulldown - standing) / PULLDOWN_COUPLING_F) * dt;
+            s.vg = (s.vg + slope_gate * dt).clamp(VG_FLOOR_V.min(v.max(0.0)), v.max(0.0));
+            // The ramp climbs towards VIN and stays where it is when VIN falls below it
+            if s.ramp < v {
+                s.ramp = (s.ramp + fixed * RAMP_A / RAMP_F * dt).min(v);
+            }
+        }
+        Ok(trace)
+    }
+}
+
+/// The transient figures at one corner, each at the conditions of its bench.
+#[derive(Clone, Debug)]
+pub struct Transients {
+    pub corner: Corner,
+    /// At each input: undershoot in mV, release peak and least VOUT after the release in V.
+    pub load_step: Vec<(f64, f64, f64, f64)>,
+    /// At each load: the peak on the step up and the least VOUT after the step back, in V.
+    pub line_step: Vec<(f64, f64, f64)>,
+    /// At each input and load resistance: the peak in V and the settling time in us.
+    pub startup: Vec<(f64, f64, f64, f64)>,
+}
+
+/// The load step of the specification: 50 uA to 1 mA from 2 to 3 us, back from 13 to 14 us.
+pub fn load_step(m: &Macro, vin: f64, light: f64, heavy: f64) -> Result<(f64, f64, f64)> {
+    let start = m.settled(vin, light)?;
+    let load = |t: f64, _: f64| light + (heavy - light) * (((t - 2e-6) / STEP_TIME_S).clamp(0.0, 1.0) - ((t - 13e-6) / STEP_TIME_S).clamp(0.0, 1.0));
+    let trace = m.run(start, 24e-6, |_| vin, load, |_| 1.0)?;
+    let undershoot_mv = 1e3 * (trace.at(2e-6) - trace.min(2e-6, 13e-6));
+    Ok((undershoot_mv, trace.max(13e-6, 24e-6), trace.min(13e-6, 24e-6)))
+}
+
+/// The line step: from dropout at 1.3 V up to 3.3 V in 1 us and back after 10 us, from the
+/// bench's 20 us on.
+pub fn line_step_figures(m: &Macro, load_a: f64) -> Result<(f64, f64)> {
+    let start = m.settled(1.3, load_a)?;
+    let vin = |t: f64| 1.3 + 2.0 * (((t - 10e-6) / 1e-6).clamp(0.0, 1.0) - ((t - 21e-6) / 1e-6).clamp(0.0, 1.0));
+    let trace = m.run(start, 32e-6, vin, |_, _| load_a, |_| 1.0)?;
+    Ok((trace.max(10e-6, 32e-6), trace.min(21e-6, 32e-6)))
+}
+
+/// The start-up: the input rises from 0 to `vdd` in 10 us with the bias current in proportion,
+/// into `rload`. Returns the peak and the last time VOUT stood outside the output window, or
+/// infinity where it is still outside at 50 us.
+pub fn startup(m: &Macro, vdd: f64, rload: f64, window: (f64, f64)) -> Result<(f64, f64)> {
+    let start = State { vout: 0.0, vg: 0.0, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, ramp: 0.0 };
+    let vin = |t: f64| vdd * (t / 10e-6).clamp(0.0, 1.0);
+    let trace = m.run(start, 50e-6, vin, |_, vout| vout / rload, |t| (t / 10e-6).clamp(0.0, 1.0))?;
+    let outside = |v: f64| v < window.0 || v > window.1;
+    let last = trace.vout.iter().rposition(|v| outside(*v));
+    let settle = match last {
+        Some(index) if index + 1 == trace.vout.len() => f64::INFINITY,
+        Some(index) => trace.time[index],
+        None => 0.0,
+    };
+    Ok((trace.max(0.0, 50e-6), settle * 1e6))
 }

@@ -2,7 +2,7 @@ use super::bias::{Bias, CLAMP_REFERENCE_A, PULLDOWN_REFERENCE_A, PULLDOWN_STANDI
 use super::corners::TYPICAL;
 use super::device::{mos, scaled, width_for};
 use super::ldo_pair::{self, PAIR_GM_OVER_ID};
-use super::{ldo_amp, ldo_core, ldo_ctrl};
+use super::{ldo_amp, ldo_bias, ldo_ctrl, ldo_hold};
 use crate::inputs::lookup::{Table, Tables};
 use crate::sizing::{MosSizing, PairSizing};
 use anyhow::Result;
@@ -23,7 +23,8 @@ pub const SENSE_EXCESS: f64 = 1.5;
 pub const MNX_GM_OVER_ID: f64 = 5.0;
 pub const MNX_LENGTH_UM: f64 = 8.0;
 
-/// Every transistor of the amplifier, the control section and the bias, and the pair.
+/// Every transistor of the amplifier, the control section, the bias and the start-up hold, and
+/// the pair.
 pub struct Transistors {
     pub pair: PairSizing,
     pub devices: BTreeMap<String, MosSizing>,
@@ -40,7 +41,6 @@ pub struct Units {
     pub cascode_p: MosSizing,
     pub sense: MosSizing,
     pub share: MosSizing,
-    pub control_share: MosSizing,
     pub reference: MosSizing,
     pub reference_p: MosSizing,
     pub control_source: MosSizing,
@@ -62,9 +62,9 @@ pub fn units(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f
     let p = TYPICAL.pmos(tables)?;
     let vds = 0.5;
     let tail_max = bias.tail(heavy_load_a * SENSE_EXCESS);
-    let branch_max = 0.75 * tail_max;
+    let branch_max = bias.branch(heavy_load_a * SENSE_EXCESS);
     let sense_max = heavy_load_a * sense_width_um / pass_width_um * SENSE_EXCESS;
-    let control_max = bias.control(heavy_load_a * SENSE_EXCESS);
+    let control_max = bias.control;
     let sense = mos(width_for(n, sense_max, SOURCE_GM_OVER_ID, 1.0, vds)?, 1.0);
     Ok(Units {
         source_p: mos(width_for(p, tail_max, SOURCE_GM_OVER_ID, 1.0, vds)?, 1.0),
@@ -74,7 +74,6 @@ pub fn units(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f
         cascode_p: mos(width_for(p, branch_max, CASCODE_GM_OVER_ID, 1.0, vds)?, 1.0),
         sense,
         share: scaled(sense, super::bias::TAIL_SHARE * pass_width_um / sense_width_um),
-        control_share: scaled(sense, bias.control_share * pass_width_um / sense_width_um),
         reference: mos(width_for(n, bias.ibias, BIAS_GM_OVER_ID, 4.0, vds)?, 4.0),
         reference_p: mos(width_for(p, PULLDOWN_REFERENCE_A, BIAS_GM_OVER_ID, 4.0, vds)?, 4.0),
         control_source: mos(width_for(p, control_max, SOURCE_GM_OVER_ID, 1.0, vds)?, 1.0),
@@ -86,15 +85,15 @@ pub fn units(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f
 }
 
 /// The pair, then the transistors of each cell from the same units.
-#[allow(clippy::too_many_arguments)]
-pub fn solve(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f64, light_load_a: f64, heavy_load_a: f64, vref: f64) -> Result<Transistors> {
+pub fn solve(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f64, light_load_a: f64, heavy_load_a: f64) -> Result<Transistors> {
     let pair = ldo_pair::solve(tables, bias, light_load_a)?;
     let units = units(tables, bias, pass_width_um, sense_width_um, heavy_load_a)?;
     let mut devices = BTreeMap::new();
-    for (name, sizing) in ldo_amp::transistors(&units)
+    for (name, sizing) in ldo_amp::transistors(&units, bias.sink_ratio)
         .into_iter()
-        .chain(ldo_ctrl::transistors(tables, &units, bias, light_load_a)?)
-        .chain(ldo_core::transistors(tables, &units, bias, heavy_load_a, vref)?)
+        .chain(ldo_ctrl::transistors(tables, &units, bias)?)
+        .chain(ldo_bias::transistors(tables, &units, bias, heavy_load_a)?)
+        .chain(ldo_hold::transistors(&units))
     {
         devices.insert(name.to_string(), sizing);
     }
