@@ -39,7 +39,9 @@ let hz = real(ac1.frequency)
 let gain_db = 20 * log10(magnitude[0])
 print gain_db
 
-* EVERY UNITY-GAIN CROSSING
+* EVERY UNITY-GAIN CROSSING AND THE LEAST PHASE BELOW THE FIRST
+* phase_min_deg is the least phase at which the gain still exceeds one, from 0.1 Hz up to the
+* first crossing; a loop that reaches -180 degrees there is only conditionally stable.
 * The phase runs on from 0.1 Hz without jumps, so a loop that passes -180 degrees before it
 * crosses, or a whole turn past it, reads a negative margin. A margin over 180 degrees is taken
 * a whole turn down, because a loop whose gain is negative at 0.1 Hz starts half a turn away and
@@ -52,12 +54,20 @@ let index = 1
 let crossings = 0
 let pm_deg = 1e9
 let ugf_hz = 0
+let phase_min_deg = phase[0]
 repeat $&count
   if index >= count
     break
   end
   let above = magnitude[index - 1]
   let below = magnitude[index]
+  if crossings = 0
+    if below > 1
+      if phase[index] < phase_min_deg
+        let phase_min_deg = phase[index]
+      end
+    end
+  end
   if (above - 1) * (below - 1) <= 0
     if above <> below
       let part = ln(above) / (ln(above) - ln(below))
@@ -87,5 +97,6 @@ end
 print pm_deg
 print ugf_hz
 print crossings
+print phase_min_deg
 .endc
 .end
