@@ -249,8 +249,9 @@ fn changed(text: &str, from: &str, to: &str) -> String {
 
 /// The line of the schematic that places this instance.
 fn placement(text: &str, name: &str) -> String {
-    let tag = format!("{{name={name} ");
-    let lines: Vec<&str> = text.lines().filter(|line| line.starts_with("C {") && line.contains(&tag)).collect();
+    let tags = [format!("{{name={name} "), format!("{{name={name}}}")];
+    let lines: Vec<&str> =
+        text.lines().filter(|line| line.starts_with("C {") && tags.iter().any(|tag| line.contains(tag.as_str()))).collect();
     assert_eq!(lines.len(), 1, "{name} is not placed exactly once");
     format!("{}\n", lines[0])
 }
@@ -283,37 +284,38 @@ fn committed_drawing_matches_the_netlist() {
 #[test]
 fn changed_net_label_fails() {
     let folder = scratch("changed_label");
-    let copy = drawing_copy(&folder, |text| changed(text, "lab=SPDR}", "lab=SPDX}"));
+    let copy = drawing_copy(&folder, |text| changed(text, "lab=D1}", "lab=D1X}"));
     let findings = check(&copy, &netlist(), &folder, None).unwrap_or_else(|e| panic!("{e}"));
-    found(&findings, |line| line.starts_with("XMPDR: PDB PDB SPDX VSS"), "on XMPDR's source");
-    found(&findings, |line| line.starts_with("XRPDR: SPDX VSS VSS"), "on XRPDR's first terminal");
+    found(&findings, |line| line.starts_with("XCTRL: VIN VSS FB VREFS D1X "), "on XCTRL's D1 output");
+    found(&findings, |line| line.starts_with("XAMP: VIN VSS VG FB VREFS VOUT D1X "), "on XAMP's D1 input");
 }
 
 #[test]
 fn removed_instance_fails() {
     let folder = scratch("removed_instance");
-    let copy = drawing_copy(&folder, |text| changed(text, &placement(text, "MRD"), ""));
+    let copy = drawing_copy(&folder, |text| changed(text, &placement(text, "XHOLD"), ""));
     let findings = check(&copy, &netlist(), &folder, None).unwrap_or_else(|e| panic!("{e}"));
-    found(&findings, |line| line == "XMRD (RS RS VSS VSS sg13_hv_nmos) is in the netlist but not on the drawing", "for XMRD");
+    found(&findings, |line| line == "XHOLD (VIN VSS VREF VREFS PDB2 ldo_hold) is in the netlist but not on the drawing", "for XHOLD");
 }
 
 #[test]
 fn extra_instance_on_the_drawing_fails() {
     let folder = scratch("extra_on_drawing");
     let copy = drawing_copy(&folder, |text| {
-        let line = placement(text, "MB0");
-        changed(text, &line, &format!("{line}{}", line.replace("{name=MB0 ", "{name=MB0X ")))
+        let line = placement(text, "XBIAS");
+        changed(text, &line, &format!("{line}{}", changed(&line, "{name=XBIAS}", "{name=XBIASX}")))
     });
     let findings = check(&copy, &netlist(), &folder, None).unwrap_or_else(|e| panic!("{e}"));
-    found(&findings, |line| line == "XMB0X (IBIAS IBIAS VSS VSS sg13_hv_nmos) is on the drawing but not in the netlist", "for XMB0X");
+    let extra = "XBIASX (VIN VSS IBIAS SENSE PB NB NBC PBC PC PDB PDB2 CLB ldo_bias) is on the drawing but not in the netlist";
+    found(&findings, |line| line == extra, "for XBIASX");
 }
 
 #[test]
 fn extra_device_in_the_netlist_fails() {
     let folder = scratch("extra_in_netlist");
-    let copy = netlist_copy(&folder, |text| changed(text, ".ends", "XMEXTRA VG HG HS VIN sg13_hv_pmos w=2u l=0.4u ng=1\n.ends"));
+    let copy = netlist_copy(&folder, |text| changed(text, ".ends", "XMEXTRA VG PDB2 VIN VIN sg13_hv_pmos w=2u l=0.4u ng=1\n.ends"));
     let findings = check(&schematic(), &copy, &folder, None).unwrap_or_else(|e| panic!("{e}"));
-    found(&findings, |line| line == "XMEXTRA (VG HG HS VIN sg13_hv_pmos) is in the netlist but not on the drawing", "for XMEXTRA");
+    found(&findings, |line| line == "XMEXTRA (VG PDB2 VIN VIN sg13_hv_pmos) is in the netlist but not on the drawing", "for XMEXTRA");
 }
 
 #[test]
@@ -326,16 +328,20 @@ fn missing_schematic_is_an_error() {
 
 #[test]
 fn garbled_netlist_line_is_an_error() {
-    // The first transistor of the committed netlist, whatever the solver made of its sizes
+    // A cell instance of the committed netlist
+    // Cell instances carry no parameters, so the garbles that need one bring a multiplier of their own.
     let text = fs::read_to_string(netlist()).unwrap();
     let line = text.lines().nth(3).unwrap();
     let tokens: Vec<&str> = line.split_whitespace().collect();
-    assert!(tokens.len() >= 8 && tokens[0].starts_with('X') && tokens[6].contains('='), "line 4 of the netlist is {line:?}");
-    let (head, nets, model, parameters) = (tokens[0], &tokens[1..5], tokens[5], &tokens[6..]);
+    assert!(
+        tokens.len() >= 4 && tokens[0].starts_with('X') && !tokens.iter().any(|token| token.contains('=')),
+        "line 4 of the netlist is {line:?}"
+    );
+    let (head, nets, model) = (tokens[0], &tokens[1..tokens.len() - 1], tokens[tokens.len() - 1]);
     let garbles = [
-        ("model_after_parameter", format!("{head} {} {} {model} {}", nets.join(" "), parameters[0], parameters[1..].join(" "))),
+        ("model_after_parameter", format!("{head} {} m=1 {model}", nets.join(" "))),
         ("cut_short", format!("{head} {}", nets[0])),
-        ("broken_parameter", format!("{head} {} {model} w= {}", nets.join(" "), parameters[1..].join(" "))),
+        ("broken_parameter", format!("{head} {} {model} m=", nets.join(" "))),
         ("not_an_instance", line[1..].to_string()),
     ];
     for (name, garbled) in garbles {
@@ -380,7 +386,7 @@ fn committed_svg_is_drawn_from_the_schematic() {
 #[test]
 fn changed_schematic_draws_another_svg() {
     let folder = scratch("svg_changed");
-    let copy = drawing_copy(&folder, |text| changed(text, "lab=SPDR}", "lab=SPDX}"));
+    let copy = drawing_copy(&folder, |text| changed(text, "lab=D1}", "lab=D1X}"));
     let drawn = draw(&copy, &folder).unwrap_or_else(|e| panic!("{e}"));
     let committed = fs::read(root().join("doc/ldo_core.svg")).unwrap();
     assert!(drawn != committed, "a changed label left the SVG as it was");
