@@ -163,6 +163,7 @@ pub fn macro_at<'a>(fixed: &Fixed<'a>, compensation: &'a Compensation, corner: C
         pulldown_slope_v: 1.0 / pulldown.gm_over_id,
         c_share,
         share_gm_over_id: diode.gm_over_id,
+        slow_a_per_vs: f.gm_control * f.gm_mnx / compensation.cm,
         switch_v,
         alive_v,
     })

@@ -182,6 +182,8 @@ pub struct Macro<'a> {
     /// the tail, so that the load share reaches the sinks late.
     pub c_share: f64,
     pub share_gm_over_id: f64,
+    /// The slow path as an integrator: gm(control input) gm(MNX) / Cm, in A/s per V at FB.
+    pub slow_a_per_vs: f64,
     /// The threshold of the hold's switch, and the input at which the bias comes up.
     pub switch_v: f64,
     pub alive_v: f64,
@@ -205,6 +207,8 @@ pub struct State {
     pub source: f64,
     /// The load share as the bias has followed it, or NaN until the first step sets it.
     pub share: f64,
+    /// MNX's current, or NaN until the first step sets it to the standing sink.
+    pub mnx: f64,
     pub ramp: f64,
 }
 
@@ -253,7 +257,7 @@ impl Macro<'_> {
         let demand = |vout: f64| load_a + vout / self.divider_ohm;
         if self.pass_current(vin, VG_FLOOR_V, self.vout)? >= demand(self.vout) {
             let vg = gate_at(self.tables, self.corner, self.pass_width_um, vin, self.vout, demand(self.vout))?;
-            return Ok(State { vout: self.vout, vg, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, ramp: f64::INFINITY });
+            return Ok(State { vout: self.vout, vg, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: f64::NAN, ramp: f64::INFINITY });
         }
         let (mut low, mut high) = (0.0, vin);
         for _ in 0..60 {
@@ -264,11 +268,13 @@ impl Macro<'_> {
                 high = mid;
             }
         }
-        Ok(State { vout: low, vg: VG_FLOOR_V, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, ramp: f64::INFINITY })
+        Ok(State { vout: low, vg: VG_FLOOR_V, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: f64::NAN, ramp: f64::INFINITY })
     }
 
     /// Integrates from `start` for `until` seconds. `vin` gives the input, `load` the load
     /// current from the time and VOUT, and `scale` the bias current against its nominal value.
+    /// The control section integrates FB's error into MNX's current between nothing and its
+    /// limit, from the standing sink where the run starts settled and from nothing at start-up.
     pub fn run(&self, start: State, until: f64, vin: impl Fn(f64) -> f64, load: impl Fn(f64, f64) -> f64, scale: impl Fn(f64) -> f64) -> Result<Trace> {
         let b = &self.bias;
         let beta = self.vref / self.vout;
@@ -319,7 +325,10 @@ impl Macro<'_> {
             let slope_fold = (c_o * fold + self.cc * out) / det;
             // The mirror follows the current that its diode draws with the diode node's time
             // constant
-            let drawn = (sink - diode_side).max(0.0) + standing;
+            if s.mnx.is_nan() {
+                s.mnx = standing;
+            }
+            let drawn = (sink - diode_side).max(0.0) + s.mnx;
             if s.mirror.is_nan() {
                 s.mirror = drawn;
             }
@@ -333,6 +342,7 @@ impl Macro<'_> {
             s.vout += slope_out * dt;
             s.fold += slope_fold * dt;
             s.mirror += (drawn - s.mirror) * (dt / lag).min(1.0);
+            s.mnx = (s.mnx + self.slow_a_per_vs * error * dt).clamp(0.0, alive * b.mnx_max(pass));
             s.source += (slope_out - s.source / (PULLDOWN_RESISTOR_OHM * PULLDOWN_COUPLING_F) - (pulldown - standing) / PULLDOWN_COUPLING_F) * dt;
             s.vg = (s.vg + slope_gate * dt).clamp(VG_FLOOR_V.min(v.max(0.0)), v.max(0.0));
             // The ramp climbs towards VIN and stays where it is when VIN falls below it
@@ -378,7 +388,7 @@ pub fn line_step_figures(m: &Macro, load_a: f64) -> Result<(f64, f64)> {
 /// into `rload`. Returns the peak and the last time VOUT stood outside the output window, or
 /// infinity where it is still outside at 50 us.
 pub fn startup(m: &Macro, vdd: f64, rload: f64, window: (f64, f64)) -> Result<(f64, f64)> {
-    let start = State { vout: 0.0, vg: 0.0, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, ramp: 0.0 };
+    let start = State { vout: 0.0, vg: 0.0, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: 0.0, ramp: 0.0 };
     let vin = |t: f64| vdd * (t / 10e-6).clamp(0.0, 1.0);
     let trace = m.run(start, 50e-6, vin, |_, vout| vout / rload, |t| (t / 10e-6).clamp(0.0, 1.0))?;
     let outside = |v: f64| v < window.0 || v > window.1;
