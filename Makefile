@@ -7,7 +7,7 @@ SAMPLES := sample_hv_nmos
 TABLES := tests/cases/tables
 SOURCES := Cargo.toml Cargo.lock $(wildcard src/*.rs src/*/*.rs)
 
-.PHONY: all tables size views netlists samples guard-ring signoff compare unchanged drawing test clean
+.PHONY: all tables size views netlists samples guard-ring signoff compare unchanged drawing test misses clean
 
 all: signoff
 
@@ -100,9 +100,20 @@ drawing:
 test: $(MESQUITE)
 	$(MAKE) tables
 	$(CARGO) test --release --locked
+	$(MAKE) misses
 	$(MAKE) samples
 	$(MAKE) signoff
 	$(MAKE) compare
+
+# LISTED MISSES
+# A test that fails today stays in as #[ignore = "listed miss: ..."]. They run here and each
+# prints as "listed miss: NAME ... FAILED" or "... ok"; an ok says its ignore can go. None of
+# them is counted among the tests.
+misses: $(MESQUITE)
+	mkdir -p build
+	$(CARGO) test --release --locked --no-fail-fast -- --ignored > build/misses.log 2>&1 || true
+	@grep -E '^test .* \.\.\. (ok|FAILED)$$' build/misses.log | sed 's/^test /listed miss: /'
+	@grep -q '^test result:' build/misses.log || { echo "misses: the ignored tests did not run"; exit 1; }
 
 clean:
 	rm -rf build $(TABLES)

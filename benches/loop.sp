@@ -42,6 +42,9 @@ print gain_db
 * EVERY UNITY-GAIN CROSSING AND THE LEAST PHASE BELOW THE FIRST
 * phase_min_deg is the least phase at which the gain still exceeds one, from 0.1 Hz up to the
 * first crossing; a loop that reaches -180 degrees there is only conditionally stable.
+* gain_margin_db is how far the gain stays under one where the phase first reaches -180 degrees
+* above the first crossing, or at 1 GHz where it never does. A resonance of the local loop
+* through Cc shows here as a small margin.
 * The phase runs on from 0.1 Hz without jumps, so a loop that passes -180 degrees before it
 * crosses, or a whole turn past it, reads a negative margin. A margin over 180 degrees is taken
 * a whole turn down, because a loop whose gain is negative at 0.1 Hz starts half a turn away and
@@ -55,6 +58,8 @@ let crossings = 0
 let pm_deg = 1e9
 let ugf_hz = 0
 let phase_min_deg = phase[0]
+let at_turn = magnitude[count - 1]
+let found_turn = 0
 repeat $&count
   if index >= count
     break
@@ -65,6 +70,14 @@ repeat $&count
     if below > 1
       if phase[index] < phase_min_deg
         let phase_min_deg = phase[index]
+      end
+    end
+  end
+  if crossings > 0
+    if found_turn = 0
+      if phase[index] <= -180
+        let at_turn = below
+        let found_turn = 1
       end
     end
   end
@@ -98,5 +111,7 @@ print pm_deg
 print ugf_hz
 print crossings
 print phase_min_deg
+let gain_margin_db = -20 * log10(at_turn)
+print gain_margin_db
 .endc
 .end

@@ -5,12 +5,11 @@ use mesquite::compare::{self, spice_number, Comparison, Verdict};
 use std::path::{Path, PathBuf};
 use std::process::{Command, Output};
 
-const PREDICTION: &str = r#"fb_capacitance_ff = 181.6
+const PREDICTION: &str = r#"vout_v = 1.2
+fb_capacitance_ff = 181.6
 feedforward_phase_error_deg = 1.463
 half_width_dropout_mv = 317.6
-loop_gain_db = 216.7
 vout_per_vref = 2.4
-vout_per_tail_mv_per_ua = 0.0005396
 line_mv_per_v = 0.00000001264
 load_mv_per_ma = 0.00000221
 
@@ -20,9 +19,6 @@ process = "tt"
 temp = 27
 vin = 1.8
 dropout_mv = 100.0
-undershoot_mv = 117.4
-release_peak_v = 1.2
-startup_peak_v = 1.2
 
 [[corner.input]]
 vin = 1.5
@@ -32,17 +28,17 @@ iq_ua = 3.0
 load_ua = 0.0
 ugf_hz = 20000.0
 pm_deg = 60.0
-output_pole_hz = 41720.0
+least_phase_deg = -160.0
+local_hz = 318000.0
 doublet_hz = 1878.0
-dc_gain_db = 112.9
 
 [[corner.input.load]]
 load_ua = 50.0
 ugf_hz = 150000.0
 pm_deg = 75.0
-output_pole_hz = 1126000.0
+least_phase_deg = -130.0
+local_hz = 4420000.0
 doublet_hz = 14520.0
-dc_gain_db = 117.4
 
 [[corner.input]]
 vin = 1.8
@@ -52,9 +48,26 @@ iq_ua = 3.2
 load_ua = 0.0
 ugf_hz = 17580.0
 pm_deg = 59.83
-output_pole_hz = 41740.0
+least_phase_deg = -161.0
+local_hz = 318000.0
 doublet_hz = 1878.0
-dc_gain_db = 113.2
+
+[[corner.load_step]]
+vin = 1.5
+undershoot_mv = 40.0
+release_peak_v = 1.23
+release_min_v = 1.19
+
+[[corner.line_step]]
+load_ua = 50.0
+peak_v = 1.22
+dip_v = 1.18
+
+[[corner.startup]]
+vin = 1.5
+rload_kohm = 24.0
+peak_v = 1.21
+settle_us = 20.0
 "#;
 
 const REPORT: &str = r#"{"verdict": "OPEN", "checks": {"drc": {"status": "pass", "items": []}, "spec": {"status": "open", "items": [{"name": "pm_deg", "status": "fail"}]}}}"#;
@@ -67,6 +80,14 @@ iq_ua,typical iload=0 vdd=1.5,3.0,uA,schematic
 iq_ua_mc,typical iload=0 vdd=3.3 sample 2,9.9,uA,schematic
 pm_deg,typical iload=50u vdd=1.5,75,deg,schematic
 pm_noload_deg,typical iload=0 vdd=1.5,60,deg,schematic
+undershoot_mv,typical vdd=1.5,40,mV,schematic
+undershoot_mv_mc,typical sample 3,45,mV,schematic
+load_release_peak_v,typical vdd=1.5,1.23,V,schematic
+load_release_min_v,typical vdd=1.5,1.19,V,schematic
+line_step_peak_v,typical iload=50u,1.22,V,schematic
+line_step_min_v,typical iload=50u,1.18,V,schematic
+startup_peak_v,typical rload=24k vdd=1.5,1.21,V,schematic
+startup_settle_us,typical rload=24k vdd=1.5,20,us,schematic
 ";
 
 const PENDING: &str = "# OPEN ITEMS
@@ -92,8 +113,8 @@ impl Case {
             report: Some(REPORT.to_string()),
             values: Some(VALUES.to_string()),
             runs: vec![
-                ("typical_iload_0_vdd_1.5".to_string(), "Note: No compatibility mode selected!\nugf_hz = 2.0000e+04\n".to_string()),
-                ("typical_iload_50u_vdd_1.5".to_string(), "\nNo. of Data Rows : 1\nugf_hz = 1.5000e+05\n".to_string()),
+                ("typical_iload_0_vdd_1.5".to_string(), "Note: No compatibility mode selected!\nugf_hz = 2.0000e+04\nphase_min_deg = -1.6000e+02\n".to_string()),
+                ("typical_iload_50u_vdd_1.5".to_string(), "\nNo. of Data Rows : 1\nugf_hz = 1.5000e+05\nphase_min_deg = -1.3000e+02\n".to_string()),
                 ("typical_iload_50u_vdd_1.8_sample_1".to_string(), "a mismatch run, never read\n".to_string()),
             ],
             pending: PENDING.to_string(),
@@ -164,10 +185,10 @@ fn dropout(predicted: &str, simulated: &str) -> Case {
 #[test]
 fn equal_figures_pass() {
     let comparison = Case::new().judged("equal");
-    assert_eq!(comparison.pairs.len(), 6, "{}", comparison.table());
+    assert_eq!(comparison.pairs.len(), 15, "{}", comparison.table());
     assert!(comparison.pairs.iter().all(|p| p.verdict == Verdict::Within), "{}", comparison.table());
     assert!(!comparison.failed());
-    assert_eq!(comparison.verdict_line(), "compare: PASS, 6 pairs within 1.5");
+    assert_eq!(comparison.verdict_line(), "compare: PASS, 15 pairs within 1.5");
     assert_eq!(comparison.spec_status, "open");
 }
 
@@ -179,7 +200,7 @@ fn ratio_just_past_the_factor_fails_above_and_below() {
         assert!(comparison.failed());
         let failures = comparison.failures().join("\n");
         assert!(failures.contains("dropout_mv at typical") && failures.contains("beyond a factor of 1.5"), "{failures}");
-        assert!(comparison.verdict_line().starts_with("compare: FAIL, 1 of 6 pairs failed"), "{}", comparison.verdict_line());
+        assert!(comparison.verdict_line().starts_with("compare: FAIL, 1 of 15 pairs failed"), "{}", comparison.verdict_line());
     }
 }
 
@@ -264,21 +285,25 @@ fn values_without_phase_margin_rows_are_an_error_even_when_listed() {
 #[test]
 fn loop_log_without_its_ugf_line_is_an_error() {
     let logs = [
-        "Note: No compatibility mode selected!\n",
-        "  ugf_hz = 1.5000e+05\n",
-        "ugf_hz=1.5000e+05\n",
-        "ugf_hz = 1.5000e+05\nugf_hz = 1.6000e+05\n",
+        "Note: No compatibility mode selected!\nphase_min_deg = -130\n",
+        "  ugf_hz = 1.5000e+05\nphase_min_deg = -130\n",
+        "ugf_hz=1.5000e+05\nphase_min_deg = -130\n",
+        "ugf_hz = 1.5000e+05\nugf_hz = 1.6000e+05\nphase_min_deg = -130\n",
     ];
     for log in logs {
         let error = Case::new().with_run("typical_iload_50u_vdd_1.5", log).error("no_ugf_line");
         assert!(error.contains("typical_iload_50u_vdd_1.5/run.log"), "{error}");
         assert!(error.contains("ugf_hz = NUMBER"), "{log:?}: {error}");
     }
+    for log in ["ugf_hz = 1.5000e+05\n", "ugf_hz = 1.5000e+05\nphase_min_deg = -130\nphase_min_deg = -131\n"] {
+        let error = Case::new().with_run("typical_iload_50u_vdd_1.5", log).error("no_phase_line");
+        assert!(error.contains("phase_min_deg = NUMBER"), "{log:?}: {error}");
+    }
     let mut case = Case::new();
     case.runs.clear();
     let error = case.error("no_loop_runs");
     assert!(error.contains("reading the loop runs"), "{error}");
-    case.runs.push(("typical_iload_50u_vdd_1.8_sample_1".to_string(), "ugf_hz = 1.5e+05\n".to_string()));
+    case.runs.push(("typical_iload_50u_vdd_1.8_sample_1".to_string(), "ugf_hz = 1.5e+05\nphase_min_deg = -130\n".to_string()));
     let error = case.error("only_samples");
     assert!(error.contains("holds no simulated ugf_hz"), "{error}");
 }
@@ -295,7 +320,7 @@ fn numbers_that_do_not_parse_are_errors() {
     let error = case.error("bad_load");
     assert!(error.contains("\"50q\" is not a number"), "{error}");
 
-    let error = Case::new().with_run("typical_iload_50u_vdd_1.5", "ugf_hz = 1.5e+05 Hz\n").error("bad_ugf");
+    let error = Case::new().with_run("typical_iload_50u_vdd_1.5", "ugf_hz = 1.5e+05 Hz\nphase_min_deg = -130\n").error("bad_ugf");
     assert!(error.contains("\"1.5e+05 Hz\" is not a number"), "{error}");
 
     let error = Case::new().with_run("typical_iload_50x_vdd_1.5", "ugf_hz = 1.5e+05\n").error("bad_run_load");
@@ -319,7 +344,7 @@ fn garbled_lines_are_errors() {
     let cases = [
         ("four_fields", "pm_deg,typical iload=50u vdd=1.5,75,deg,schematic", "pm_deg,typical iload=50u vdd=1.5,75,deg", "found record with 4 fields"),
         ("no_corner", "pm_deg,typical iload=50u vdd=1.5,75", "pm_deg,,75", "no corner"),
-        ("unknown_key", "pm_deg,typical iload=50u vdd=1.5,75", "pm_deg,typical iload=50u vdd=1.5 rload=24k,75", "rload is neither vdd nor iload"),
+        ("unknown_key", "pm_deg,typical iload=50u vdd=1.5,75", "pm_deg,typical iload=50u vdd=1.5 rout=24k,75", "rout is none of vdd, iload and rload"),
         ("twice", "pm_deg,typical iload=50u vdd=1.5,75", "pm_deg,typical iload=50u vdd=1.5 vdd=3.3,75", "vdd is given twice"),
         ("unit", "75,deg", "75,rad", "pm_deg is in \"rad\", not deg"),
         ("header", "row,where,value,unit,netlist", "row,where,value,netlist,unit", "the columns are"),
@@ -353,6 +378,11 @@ fn prediction_of_the_old_form_is_an_error() {
     case.prediction = changed(PREDICTION, "dropout_mv = 100.0", "dropout_mv = 100.0\niq_ua = 3.0");
     let error = case.error("old_prediction");
     assert!(error.contains("in the prediction") && error.contains("iq_ua"), "{error}");
+
+    let mut case = Case::new();
+    case.prediction = changed(PREDICTION, "least_phase_deg = -130.0", "dc_gain_db = 117.4");
+    let error = case.error("old_loop_prediction");
+    assert!(error.contains("in the prediction") && error.contains("dc_gain_db"), "{error}");
 }
 
 // MATCHING
@@ -363,7 +393,7 @@ fn signoff_point_that_the_prediction_lacks_is_an_error() {
     let error = case.error("lacking_input");
     assert!(error.contains("pm_deg at typical, 3.3 V, 50 uA, which the prediction lacks"), "{error}");
 
-    let error = Case::new().with_run("slow_cold_iload_50u_vdd_1.5", "ugf_hz = 1.5e+05\n").error("lacking_corner");
+    let error = Case::new().with_run("slow_cold_iload_50u_vdd_1.5", "ugf_hz = 1.5e+05\nphase_min_deg = -130\n").error("lacking_corner");
     assert!(error.contains("ugf_hz at slow_cold, 1.5 V, 50 uA, which the prediction lacks"), "{error}");
 
     let mut case = Case::new();
@@ -385,12 +415,19 @@ fn solver_prediction_reads_back_at_every_corner_input_and_load() {
     let folder = scratch("compare_solver_prediction");
     let path = folder.join("prediction.toml");
     std::fs::write(&path, toml::to_string(&common::solved().prediction).unwrap()).unwrap();
-    let values = compare::read_prediction(&path).unwrap();
+    let (values, vout) = compare::read_prediction(&path).unwrap();
+    assert_eq!(vout, 1.2);
     let count = |figure: &str| values.iter().filter(|v| v.point.figure == figure).count();
     assert_eq!(count("dropout_mv"), 3);
     assert_eq!(count("iq_ua"), 7);
-    assert_eq!(count("pm_deg"), 28);
-    assert_eq!(count("ugf_hz"), 28);
+    for figure in ["pm_deg", "ugf_hz", "phase_lag_deg"] {
+        assert_eq!(count(figure), 28, "{figure}");
+    }
+    for figure in ["undershoot_mv", "release_peak_mv", "release_min_mv", "line_step_peak_mv", "line_step_dip_mv"] {
+        assert_eq!(count(figure), 6, "{figure}");
+    }
+    assert_eq!(count("startup_peak_mv"), 12);
+    assert_eq!(count("startup_settle_us"), 12);
 }
 
 // PENDING ROWS
@@ -402,7 +439,7 @@ fn listed_miss_is_open() {
         let key = row.split_whitespace().next().unwrap();
         assert_eq!(*verdict_of(&comparison, "dropout_mv"), Verdict::Open(key.to_string()));
         assert!(!comparison.failed(), "{}", comparison.failures().join("\n"));
-        assert_eq!(comparison.verdict_line(), "compare: OPEN, 1 of 6 pairs open on the pending list, 5 within 1.5");
+        assert_eq!(comparison.verdict_line(), "compare: OPEN, 1 of 15 pairs open on the pending list, 14 within 1.5");
         assert!(comparison.table().contains(&format!("open ({key})")), "{}", comparison.table());
     }
 }
@@ -425,6 +462,79 @@ fn listing_row_with_nothing_under_it_fails() {
     }
 }
 
+// EXCURSIONS AND THE LEAST PHASE
+/// The case with the release peak predicted and simulated as given, in V.
+fn release_peak(predicted: &str, simulated: &str) -> Case {
+    let mut case = Case::new();
+    case.prediction = changed(PREDICTION, "release_peak_v = 1.23", &format!("release_peak_v = {predicted}"));
+    case.values = Some(changed(VALUES, "load_release_peak_v,typical vdd=1.5,1.23,V", &format!("load_release_peak_v,typical vdd=1.5,{simulated},V")));
+    case
+}
+
+#[test]
+fn excursions_are_taken_from_the_target_output() {
+    let comparison = Case::new().judged("excursions");
+    let pair = |figure: &str| comparison.pairs.iter().find(|p| p.point.figure == figure).unwrap();
+    close_to(pair("release_peak_mv").simulated, 30.0);
+    close_to(pair("release_min_mv").simulated, 10.0);
+    close_to(pair("line_step_peak_mv").simulated, 20.0);
+    close_to(pair("line_step_dip_mv").simulated, 20.0);
+    close_to(pair("startup_peak_mv").simulated, 10.0);
+    assert_eq!(pair("startup_peak_mv").point.rload_kohm, Some(24.0));
+    assert_eq!(pair("undershoot_mv").point.vin, Some(1.5));
+    assert_eq!(pair("line_step_peak_mv").point.load_ua, Some(50.0));
+}
+
+fn close_to(value: f64, expected: f64) {
+    assert!((value - expected).abs() < 1e-9, "{value} against {expected}");
+}
+
+#[test]
+fn excursions_within_the_floor_agree_in_both_orders() {
+    // 30 mV against 25.1 mV is inside the factor and inside the floor, and 6 mV against 1.1 mV
+    // is far outside the factor but inside the floor
+    for (predicted, simulated) in [("1.23", "1.2251"), ("1.2251", "1.23"), ("1.206", "1.2011"), ("1.2011", "1.206"), ("1.198", "1.2029")] {
+        let comparison = release_peak(predicted, simulated).judged("floor_in");
+        assert_eq!(*verdict_of(&comparison, "release_peak_mv"), Verdict::Within, "{predicted} against {simulated}");
+    }
+}
+
+#[test]
+fn excursions_past_the_floor_and_the_factor_fail_in_both_orders() {
+    // 6 mV against 0.9 mV, 5.1 mV apart, and 30 mV against 19 mV, beyond 1.5
+    for (predicted, simulated) in [("1.206", "1.2009"), ("1.2009", "1.206"), ("1.23", "1.219"), ("1.219", "1.23"), ("1.23", "1.1949")] {
+        let comparison = release_peak(predicted, simulated).judged("floor_out");
+        assert_eq!(*verdict_of(&comparison, "release_peak_mv"), Verdict::Beyond, "{predicted} against {simulated}");
+        assert!(comparison.failed());
+    }
+    let comparison = release_peak("1.23", "1.19").with_pending("build:part:compare:release_peak_mv    the macro model is rough\n").judged("floor_listed");
+    assert!(matches!(verdict_of(&comparison, "release_peak_mv"), Verdict::Open(_)));
+}
+
+#[test]
+fn loop_whose_phase_reaches_half_a_turn_fails_even_when_listed() {
+    let log = |phase: &str| format!("ugf_hz = 1.5000e+05\nphase_min_deg = {phase}\n");
+    let comparison = Case::new().with_run("typical_iload_50u_vdd_1.5", &log("-179.9")).judged("lag_in");
+    assert_eq!(*verdict_of(&comparison, "phase_lag_deg"), Verdict::Within, "179.9 degrees lies within the factor of 130");
+    let listed = Case::new().with_run("typical_iload_50u_vdd_1.5", &log("-180.0")).with_pending("build:part:compare:phase_lag_deg    rough\n");
+    let comparison = listed.judged("lag_out");
+    assert!(comparison.pairs.iter().any(|p| p.point.figure == "phase_lag_deg" && p.verdict == Verdict::Unstable));
+    assert!(comparison.failed());
+    assert!(comparison.failures().iter().any(|l| l.contains("-180 degrees below the first crossing")), "{:?}", comparison.failures());
+}
+
+#[test]
+fn start_up_load_that_does_not_parse_is_an_error() {
+    let line = "startup_peak_v,typical rload=24k vdd=1.5";
+    for (to, says) in [("startup_peak_v,typical rload=24q vdd=1.5", "\"24q\" is not a number"), ("startup_peak_v,typical rload=24k rload=24k", "rload is given twice"), ("startup_peak_v,typical rout=24k vdd=1.5", "rout is none of vdd, iload and rload")] {
+        let from = line;
+        let mut case = Case::new();
+        case.values = Some(changed(VALUES, from, to));
+        let error = case.error("bad_rload");
+        assert!(error.contains(says), "{error}");
+    }
+}
+
 // COMMAND LINE
 fn mesquite_compare(folder: &Path) -> Output {
     let path = |name: &str| folder.join(name).to_str().unwrap().to_string();
@@ -442,15 +552,15 @@ fn last_line(output: &Output) -> String {
 fn exit_codes_of_pass_open_and_fail() {
     let output = mesquite_compare(&Case::new().write("cli_pass"));
     assert!(output.status.success());
-    assert_eq!(last_line(&output), "compare: PASS, 6 pairs within 1.5");
+    assert_eq!(last_line(&output), "compare: PASS, 15 pairs within 1.5");
 
     let output = mesquite_compare(&dropout("100.0", "160").with_pending("build:part:compare    predictions are rough\n").write("cli_open"));
     assert!(output.status.success());
-    assert!(last_line(&output).starts_with("compare: OPEN, 1 of 6 pairs open"), "{}", last_line(&output));
+    assert!(last_line(&output).starts_with("compare: OPEN, 1 of 15 pairs open"), "{}", last_line(&output));
 
     let output = mesquite_compare(&dropout("100.0", "160").write("cli_fail"));
     assert_eq!(output.status.code(), Some(1));
-    assert!(last_line(&output).starts_with("compare: FAIL, 1 of 6 pairs failed"), "{}", last_line(&output));
+    assert!(last_line(&output).starts_with("compare: FAIL, 1 of 15 pairs failed"), "{}", last_line(&output));
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert!(stdout.contains("compare: dropout_mv at typical is 160 simulated against 100 predicted"), "{stdout}");
 

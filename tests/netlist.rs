@@ -26,7 +26,7 @@ fn every_cell_says_it_is_generated_and_uses_no_ideal_element() {
 fn every_device_carries_the_solved_sizes() {
     let sizing = &solved().sizing;
     let mut seen = 0;
-    for cell in ["ldo_amp", "ldo_ctrl", "ldo_core"] {
+    for cell in ["ldo_amp", "ldo_ctrl", "ldo_bias", "ldo_hold"] {
         for device in netlist::subcircuit(cell, sizing).unwrap().devices {
             let size = sizing.device(&device.name).unwrap();
             assert_eq!(device.w_nm, (size.w_um * 1000.0).round() as i32, "{}", device.name);
@@ -41,8 +41,8 @@ fn every_device_carries_the_solved_sizes() {
 #[test]
 fn netlisted_cells_need_the_solved_sections() {
     let sizing = mesquite::sizing::Sizing::parse(common::LAYOUT_SIZING).unwrap();
-    for cell in ["ldo_amp", "ldo_div", "ldo_core"] {
+    for cell in ["ldo_amp", "ldo_div", "ldo_bias", "ldo_hold"] {
         let error = netlist::subcircuit(cell, &sizing).unwrap_err().to_string();
-        assert!(error.contains("run `mesquite size`") || error.contains("has no device"), "{cell}: {error}");
+        assert!(error.contains("run `mesquite size`") || error.contains("has no device") || error.contains("has no resistor"), "{cell}: {error}");
     }
 }

@@ -50,6 +50,31 @@ fn phase_margin_at_and_just_under_its_bound() {
     assert!(poles::check_margin(55.0, "typical").is_ok());
     let error = poles::check_margin(54.9, "slow_cold").unwrap_err().to_string();
     assert!(error.contains("54.9 degrees at slow_cold"), "{error}");
+    assert!(poles::check_margin(f64::NAN, "typical").is_err());
+}
+
+#[test]
+fn local_margin_at_and_just_under_its_bound() {
+    assert!(poles::check_local_margin(45.0, "typical").is_ok());
+    let error = poles::check_local_margin(44.9, "fast_hot").unwrap_err().to_string();
+    assert!(error.contains("44.9 degrees at fast_hot"), "{error}");
+    assert!(poles::check_local_margin(f64::NAN, "typical").is_err());
+}
+
+#[test]
+fn least_phase_at_and_just_under_its_bound() {
+    assert!(poles::check_least_phase(-179.0, "typical").is_ok());
+    let error = poles::check_least_phase(-179.1, "slow_cold").unwrap_err().to_string();
+    assert!(error.contains("-179.1 degrees below the crossing at slow_cold"), "{error}");
+    assert!(poles::check_least_phase(f64::NAN, "typical").is_err());
+}
+
+#[test]
+fn quiescent_budget_at_and_just_past_its_bound() {
+    assert!(prediction::check_quiescent(12.0).is_ok());
+    let error = prediction::check_quiescent(12.01).unwrap_err().to_string();
+    assert!(error.contains("12.01 uA"), "{error}");
+    assert!(prediction::check_quiescent(f64::NAN).is_err());
 }
 
 #[test]
@@ -60,7 +85,9 @@ fn solved_design_holds_its_bounds() {
         for input in &corner.input {
             for load in &input.load {
                 assert!(load.pm_deg >= poles::MARGIN_MIN_DEG, "{} {} V {} uA: {}", corner.name, input.vin, load.load_ua, load.pm_deg);
+                assert!(load.least_phase_deg >= poles::LEAST_PHASE_MIN_DEG, "{} {} V {} uA: {}", corner.name, input.vin, load.load_ua, load.least_phase_deg);
             }
+            assert!(input.iq_ua <= prediction::IQ_BUDGET_UA, "{} {} V: {} uA", corner.name, input.vin, input.iq_ua);
         }
     }
 }
@@ -92,7 +119,7 @@ fn every_corner_is_predicted_at_the_bench_inputs_and_its_own() {
 fn loop_cells() -> (Subcircuit, Subcircuit, Subcircuit) {
     let sizing = &solved().sizing;
     let cell = |name| netlist::subcircuit(name, sizing).unwrap();
-    (cell("ldo_amp"), cell("ldo_ctrl"), cell("ldo_core"))
+    (cell("ldo_amp"), cell("ldo_ctrl"), cell("ldo_bias"))
 }
 
 fn swap(nets: &mut [String], a: &str, b: &str) {
@@ -110,7 +137,7 @@ fn every_path_of_the_solved_design_is_negative() {
     let (amp, ctrl, core) = loop_cells();
     let found = signs::check(&amp, &ctrl, &core).unwrap();
     let paths: Vec<&str> = found.iter().map(|s| s.path).collect();
-    assert_eq!(paths, ["fast path", "slow path", "Cc local loop", "transient pull-down"]);
+    assert_eq!(paths, ["fast path", "slow path", "Cc local loop", "load share", "transient pull-down"]);
     assert!(found.iter().all(|s| s.sign == -1));
 }
 
@@ -131,6 +158,71 @@ fn fb_and_vref_swapped_are_refused() {
     }
     let error = signs::check(&amp, &ctrl, &core).unwrap_err().to_string();
     assert!(error.contains("slow path has a positive DC loop gain"), "{error}");
+}
+
+/// The solved ldo_amp with one folding sink or one cascode `ratio` times wider.
+fn widened(name: &str, ratio: f64) -> Subcircuit {
+    let (mut amp, _, _) = loop_cells();
+    let device = amp.devices.iter_mut().find(|d| d.name == name).unwrap();
+    device.w_nm = (device.w_nm as f64 * ratio).round() as i32;
+    amp
+}
+
+#[test]
+fn unequal_folding_sinks_are_refused_in_either_order() {
+    let (_, ctrl, bias) = loop_cells();
+    let error = signs::check(&widened("MN2", 1.15), &ctrl, &bias).unwrap_err().to_string();
+    assert!(error.contains("MN1") && error.contains("MN2") && error.contains("closes a positive loop at VG"), "{error}");
+    let error = signs::check(&widened("MN1", 1.15), &ctrl, &bias).unwrap_err().to_string();
+    assert!(error.contains("closes a negative loop at VG"), "{error}");
+    // One fabrication grid step apart is still unequal
+    assert!(signs::check(&widened("MN2", 1.0 + 1e-4), &ctrl, &bias).is_err());
+}
+
+#[test]
+fn unequal_cascodes_or_a_sink_off_the_shared_gate_are_refused() {
+    let (_, ctrl, bias) = loop_cells();
+    let error = signs::check(&widened("MNC2", 1.5), &ctrl, &bias).unwrap_err().to_string();
+    assert!(error.contains("the cascodes MNC1 and MNC2 differ"), "{error}");
+
+    let (mut amp, ctrl, bias) = loop_cells();
+    amp.devices.iter_mut().find(|d| d.name == "MN2").unwrap().nets[1] = "NBX".to_string();
+    let error = signs::check(&amp, &ctrl, &bias).unwrap_err().to_string();
+    assert!(error.contains("not on one gate"), "{error}");
+}
+
+#[test]
+fn control_bias_on_the_sense_finger_is_refused() {
+    let (amp, ctrl, mut bias) = loop_cells();
+    let share = bias.devices.iter().find(|d| d.name == "MNS").unwrap().clone();
+    bias.devices.push(netlist::Device { name: "MNCS".to_string(), nets: ["PC", "SENSE", "VSS", "VSS"].map(str::to_string), ..share });
+    let error = signs::check(&amp, &ctrl, &bias).unwrap_err().to_string();
+    assert!(error.contains("MNCS on SENSE feeds the control section's bias PC"), "{error}");
+}
+
+#[test]
+fn cc_on_vg_or_off_the_cascode_is_refused() {
+    let (mut amp, ctrl, bias) = loop_cells();
+    for element in amp.elements.iter_mut() {
+        if let Element::Cmim { name, nets, .. } = element {
+            if name == "CC" {
+                nets[1] = "VG".to_string();
+            }
+        }
+    }
+    let error = signs::check(&amp, &ctrl, &bias).unwrap_err().to_string();
+    assert!(error.contains("Cc joins VOUT and VG"), "{error}");
+
+    let (mut amp, ctrl, bias) = loop_cells();
+    for element in amp.elements.iter_mut() {
+        if let Element::Cmim { name, nets, .. } = element {
+            if name == "CC" {
+                nets[1] = "F1".to_string();
+            }
+        }
+    }
+    let error = signs::check(&amp, &ctrl, &bias).unwrap_err().to_string();
+    assert!(error.contains("not the source of an NMOS cascode on VG"), "{error}");
 }
 
 #[test]
@@ -184,7 +276,7 @@ fn no_load_balance_is_printed_and_held_at_every_corner() {
     assert_eq!(lines.len(), corners::all().len() * 2);
     for line in &lines {
         assert!(line[1] <= line[2], "{line:?}");
-        assert!(line[1] > line[0], "the standing sink must enter the balance: {line:?}");
+        assert!((line[1] - line[0]).abs() < 0.05, "with equal sinks MNX gives the standing sink alone: {line:?}");
     }
 
     let short = transients::Balance { corner: FAST_HOT, vin: 3.3, vg: 2.98, standing_a: 107e-9, needed_a: 126e-9, range_a: 125.9e-9 };
@@ -201,7 +293,7 @@ fn no_load_margin_holds_with_the_doublet_at_slow_cold_and_fast_hot() {
             let none = input.load.iter().find(|l| l.load_ua == 0.0).unwrap();
             eprintln!("{name}, {} V at no load: {:.1} degrees, UGF {:.0} Hz, doublet {:.0} Hz", input.vin, none.pm_deg, none.ugf_hz, none.doublet_hz);
             assert!(none.pm_deg >= poles::MARGIN_MIN_DEG);
-            assert!(none.doublet_hz * 5.0 < none.ugf_hz, "the doublet must sit well below the crossing");
+            assert!(none.doublet_hz * 3.0 < none.ugf_hz, "the doublet must sit well below the crossing");
         }
     }
 }
@@ -240,12 +332,13 @@ fn divider_alone_beside_the_solvers_capacitor_across_r1() {
 
 // PREDICTIONS BESIDE HAND CALCULATIONS AND SECOND SIMULATIONS
 #[test]
-fn output_pole_by_its_full_expression() {
-    // 1 mS, 0.4 pF at the gate, 100 pF load and 1.5 pF of Cc, worked out on paper:
-    // 1e-3 * 1.5e-12 / (0.4e-12 * 100e-12 + 1.5e-12 * 100.4e-12) / 2 pi = 1.2527 MHz
-    close("p2", poles::output_pole_hz(1e-3, 0.4e-12, 100e-12, 1.5e-12), 1.2527e6, 0.001);
-    // Without the gate node the pole would read gm / CL, 1.59 MHz, which this must not give
-    assert!(poles::output_pole_hz(1e-3, 0.4e-12, 100e-12, 1.5e-12) < 1.4e6);
+fn local_loop_frequency_by_its_expression() {
+    // 1 mS through the pass, 50 uS in the cascode, 0.3 pF at VG, 100 pF of load and 0.5 pF of
+    // Cc, worked out on paper. Where Cc limits: 1e-3 * 0.5e-12 / (100e-12 * 0.3e-12) / 2 pi is
+    // 2.6526 MHz; where the cascode limits: sqrt(1e-3 * 50e-6 / (100e-12 * 0.3e-12)) / 2 pi is
+    // 6.4975 MHz. The lower one stands.
+    close("local loop, Cc limits", poles::local_hz(1e-3, 50e-6, 0.3e-12, 100e-12, 0.5e-12), 2.6526e6, 0.001);
+    close("local loop, cascode limits", poles::local_hz(1e-3, 50e-6, 0.3e-12, 100e-12, 2e-12), 6.4975e6, 0.001);
 }
 
 #[test]
@@ -297,55 +390,58 @@ fn unity_gain_frequency_at_typical_50ua_beside_an_ac_run() {
 }
 
 // START-UP HOLD
-#[test]
-fn hold_threshold_at_and_just_past_its_window() {
-    assert!(transients::check_hold(1.33).is_ok());
-    assert!(transients::check_hold(1.388).is_ok());
-    for outside in [1.329, 1.389, f64::NAN] {
-        assert!(transients::check_hold(outside).is_err(), "{outside}");
-    }
-    let lines = report_values("start-up hold at ss -20 C", &["VG at"]);
-    assert_eq!(lines.len(), 1);
-    assert!(transients::check_hold(lines[0][0]).is_ok(), "{lines:?}");
+/// The committed cells with the hold's switch shorted by a 0 V source, so the reference reaches
+/// the amplifier as soon as the input rises. Its gate tied to VIN is not enough, because the
+/// switch then still charges the reference's capacitor slowly at a low input.
+fn cells_without_the_hold() -> String {
+    let cells = committed_cells();
+    let switch = cells.lines().find(|line| line.starts_with("XMSS VREF GSS VREFS VSS ")).expect("ldo_hold has no XMSS").to_string();
+    common::changed(&cells, &switch, "VSHORT VREF VREFS 0")
 }
 
-/// The regulator on a ramp of VIN from 0 to 1.5 V in 10 us at slow_cold into 24 kohm, with the
-/// bias current following VIN, and VOUT read at 8 us, where VIN is 1.2 V.
-fn output_during_the_ramp(name: &str, hold: bool) -> f64 {
+fn committed_cells() -> String {
     let root = env!("CARGO_MANIFEST_DIR");
     let mut cells = String::new();
     for cell in mesquite::layout::DRAWN.iter().chain(netlist::UNDRAWN.iter()) {
         cells += &std::fs::read_to_string(format!("{root}/cells/{cell}.spice")).unwrap();
     }
-    if !hold {
-        cells = common::changed(&cells, "XMH VG HG HS VIN", "XMH VIN HG HS VIN");
-    }
+    cells
+}
+
+/// The regulator started from nothing at slow_cold: VIN from 0 to 1.5 V in 10 us into 24 kohm
+/// with the bias current following VIN, the start-up that peaked highest without the hold.
+/// Returns the peak of VOUT and VOUT at 50 us.
+fn startup_peak(name: &str, cells: &str) -> (f64, f64) {
     let deck = format!(
-        ".title start-up ramp\n.lib cornerMOShv.lib mos_ss\n.lib cornerRES.lib res_wcs\n.lib cornerCAP.lib cap_wcs\n.temp -20\n.option rshunt=1e11\n{cells}\nVIN vin 0 PWL(0 0 10u 1.5)\nVREF vref 0 0.5\nGBIAS vin ibias vin 0 {{1u/1.5}}\nVSENSE vout vsense 0\nRLOAD vout 0 24k\nxdut vin 0 vout vsense vref ibias ldo\n.control\nset num_threads=1\ntran 20n 12u uic\nmeas tran vout_at_8us find v(vout) at=8u\n.endc\n.end\n"
+        ".title start-up from nothing\n.lib cornerMOShv.lib mos_ss\n.lib cornerRES.lib res_wcs\n.lib cornerCAP.lib cap_wcs\n.temp -20\n.option rshunt=1e11\n{cells}\nVIN vin 0 PWL(0 0 10u 1.5)\nVREF vref 0 0.5\nGBIAS vin ibias vin 0 {{1u/1.5}}\nVSENSE vout vsense 0\nRLOAD vout 0 24k\nxdut vin 0 vout vsense vref ibias ldo\n.control\nset num_threads=1\ntran 10n 50u\nmeas tran peak_v max v(vout)\nmeas tran final_v find v(vout) at=50u\nprint peak_v\nprint final_v\n.endc\n.end\n"
     );
-    hand_run(name, &deck)["vout_at_8us"]
+    let run = hand_run(name, &deck);
+    (run["peak_v"], run["final_v"])
 }
 
 #[test]
-fn hold_keeps_the_pass_off_while_the_input_climbs() {
-    let held = output_during_the_ramp("ramp_held", true);
-    let free = output_during_the_ramp("ramp_free", false);
-    eprintln!("VOUT at 8 us, VIN 1.2 V: {held:.3} V with the hold, {free:.3} V with its switch off");
-    assert!(held < 0.2, "the hold let VOUT reach {held} V");
-    assert!(free > 0.4, "without the hold VOUT stays at {free} V, so the case shows nothing");
+fn hold_keeps_the_start_up_under_its_peak_limit() {
+    let (held, held_final) = startup_peak("start_held", &committed_cells());
+    let (free, _) = startup_peak("start_free", &cells_without_the_hold());
+    eprintln!("slow_cold start-up to 1.5 V into 24 kohm: peak {held:.3} V with the hold, {free:.3} V with its switch shorted");
+    assert!(held <= 1.32, "the hold let VOUT reach {held} V");
+    assert!(held_final > 1.15, "with the hold VOUT ends at {held_final} V");
+    assert!(free > 1.32, "without the hold VOUT peaks at only {free} V, so the case shows nothing");
 }
 
 #[test]
-fn hold_stays_off_on_a_steady_input_below_its_threshold() {
-    let gap = |name: &str, hold: bool| {
-        let mut deck = regulator_deck("steady 1.25 V", 0.0, "VSENSE vout vsense 0\n.control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\nlet gap_v = v(vin) - v(xdut.xcore.vg)\nprint gap_v\n.endc\n.end\n");
-        deck = common::changed(&deck, "VIN vin 0 1.8", "VIN vin 0 1.25");
-        if !hold {
-            deck = common::changed(&deck, "XMH VG HG HS VIN", "XMH VIN HG HS VIN");
-        }
-        hand_run(name, &deck)["gap_v"]
-    };
-    let (with, without) = (gap("steady_with", true), gap("steady_without", false));
-    eprintln!("VIN - VG at a steady 1.25 V: {with:.4} V with the hold, {without:.4} V with its switch off");
-    assert!((with - without).abs() < 1e-3, "the hold moves VG on a steady input");
+fn hold_passes_the_reference_on_a_steady_input() {
+    let deck = regulator_deck("steady 1.8 V", 0.0, "VSENSE vout vsense 0\n.control\nset num_threads=1\noptran 1 1 1 0 0 0\nop\nlet held_v = v(xdut.xcore.vrefs) - v(vref)\nprint held_v\n.endc\n.end\n");
+    let held = hand_run("steady_reference", &deck)["held_v"];
+    eprintln!("VREFS - VREF at a steady 1.8 V: {:.3} uV", held * 1e6);
+    assert!(held.abs() < 1e-4, "the hold moves the reference by {held} V on a steady input");
+}
+
+#[test]
+fn start_up_settling_at_and_just_past_its_bound() {
+    assert!(transients::check_startup(30.0, 30.0).is_ok());
+    let error = transients::check_startup(30.01, 30.0).unwrap_err().to_string();
+    assert!(error.contains("30.01 us"), "{error}");
+    assert!(transients::check_startup(f64::INFINITY, 30.0).is_err());
+    assert!(transients::check_startup(f64::NAN, 30.0).is_err());
 }

@@ -71,6 +71,8 @@ pub fn solve(fixed: &Fixed, targets: &Targets, divider: &DividerStep) -> Result<
         if met {
             let last = attempts.last().expect("just pushed");
             poles::check_margin(last.pm_deg, &last.at)?;
+            poles::check_local_margin(last.local_pm_deg, &last.at)?;
+            poles::check_least_phase(last.least_phase_deg, &last.at)?;
             return Ok(Compensation { bias, transistors: amp, pulldown, feedforward, feedforward_error_deg: error, cc, cm, attempts });
         }
     }

@@ -47,6 +47,7 @@ pub struct Targets {
     pub heavy: f64,
     pub ibias: f64,
     pub dropout_limit_mv: f64,
+    pub settle_limit_us: f64,
 }
 
 impl Targets {
@@ -59,6 +60,7 @@ impl Targets {
             heavy: spec.ranges.load_a[1],
             ibias: spec.design.ibias_a,
             dropout_limit_mv: spec.row("dropout_mv")?.max.context("row dropout_mv has no max")?,
+            settle_limit_us: spec.row("startup_settle_us")?.max.context("row startup_settle_us has no max")?,
         })
     }
 }

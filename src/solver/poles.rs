@@ -31,6 +31,7 @@ pub const LEAST_PHASE_MIN_DEG: f64 = -179.0;
 /// The doublet sits this far below the unity-gain frequency at no load, where that frequency
 /// is lowest.
 pub const DOUBLET_RATIO: f64 = 5.0;
+pub const MILLER_PASSES: usize = 8;
 
 /// What every loop of one solution shares: the tables, the targets, the pass and the divider.
 pub struct Fixed<'a> {
@@ -237,9 +238,9 @@ pub struct Margin {
 /// Where the local loop from VOUT through Cc and the output cascode into VG crosses unity, in
 /// Hz: sqrt(gm(pass) gm(cascode) / (CL C(VG))) where the cascode limits the current through Cc,
 /// and gm(pass) Cc / (CL C(VG)) where Cc does.
-pub fn local_hz(f: &Figures, c_load: f64, cc: f64) -> f64 {
-    let limited = (f.gm_pass * f.gm_cascode / (c_load * f.c_gate)).sqrt();
-    let through_cc = f.gm_pass * cc / (c_load * f.c_gate);
+pub fn local_hz(gm_pass: f64, gm_cascode: f64, c_gate: f64, c_load: f64, cc: f64) -> f64 {
+    let limited = (gm_pass * gm_cascode / (c_load * c_gate)).sqrt();
+    let through_cc = gm_pass * cc / (c_load * c_gate);
     limited.min(through_cc) / (2.0 * PI)
 }
 
@@ -396,21 +397,34 @@ pub fn margin(l: &Loop, f: &Figures, cc: f64, cm: f64) -> Result<Margin> {
         ugf_hz: crossings[0].0,
         pm_deg: crossings.iter().map(|c| c.1).fold(f64::INFINITY, f64::min),
         least_phase_deg: least_phase,
-        local_hz: local_hz(f, l.cout_f, cc),
+        local_hz: local_hz(f.gm_pass, f.gm_cascode, f.c_gate, l.cout_f, cc),
         local_pm_deg: local_margin(l, f, cc),
         doublet_hz: doublet_hz(f, cm),
     })
 }
 
 /// Cm that places the doublet DOUBLET_RATIO below the unity-gain frequency at this point.
+/// The slow path lowers the crossing that it is placed against, so Cm is found by repeating
+/// the placement from a Cm too large to matter.
 pub fn miller_for(l: &Loop, f: &Figures, cc: f64) -> Result<f64> {
-    let ugf = margin(l, f, cc, 1e-9)?.ugf_hz;
-    Ok(f.gm_control * f.gm_mnx / (f.gm_pair * 2.0 * PI * ugf / DOUBLET_RATIO))
+    let mut cm = 1e-9;
+    for _ in 0..MILLER_PASSES {
+        let ugf = margin(l, f, cc, cm)?.ugf_hz;
+        cm = f.gm_control * f.gm_mnx / (f.gm_pair * 2.0 * PI * ugf / DOUBLET_RATIO);
+    }
+    Ok(cm)
 }
 
 pub fn check_margin(pm_deg: f64, at: &str) -> Result<()> {
     if !(pm_deg >= MARGIN_MIN_DEG) {
         bail!("the predicted phase margin is {pm_deg:.1} degrees at {at}, under {MARGIN_MIN_DEG}");
+    }
+    Ok(())
+}
+
+pub fn check_local_margin(pm_deg: f64, at: &str) -> Result<()> {
+    if !(pm_deg >= LOCAL_MARGIN_MIN_DEG) {
+        bail!("the local loop through Cc keeps {pm_deg:.1} degrees at {at}, under {LOCAL_MARGIN_MIN_DEG}");
     }
     Ok(())
 }

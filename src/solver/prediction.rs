@@ -213,6 +213,7 @@ pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, tar
             load_step.push(LoadStepPrediction { vin, undershoot_mv: figure(undershoot_mv), release_peak_v: figure(release_peak_v), release_min_v: figure(release_min_v) });
             for rload in STARTUP_LOADS_OHM {
                 let (peak_v, settle_us) = transients::startup(&m, vin, rload, OUTPUT_WINDOW_V)?;
+                transients::check_startup(settle_us, targets.settle_limit_us).with_context(|| format!("{name}, {vin} V, {rload} ohm"))?;
                 startup.push(StartupPrediction { vin, rload_kohm: rload / 1e3, peak_v: figure(peak_v), settle_us: figure(settle_us) });
             }
         }
@@ -220,7 +221,7 @@ pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, tar
         let m = macro_at(fixed, compensation, corner, 1.3, targets)?;
         for load_a in [targets.light, targets.heavy] {
             let (peak_v, dip_v) = transients::line_step_figures(&m, load_a)?;
-            line_step.push(LineStepPrediction { load_ua: load_a * 1e6, peak_v: figure(peak_v), dip_v: figure(dip_v) });
+            line_step.push(LineStepPrediction { load_ua: figure(load_a * 1e6), peak_v: figure(peak_v), dip_v: figure(dip_v) });
         }
 
         let prediction = CornerPrediction {

@@ -151,7 +151,8 @@ fn control_bias(bias: &Subcircuit, ctrl_bias_node: &str) -> Result<()> {
     Ok(())
 }
 
-/// The transient pull-down: a device with its drain on VG, its source or gate coupled to VOUT.
+/// The transient pull-down: a device with its drain on VG, its source or gate coupled to VOUT
+/// by a capacitor other than Cc.
 /// A device whose source is at VIN senses VIN - VOUT and fires on every line step, so it is
 /// refused whatever its sign.
 fn pulldown(amp: &Subcircuit) -> Result<PathSign> {
@@ -159,6 +160,7 @@ fn pulldown(amp: &Subcircuit) -> Result<PathSign> {
         .elements
         .iter()
         .filter_map(|e| match e {
+            Element::Cmim { name, .. } if name == "CC" => None,
             Element::Cmim { nets, .. } if nets[0] == "VOUT" => Some(nets[1].as_str()),
             Element::Cmim { nets, .. } if nets[1] == "VOUT" => Some(nets[0].as_str()),
             _ => None,

@@ -400,3 +400,11 @@ pub fn startup(m: &Macro, vdd: f64, rload: f64, window: (f64, f64)) -> Result<(f
     };
     Ok((trace.max(0.0, 50e-6), settle * 1e6))
 }
+
+/// The predicted start-up settles within the specification's limit.
+pub fn check_startup(settle_us: f64, limit_us: f64) -> Result<()> {
+    if !(settle_us <= limit_us) {
+        bail!("the start-up is predicted to settle after {settle_us:.2} us, over {limit_us} us");
+    }
+    Ok(())
+}
