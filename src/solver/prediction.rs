@@ -103,6 +103,8 @@ pub struct CornerStep {
     pub own_loads: Vec<(f64, Margin)>,
     pub iq_ua: f64,
     pub worst_iq_ua: f64,
+    /// The quiescent current item by item at the input where it is greatest.
+    pub iq_items: Vec<(&'static str, f64)>,
     pub dropout_mv: f64,
 }
 
@@ -177,6 +179,7 @@ pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, tar
         let mut input = Vec::new();
         let mut own_loads = Vec::new();
         let (mut own_iq_ua, mut worst_iq_ua) = (f64::NAN, 0.0f64);
+        let mut iq_items = Vec::new();
         for vin in inputs_with(own_vin) {
             let mut load = Vec::new();
             for load_a in LOADS_A {
@@ -199,7 +202,10 @@ pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, tar
             if vin == own_vin {
                 own_iq_ua = iq_ua;
             }
-            worst_iq_ua = worst_iq_ua.max(iq_ua);
+            if iq_ua > worst_iq_ua {
+                worst_iq_ua = iq_ua;
+                iq_items = quiescent_items(bias, f0.divider_current, fixed.pass_width_um, vin, corner, fixed.tables, &compensation.pulldown, fixed.vout)?;
+            }
             input.push(InputPrediction { vin, iq_ua: figure(iq_ua), load });
         }
         let dropout_mv = pass.dropout_mv.iter().find(|(c, _)| *c == corner).map(|(_, v)| *v).context("no dropout at this corner")?;
@@ -235,7 +241,7 @@ pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, tar
             line_step,
             startup,
         };
-        list.push(CornerStep { prediction, own_loads, iq_ua: own_iq_ua, worst_iq_ua, dropout_mv });
+        list.push(CornerStep { prediction, own_loads, iq_ua: own_iq_ua, worst_iq_ua, iq_items, dropout_mv });
     }
     let worst = list.iter().map(|c| c.worst_iq_ua).fold(0.0, f64::max);
     check_quiescent(worst)?;
@@ -249,22 +255,31 @@ pub fn check_quiescent(worst_ua: f64) -> Result<()> {
     Ok(())
 }
 
-/// All that the input source gives at no load: the bias current, the divider and the sense
-/// finger, and every branch of the amplifier, the control section and the bias.
+/// All that the input source gives at no load, item by item: the bias current, the divider and
+/// the sense finger, and every branch of the amplifier, the control section and the bias.
 #[allow(clippy::too_many_arguments)]
-pub fn quiescent(bias: &Bias, divider_a: f64, pass_width_um: f64, vin: f64, corner: Corner, tables: &Tables, pulldown: &MosSizing, vout: f64) -> Result<f64> {
+pub fn quiescent_items(bias: &Bias, divider_a: f64, pass_width_um: f64, vin: f64, corner: Corner, tables: &Tables, pulldown: &MosSizing, vout: f64) -> Result<Vec<(&'static str, f64)>> {
     let tail = bias.tail(divider_a);
     let vg = transients::gate_at(tables, corner, pass_width_um, vin, vout, divider_a)?;
     let standing = transients::standing_sink(tables, corner, pulldown, vg)?;
-    let sense = divider_a * ldo_pass::SENSE_UM / pass_width_um;
-    // Tail and both sinks' mirror branches, MNX into the diode, the tail's own diode, and the
-    // three bias branches of a quarter of the tail each
-    let amplifier = tail + 2.0 * bias.branch(divider_a) + standing + tail + 3.0 * tail / 4.0;
-    Ok(bias.ibias + divider_a + sense + amplifier + standing
-        + 2.0 * bias.control
-        + 2.0 * bias::PULLDOWN_REFERENCE_A
-        + bias::PULLDOWN_STANDING_A
-        + 2.0 * bias::CLAMP_REFERENCE_A)
+    Ok(vec![
+        ("bias current", bias.ibias),
+        ("divider", divider_a),
+        ("sense finger", divider_a * ldo_pass::SENSE_UM / pass_width_um),
+        ("tail", tail),
+        ("mirror branches", 2.0 * bias.branch(divider_a)),
+        ("MNX and the pull-down", 2.0 * standing),
+        ("tail diode and three bias branches", tail + 3.0 * tail / 4.0),
+        ("control section", 2.0 * bias.control),
+        ("references of the pull-down and the share cap", 2.0 * bias::PULLDOWN_REFERENCE_A),
+        ("pull-down replica", bias::PULLDOWN_STANDING_A),
+        ("clamp bias", 2.0 * bias::CLAMP_REFERENCE_A),
+    ])
+}
+
+#[allow(clippy::too_many_arguments)]
+pub fn quiescent(bias: &Bias, divider_a: f64, pass_width_um: f64, vin: f64, corner: Corner, tables: &Tables, pulldown: &MosSizing, vout: f64) -> Result<f64> {
+    Ok(quiescent_items(bias, divider_a, pass_width_um, vin, corner, tables, pulldown, vout)?.iter().map(|(_, a)| a).sum())
 }
 
 /// The file's predictions from the corners and the figures at the typical corner.
@@ -301,6 +316,8 @@ impl fmt::Display for CornerStep {
             )?;
         }
         writeln!(f, "{}: dropout {:.1} mV, quiescent {:.2} uA, {:.2} uA at worst", p.name, self.dropout_mv, self.iq_ua, self.worst_iq_ua)?;
+        let items: Vec<String> = self.iq_items.iter().map(|(name, a)| format!("{name} {:.3}", a * 1e6)).collect();
+        writeln!(f, "{} quiescent at worst, uA: {}", p.name, items.join(", "))?;
         for s in &p.load_step {
             writeln!(f, "{} {} V load step: undershoot {:.1} mV, release peak {:.3} V, least {:.3} V", p.name, s.vin, s.undershoot_mv, s.release_peak_v, s.release_min_v)?;
         }
