@@ -441,3 +441,96 @@ schematic.
 - Findings 2, 14 and 19: ``mesquite compare`` holds dropout, quiescent current and phase margin
   within 1.5 at every point. The solver's unity-gain frequency is 1.52 to 2.25 times the loop
   bench's at 15 of 24 points, which signoff/pending lists.
+
+Findings on the revised gate drive
+----------------------------------
+
+The gate drive was redrawn after the runs of the schematic at commit 9d1712a, which met the DC
+rows and every margin but missed the release, the line step, the start-up and the PSRR. Cc now
+runs from VOUT into F2, the source of the NMOS output cascode, so VG carries only the pass's own
+capacitance. The class-AB pull-up that never conducted is gone. The folding sinks are equal and
+the control section runs from the bias current alone, which removes the inner loop through the
+load share. The start-up hold of VG gave way to a hold of the amplifiers' reference, which keeps
+VREFS at VSS while the input comes up and lets it rise on a ramp. The bias and the hold are cells
+of their own, ldo_bias and ldo_hold. Six findings of the review of this redesign, four serious
+and two minor, are below with their coverage.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 29 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 26
+     - A line step at 50 uA and fast_hot with 0.5 uA at VG: 0.1 pF from VG to VSS gave a peak of
+       1.274 V, and 0.3 pF gave 3.28 V with a dip to 0.55 V.
+     - serious
+     - VG's capacitance to nodes other than VIN is the output cascode's drain, the pull-down's
+       drain and the pass's overlap to VOUT, which the solver puts at 70 fF. At 50 uA the tail
+       gives VG 1.1 uA of pull-up and pull-down, of which the load share gives 1.0 uA and the
+       floor 0.1 uA, so the 1 uA is not independent of the load share. No feed-forward
+       capacitor is used.
+     - ``spec:line_step_peak_v`` and ``spec:line_step_min_v`` at 50 uA on the schematic: peaks of
+       1.216 to 1.219 V and dips to 1.175 to 1.181 V at the three corners (``make signoff`` at
+       c5b6d11). The capacitance at VG after extraction is not checked, because ldo_amp is not
+       drawn.
+   * - 27
+     - Indirect compensation with the output cascode at 0.25 of the tail left 32 degrees at no
+       load in the macro model, and at 1 mA the crossing moved to about 18 MHz.
+     - serious
+     - Cc enters F2. The sinks are 1.25 times the tail, so the output cascode carries 0.75 of
+       it. An operating point of the cells of c5b6d11 at no load and 1.5 V gives its gm 1.64
+       to 1.69 times that of MD1 at the three corners. The solver's loop model holds every
+       margin at 55 degrees, and the local loop through Cc at 45 degrees.
+     - ``spec:pm_noload_deg``: 59.3 and 60.7 degrees at slow_cold, 72.4 and 72.3 at fast_hot.
+       ``spec:pm_deg`` at 1 mA: 66.3 to 70.2 degrees, with the crossing at 5.5 to 9.0 MHz. The
+       margin after extraction is not measured, because only ldo_pass and ldo_pair are drawn.
+   * - 28
+     - A tail floor five times higher took the no-load margin to 17 degrees with Miller and below
+       zero with indirect compensation.
+     - serious
+     - The solver tries tail floors of 0.05, 0.1 and 0.2 uA with sinks of 1.25, 1.4 and 1.6
+       times the tail in the order of their quiescent current, and takes the first that holds
+       every loop bound. It took 0.1 uA and 1.25. The floors at 0.05 uA held at most 25 degrees
+       at no load in the model. A higher tail floor with a lower divider total is not tried.
+     - ``spec:pm_noload_deg`` as above. ``mesquite compare`` puts the solver's no-load margins
+       of 57.7 to 69.8 degrees beside the bench's, within 1.5 at every no-load point.
+   * - 29
+     - In dropout FB is about 5 mV low, so a raised mirror floor or an unmatched fixed pull-up
+       holds VG over 0.1 V and moves the dropout past 200 mV.
+     - serious
+     - No fixed current enters the mirror's diode branch. MNX, the only other current there, is
+       set by the control section to the pull-down's standing sink at VG. With equal sinks at
+       the unit cascode width VG stood at 0.14 V in dropout at slow_cold, so the NMOS cascodes
+       are drawn at twice their unit. The solver's choice of floors does not itself judge the
+       dropout; the pass is sized for VG at 0.1 V.
+     - ``spec:dropout_mv``: 177.2 mV at slow_cold, and 160.1 mV at worst over mismatch. A run of
+       the dropout bench at ss and 85 C on the same cells, outside signoff, gave 187.0 mV.
+   * - 30
+     - The plan gave Cc as about 1.5 pF while the schematic held 5.1 pF, and the no-load margin
+       depends on which.
+     - minor
+     - The solver prints Cc, and the netlist carries it.
+     - ``mesquite size`` at c5b6d11 prints Cc 0.55 pF and Cm 9.22 pF, and cells/ldo_amp.spice
+       holds XCC of 19.1 um by 19.1 um, 0.5503 pF at the typical corner in the sizing.
+   * - 31
+     - The quiescent budget still totalled 7.2 uA and did not itemise raised floors.
+     - minor
+     - The solver prints the quiescent current item by item at each corner's worst input and
+       refuses a predicted worst-corner current over 12 uA.
+     - ``spec:iq_ua``: 4.083 uA at worst (fast_hot, 3.3 V) beside the predicted 3.88 uA, a ratio
+       of 1.05 in ``mesquite compare``. ``quiescent_budget_at_and_just_past_its_bound`` holds
+       12 uA and refuses 12.01 uA.
+
+The sign-off run at c5b6d11 meets every row on the schematic at the three corners and over
+mismatch, but the stretch row ``psrr_db``, which reads 11.6 to 14.6 dB at 1 mA against 20 dB.
+All six faults are caught, among them ``sinks_unequal``, whose unequal sinks the solver refuses
+by the sign of the load share's loop. ``compensation_tenth`` is caught again on ``pm_deg``, and
+``miller_tenth`` on ``pm_noload_deg``, because above no load the crossing lies far above the
+doublet and Cm at a tenth still left 66 degrees. We ran the line-step and start-up benches once
+more, outside CI, at slow_cold with 3.3 V and at fast_hot with 1.5 V: the line-step peaks were
+1.216 and 1.251 V, the dips 1.104 and 1.155 V, the start-up peaks 1.194 and 1.202 V and the
+settling 21.4 and 17.6 us at worst, all within their rows.

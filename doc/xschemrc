@@ -16,8 +16,7 @@ set top_is_subckt 1
 # DRAWING
 set dark_colorscheme 0
 # The kit's symbols print sizes on layer 13 and pin letters on layer 7. We hide both, because the
-# sizes come from the solver and would go stale, and the letters crowd a block drawing. Each
-# transistor of ldo_core.sch moves its model name onto layer 13 too (text_layer_2), so that only
-# its instance name shows.
+# sizes come from the solver and would go stale, and the letters crowd a block drawing. The
+# drawing of ldo_core holds only our own cells today, so the kit's symbols are found but unused.
 set enable_layer(7) 0
 set enable_layer(13) 0

@@ -5,13 +5,16 @@ The regulator holds VOUT at 1.2 V from an input of 1.5 to 3.3 V, for loads up to
 load. Two paths drive its gate VG.
 
 - The fast path is a folded cascode with a PMOS input pair. Its cascoded mirror load delivers
-  the full gm of the pair at VG, and Cc from VOUT to VG splits the poles.
+  the full gm of the pair at VG. Cc runs from VOUT into F2, the source of the NMOS output
+  cascode, so VG carries only the pass's own capacitance and follows VIN on an input edge.
 - The slow path is a two-stage Miller control section. It adds current into the mirror's diode
   through MNX and sets the output's accuracy and its line and load regulation at DC.
 
 A sense finger beside the pass copies a share of the load current into the bias, so that the
-tail and the folding sinks follow the load. `mesquite size spec/ldo.toml` sizes the regulator,
-and `mesquite netlist` writes it into eight subcircuits in cells/. Every device is a kit
+tail and both folding sinks follow the load. The two sinks are equal. The control section runs
+from the bias current alone. A start-up hold keeps the amplifiers' reference VREFS at VSS while
+the input comes up and lets it rise to VREF on a ramp. `mesquite size spec/ldo.toml` sizes the
+regulator, and `mesquite netlist` writes it into ten subcircuits in cells/. Every device is a kit
 sg13_hv_nmos, sg13_hv_pmos, rhigh or cap_cmim, and no cell holds an ideal element.
 
 ## Cells
@@ -19,26 +22,35 @@ sg13_hv_nmos, sg13_hv_pmos, rhigh or cap_cmim, and no cell holds an ideal elemen
 | cell | ports | content |
 | --- | --- | --- |
 | ldo | VIN VSS VOUT VSENSE VREF IBIAS | ldo_core and ldo_cout |
-| ldo_core | VIN VSS VOUT VSENSE VREF IBIAS | the four cells below, Cc from VOUT to VG, the bias (the IBIAS diode, the sense diode, the sum node of the load-tracking bias with the cap on its share, the cascode biases, the control section's bias, the pull-down's replica and the clamp's bias) and the start-up hold |
+| ldo_core | VIN VSS VOUT VSENSE VREF IBIAS | the six cells below and nothing else |
 | ldo_pass | VIN VG VOUT SENSE | the pass MP and the sense finger MS, drawn |
-| ldo_amp | VIN VSS VG FB VREF VOUT D1 PB NB NBC PBC PDB | tail MT, ldo_pair, folding sinks MN1 and MN2, NMOS cascodes, cascoded PMOS mirror MP1 and MP2, the class-AB pull-up MPU with its level shift, and the transient pull-down MPD with its coupling capacitor and source resistor |
+| ldo_amp | VIN VSS VG FB VREF VOUT D1 PB NB NBC PBC PDB | tail MT, ldo_pair, the equal folding sinks MN1 and MN2, the equal NMOS cascodes MNC1 and MNC2, the cascoded PMOS mirror MP1 and MP2, Cc from VOUT into F2, and the transient pull-down MPD with its coupling capacitor and source resistor |
 | ldo_pair | TAIL INN INP D1 D2 VSS | MD1 and MD2 in common centroid with dummies, drawn |
 | ldo_ctrl | VIN VSS FB VREF D1 PC NB IBIAS CLB | the two-stage Miller control section with Cm, MNX and its current limit, and the clamp MCLP of the control output |
+| ldo_bias | VIN VSS IBIAS SENSE PB NB NBC PBC PC PDB PDB2 CLB | the IBIAS diode, the sense diode and the load-tracking share with its cap, the tail and cascode biases, the control section's bias, the pull-down's replica and the clamp's bias |
+| ldo_hold | VIN VSS VREF VREFS PDB2 | the ramp source MSP and its capacitor CSS, the switch MSS from VREF to VREFS, and CRF at VREFS |
 | ldo_div | VSENSE FB VSS | seven rhigh units from VSENSE to FB, five to VSS, a dummy at each end, and the capacitor across R1 |
 | ldo_cout | VOUT VSS | 13 cap_cmim units |
 
-We draw ldo_core at block level in doc/ldo_core.sch. The four cells are our own symbols, and the
-other devices are the kit's, grouped in framed areas by function. The drawing shows no sizes,
-because the solver sets them. `make drawing` writes the picture below from the schematic with
-xschem. tests/drawing.rs netlists the schematic with xschem and fails on every device, cell or
-connection that differs from cells/ldo_core.spice.
+In ldo_core the amplifier's and the control section's VREF ports take VREFS, the hold's output.
+We draw ldo_core at block level in doc/ldo_core.sch. The six cells are our own symbols, grouped
+in framed areas by function, and the drawing shows no sizes, because the solver sets them.
+`make drawing` writes the picture below from the schematic with xschem. tests/drawing.rs
+netlists the schematic with xschem and fails on every cell or connection that differs from
+cells/ldo_core.spice.
 
 ![ldo_core at block level](ldo_core.svg)
 
 FB drives MD1, whose branch feeds the mirror's diode, so a rise of VOUT raises VG. The control
-section's non-inverting input is FB, and MNX adds current into the same diode. Cc joins VOUT and
-VG, and the pull-down's source is coupled to VOUT. The solver reads these four signs from the
-subcircuits before it writes anything, and refuses a positive one by the name of its path.
+section's non-inverting input is FB, and MNX adds current into the same diode. A rise of VOUT
+pushes current through Cc into the source of MNC2, which then draws less from VG. The
+pull-down's source is coupled to VOUT. The solver reads these signs from the subcircuits before
+it writes anything and refuses a positive one by the name of its path. It also refuses folding
+sinks or NMOS cascodes that differ, and a device on SENSE that feeds the control section's bias.
+Either one turns a change of the load current into a current at VG, and through the high
+resistance there that loop exceeds unity at DC with the sign of the difference. With equal
+sinks and the control section off the load share, the loop bench reads a positive T(0) at every
+corner and load.
 
 ## Solver
 
@@ -53,42 +65,70 @@ from the corner with the least margin.
   FB over VSENSE best from 10 kHz to 10 MHz, with each unit's capacitance to its substrate and
   the capacitance at FB.
 - **Amplifier and bias.** The pair at gm/ID 20 at 50 uA, current sources at gm/ID 10 and
-  cascodes at 15 for the largest current each carries, on the typical tables.
-- **Control section.** 0.15 uA at 50 uA, its floor searched so that the doublet sits further
-  below the unity-gain frequency at no load than at 50 uA.
-- **Loop.** The tail floor and Cc are searched so that the predicted margin is at least 55
-  degrees at every corner, both inputs and all four loads, and Cm puts the doublet one decade
-  below the unity-gain frequency at 50 uA.
-- **Start-up hold.** The detector's PMOS is sized at slow_cold so that the hold lets go of VG in
-  the middle of 1.33 to 1.388 V. The solver prints where it lets go at every corner.
-- **Checks.** The no-load balance of VG with the pull-down's standing sink at every corner, and
-  the pull-down on a line step from 1.3 to 3.3 V at fast_hot.
+  cascodes at 15 for the largest current each carries, on the typical tables. The NMOS cascodes
+  are drawn at twice their unit, because in dropout the output cascode and its sink are both in
+  triode and at the unit width VG stood at 0.14 V at slow_cold.
+- **Floors.** The tail floor (0.05, 0.1 or 0.2 uA) and the sinks against the tail (1.25, 1.4 or
+  1.6) are tried in the order of their quiescent current, least first. The first pair that holds
+  every loop bound below is taken. The tail takes 1/50 of the pass current on top of its floor.
+- **Loop.** The loop model solves the node equations of VG, F2, VOUT and the pull-down's source,
+  with the mirror's diode, the folding node's pole and the control section's two stages with
+  Cm, at each frequency. Cc is the least on a 0.05 pF step from 0.2 pF that holds 55 degrees at
+  every corner, input and load, a least phase below the crossing above -179 degrees, and 45
+  degrees in the local loop that Cc closes through the output cascode. Cm puts the doublet five
+  times below the unity-gain frequency at no load, where that frequency is lowest.
+- **Control section.** 50 nA from the bias current alone.
+- **Transients.** A macro model of VOUT, VG, F2, the mirror's output, the pull-down's source,
+  the load share, MNX and the start-up ramp, with the pass from the tables, predicts the load
+  step, the line step and the start-up at each corner. The start-up must settle within the
+  specification's 30 us.
+- **Checks.** The no-load balance of VG with the pull-down's standing sink at every corner, the
+  pull-down on a line step from 1.3 to 3.3 V at fast_hot, and a predicted worst-corner quiescent
+  current of at most 12 uA.
 
-The start-up hold is armed by the rise of VIN through a 1 pF capacitor, which pulls the gate of
-its switch down, and the detector of VIN against VREF disarms it above the threshold. It holds
-VG at VIN only while the input climbs below the threshold, and never on a steady or falling
-input. A hold that holds on the level alone made the operating point fail at 28 of 36 DC points,
-because ngspice's source stepping ramps the input through the held state (studies/hold). The
-load-tracking share is capped at 1.5 times its value at 1 mA, because with the pass fully on the
-uncapped share pulled the sum node to ground and the operating point failed at slow_cold.
+The start-up hold charges the gate GSS of its switch MSS from the pull-down's 100 nA reference
+into 1 pF. While the input comes up, GSS starts at VSS, so MSS is off and CRF holds VREFS at
+VSS. The amplifier then holds VOUT at 2.4 times VREFS, and VREFS follows GSS less the switch's
+threshold up to VREF. Once charged, GSS stands at VIN, MSS carries no current and VREFS equals
+VREF. An input that falls and rises again leaves GSS where it was. CRF is 2 pF, because at
+0.3 pF the pair's gate capacitance coupled the tail's rise into VREFS and the start-up at
+fast_hot peaked at 1.38 V. The load-tracking share is capped at 1.5 times its value at 1 mA,
+because with the pass fully on the uncapped share pulled the sum node to ground and the operating
+point failed at slow_cold.
 
 | item | solved value |
 | --- | --- |
 | pass | 13 fingers of 10 um, L = 0.4 um, beside a 2 um sense finger |
 | pair | 8 fingers of 3.6 um each side, L = 2 um |
-| control section inputs | 2 fingers of 4 um, L = 1 um, 8 um2 each |
-| divider | 12 units of 1 um by 64.4 um, 1.144 Mohm at the typical corner |
+| folding sinks | 1.25 times the tail each, 57 um by 2 um |
+| NMOS cascodes | 97 um by 1 um each |
 | tail | 0.1 uA floor plus 1/50 of the pass current |
-| control section | 2 nA floor plus 0.00296 of the pass current |
-| Cc, Cm | 5.10 pF, 7.94 pF |
-| capacitor across R1 | 160 fF, for 182 fF at FB |
-| start-up hold | lets go at 1.357 V at slow_cold, 1.258 V at typical, 1.141 V at ff 85 C |
+| control section | 50 nA, inputs of 2 fingers of 4 um, L = 1 um |
+| divider | 12 units of 1 um by 64.4 um, 1.144 Mohm at the typical corner |
+| Cc, Cm | 0.55 pF, 9.22 pF |
+| capacitor across R1 | 159 fF |
 | pull-down | 80 nA standing, 1 pF coupling, about 500 kohm to VSS |
+| start-up hold | 100 nA into 1 pF, 2 pF at VREFS, switch 1 um by 1 um |
 | output capacitor | 13 units of 7.69 pF |
 
-These come from `mesquite size spec/ldo.toml` at commit d32636c, and `make` at commit 366b0b2
-wrote the same sizing.toml. At 366b0b2 the solver took 7.1 and 8.0 s in two runs on one core,
-against 1.2 s for the tables on eight workers and 3.1 s on two.
+These come from `mesquite size spec/ldo.toml` at commit c5b6d11. The report prints the
+quiescent current item by item at each corner's worst input. At fast_hot and 3.3 V, the worst,
+it gives 3.88 uA.
+
+| item | fast_hot, 3.3 V (uA) |
+| --- | --- |
+| bias current | 1.000 |
+| divider | 1.600 |
+| sense finger | 0.025 |
+| tail | 0.132 |
+| mirror branches | 0.198 |
+| MNX and the pull-down | 0.213 |
+| tail diode and three bias branches | 0.231 |
+| control section | 0.100 |
+| references of the pull-down and the share cap | 0.200 |
+| pull-down replica | 0.080 |
+| clamp bias | 0.100 |
+| total, against a budget of 12 uA and a limit of 15 uA | 3.88 |
 
 ## Simulation set-up
 
@@ -101,23 +141,54 @@ solved operating point.
 
 ## Measured on the schematic
 
-`signoff sim signoff/ldo.toml dc dropout line --schematic` at commit d32636c gave these figures,
-and the sign-off run of `make` at commit 366b0b2 gave the same to the printed digits. The
-mismatch columns are 30 fixed-seed samples at the typical corner.
+`make signoff` at commit c5b6d11 (`signoff run signoff/ldo.toml`) gave these figures on the
+schematic. Two values in a cell are at 1.5 and 3.3 V, or at 50 uA and 1 mA for the line step and
+the PSRR. The mismatch column is 30 fixed-seed samples at the typical corner and its 1.8 V.
 
 | figure | typical | slow_cold | fast_hot | over mismatch | limit |
 | --- | --- | --- | --- | --- | --- |
-| VOUT at 50 uA and 1 mA, 1.5 and 3.3 V (V) | 1.2001 | 1.2001 | 1.2000 to 1.2001 | 1.1896 to 1.2148 | 1.15 to 1.25 |
-| VOUT at no load (V) | 1.2000 | 1.2000 to 1.2001 | 1.2000 | 1.1899 to 1.2137 at 3.3 V | 1.15 to 1.25 |
-| dropout at 1 mA (mV) | 128.7 | 153.2 | 113.2 | 124.1 to 133.5 | at most 200 |
-| quiescent current, 1.5 and 3.3 V (uA) | 3.17, 3.29 | 2.79, 2.92 | 3.85, 3.97 | 3.16 to 3.39 at 3.3 V | at most 15 |
-| line regulation at 1 mA (mV/V) | 0.0063 | 0.0091 | 0.0045 | 0.0051 to 0.034 | at most 15 |
+| VOUT at 50 uA and 1 mA, 1.5 and 3.3 V (V) | 1.2000 | 1.2000 | 1.1999 to 1.2001 | 1.1728 to 1.2170 | 1.15 to 1.25 |
+| VOUT at no load (V) | 1.2000 | 1.2000 to 1.2001 | 1.2000 | | 1.15 to 1.25 |
+| dropout at 1 mA (mV) | 146.7 | 177.2 | 128.3 | 137.5 to 160.1 | at most 200 |
+| quiescent current (uA) | 3.27, 3.41 | 2.90, 3.04 | 3.95, 4.08 | 3.29 to 3.53 at 3.3 V | at most 15 |
+| line regulation at 1 mA (mV/V) | 0.015 | 0.027 | 0.014 | 0.0048 to 0.53 | at most 15 |
+| undershoot (mV) | 32.8, 34.9 | 36.7, 37.7 | 37.4, 32.3 | 27.9 to 43.8 | at most 200 |
+| peak after the release (V) | 1.233, 1.233 | 1.235, 1.236 | 1.230, 1.230 | 1.214 to 1.242 | at most 1.32 |
+| least VOUT after the release (V) | 1.199, 1.199 | 1.198, 1.199 | 1.196, 1.198 | 1.170 to 1.202 | at least 1.15 |
+| line-step peak (V) | 1.217, 1.216 | 1.216, 1.210 | 1.219, 1.250 | | at most 1.32 |
+| line-step dip (V) | 1.178, 1.151 | 1.181, 1.105 | 1.175, 1.154 | | at least 1.05 |
+| phase margin, 50 uA to 1 mA (deg) | 68.1 to 103.2 | 66.3 to 108.3 | 68.7 to 95.4 | 64.4 to 106.5 | at least 45 |
+| phase margin, no load (deg) | 65.1, 65.1 | 59.3, 60.7 | 72.4, 72.3 | | at least 45 |
+| start-up peak, 1.2 kohm (V) | 1.194, 1.193 | 1.193, 1.194 | 1.191, 1.191 | | at most 1.32 |
+| start-up peak, 24 kohm (V) | 1.185, 1.185 | 1.184, 1.186 | 1.202, 1.184 | | at most 1.32 |
+| start-up settling, 1.2 kohm (us) | 19.0, 17.9 | 21.8, 20.2 | 16.4, 15.7 | | at most 30 |
+| start-up settling, 24 kohm (us) | 20.0, 18.5 | 23.4, 21.4 | 17.6, 16.5 | | at most 30 |
+| PSRR at 20 MHz (dB) | 35.4, 13.8 | 35.5, 11.6 | 35.9, 14.6 | | at least 20, stretch, missed |
 
-The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent current of 3.21,
-2.87 and 3.85 uA at the three corners, each at the corner's own input. Its dropout takes VG at
-0.1 V, and the amplifier pulls VG lower than that, so the measured dropout is smaller. At 1 mA
-the input gives 74 to 80 uA beside the load, most of it to the load-tracking bias, which no row
-limits.
+Every row of the specification is met on the schematic at the three corners and over mismatch
+but the stretch row of the PSRR at 1 mA. The dropout at ss and 85 C, which is not a corner of
+the specification, reads 187.0 mV on the cells of c5b6d11, in the dropout bench with the ss
+models, wcs resistors and capacitors and 85 C, run by hand outside signoff.
+
+- Every loop point at the corners has one unity-gain crossing and a positive T(0), with the
+  phase at 0.1 Hz between -0.3 and -1.4 degrees. Over mismatch, 26 of the 60 samples read a
+  negative T(0), because a mismatch of the sinks or of the pair turns the load share into a
+  current at VG whose loop exceeds unity at DC. The outer loop holds these samples, and all 60
+  still cross once with at least 64.4 degrees.
+- The least phase below the first crossing is -169.7 degrees at worst (slow_cold, no load) and
+  -157.8 degrees over mismatch, so it stays above -180 degrees wherever the loop gain exceeds
+  one.
+- The gain margin, where the phase first reaches -180 degrees above the crossing, is 6.3 dB at
+  worst (slow_cold, 200 uA, 3.3 V) and 5.2 dB over mismatch. The local loop through Cc and the
+  output cascode resonates there, near 2 to 4 MHz at 50 and 200 uA, and the load step rings at
+  about 8 MHz for a few periods.
+- The PSRR at 1 mA is 11.6 to 14.6 dB. The three attempts at the stretch row and their figures
+  stand in signoff/pending.
+
+The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent current of 3.24,
+2.90 and 3.88 uA at the three corners, each at the corner's own input. Its dropout takes VG at
+0.1 V. At 1 mA the input gives 70 to 96 uA beside the load over mismatch, most of it to the
+load-tracking bias, which no row limits.
 
 ## Benches
 
@@ -134,90 +205,74 @@ end 10 us after their last edge.
 | load_step | 50 uA to 1 mA from 2 to 3 us, back from 13 to 14 us, run to 24 us | undershoot_mv (VOUT at 2 us less its least value up to 13 us), peak_v and release_min_v (13 to 24 us) |
 | line_step | VIN from {vdd} down to 1.3 V in 10 us, 1.3 to 3.3 V from 20 to 21 us, back from 31 to 32 us, run to 42 us, at {iload} | vout_start_v (at 20 us), peak_v (20 to 42 us), dip_v (31 to 42 us) |
 | startup | VIN from 0 to {vdd} in 10 us, the bias current 1 uA times VIN over {vdd}, {rload}, run to 50 us | peak_v, settle_us (from the start of the ramp until VOUT stays within 1.15 to 1.25 V) |
-| loop | double injection between VOUT and VSENSE, 0.1 Hz to 1 GHz at 20 points a decade, {vdd}, {iload} | gain_db and dc_phase_deg (at 0.1 Hz), pm_deg (least over every unity-gain crossing), ugf_hz (first crossing), crossings |
+| loop | double injection between VOUT and VSENSE, 0.1 Hz to 1 GHz at 20 points a decade, {vdd}, {iload} | gain_db and dc_phase_deg (at 0.1 Hz), pm_deg (least over every unity-gain crossing), ugf_hz (first crossing), crossings, phase_min_deg (least phase while the gain exceeds one below the first crossing), gain_margin_db (below unity where the phase first reaches -180 degrees above the crossing) |
 | psrr | 1 V of ripple on VIN at 20 MHz, {iload} | psrr_db |
 
 The loop bench replaces the VSENSE source by a 0 V probe with AC on it, and injects an AC
 current at VSENSE in a second run. It takes the loop gain from the two runs by Middlebrook's
 null double injection, so the loading on both sides of the probe is counted. The phase runs on
 from 0.1 Hz without jumps, so a loop whose phase passes -180 degrees before it crosses reads a
-negative margin. A margin over 180 degrees is taken a whole turn down, because at 18 of the 24
-corner points the gain at 0.1 Hz is negative and the phase starts half a turn away. Such a loop
-is not a plain negative loop at DC, and its margin at the crossing is a reading of the Bode plot
-only.
+negative margin. A margin over 180 degrees is taken a whole turn down, because a loop whose gain
+is negative at 0.1 Hz starts half a turn away. The probe does not open the local loop that Cc
+closes from VOUT through the output cascode into VG, so the solver bounds that loop's margin on
+its own.
 
 A start-up that is still outside the window at 50 us prints no settle_us, and the run gives no
 figure.
-
-## Dynamics on the schematic
-
-`signoff run signoff/ldo.toml` at commit 445c54c gave these figures on the schematic, each the
-same as `signoff sim ... --schematic` at adc0c6a and as the sign-off run of `make` at 366b0b2. Two values in a cell are at 1.5 and 3.3 V, or
-at 50 uA and 1 mA for the line step and the PSRR. The mismatch column is 30 samples at the
-typical corner and its 1.8 V.
-
-| figure | typical | slow_cold | fast_hot | over mismatch | limit |
-| --- | --- | --- | --- | --- | --- |
-| undershoot (mV) | 150.2, 145.0 | 143.9, 138.5 | 159.9, 154.6 | 143.9 to 153.3 | at most 200 |
-| peak after the release (V) | 1.383, 1.370 | 1.380, 1.366 | 1.390, 1.377 | 1.363 to 1.395 | at most 1.32, missed |
-| least VOUT after the release (V) | 1.155, 1.160 | 1.158, 1.163 | 1.151, 1.157 | 1.142 to 1.173 | at least 1.15 |
-| VOUT before the line step (V) | 1.220, 1.168 | 1.210, 1.127 | 1.252, 1.186 | | |
-| line-step peak (V) | 2.595, 1.768 | 2.610, 1.755 | 2.622, 1.796 | | at most 1.32, missed |
-| line-step dip (V) | 0.014, 0.625 | 0.090, 0.602 | 0.027, 0.632 | | at least 1.05, missed |
-| phase margin, 50 uA to 1 mA (deg) | 80.0 to 84.2 | 80.9 to 86.7 | 79.3 to 82.0 | 78.2 to 85.3 | at least 45 |
-| phase margin, no load (deg) | 76.8, 77.0 | 76.7, 76.1 | 76.5, 76.9 | | at least 45 |
-| start-up peak, 1.2 kohm (V) | 1.268, 1.327 | 1.262, 1.315 | 1.277, 1.344 | | at most 1.32, missed |
-| start-up peak, 24 kohm (V) | 1.250, 1.701 | 1.240, 1.730 | 1.258, 1.674 | | at most 1.32, missed |
-| start-up settling, 1.2 kohm (us) | 30.2, 9.5 | 42.0, 9.5 | 19.3, 9.5 | | at most 30, missed |
-| start-up settling, 24 kohm (us) | 41.0, 13.6 | 45.8, 14.3 | 38.1, 13.1 | | at most 30, missed |
-| PSRR at 20 MHz (dB) | 24.9, 9.6 | 25.2, 9.9 | 24.7, 9.1 | | at least 20, stretch, missed |
-
-Every loop point has one unity-gain crossing. The least VOUT after the release meets its row at
-the corners by 1.3 mV at fast_hot and 1.5 V, and falls to 1.142 V in one mismatch sample, which
-no row judges. Node currents read from runs of the same cells at commit 9d1712a explain the
-misses. We did not trace them again.
-
-- The class-AB pull-up MPU never conducts, because its level shift leaves its gate within a few
-  millivolts of VIN. After a release only the mirror pulls VG up, and the load-tracking share
-  collapses before VG has risen.
-- Cc ties VG to VOUT. On a 2 V/us input edge VOUT stands still, so VG follows VIN only if
-  Cc x 2 V/us, 10 uA at 5.1 pF, flows into it. The same tie passes about 0.9 of the input ripple
-  to the gate of the pass at 20 MHz.
-- After the start-up hold lets go, no current flows into VG while VIN still rises.
-
-The misses stand in signoff/pending with their worst figures until the gate drive is redrawn.
 
 ## Predictions beside the benches
 
 build/ldo/prediction.toml holds every corner at 1.5 V, at 3.3 V and at its own input, each at no
 load, 50 uA, 200 uA and 1 mA, because the loop and quiescent rows are run at 1.5 and 3.3 V at
-every corner. `mesquite compare` reads it after `signoff run` beside report.json, the values
-table that signoff leaves next to it and the loop runs' logs, and holds each predicted dropout,
-quiescent current, phase margin and unity-gain frequency within a factor of 1.5 of ngspice's. A
-pair beyond the factor fails, unless a row `build:part:compare` or `build:part:compare:FIGURE`
-of signoff/pending lists it, and a listing row with no miss under it fails too. A missing or
-garbled input is an error that no row excuses.
+every corner. It also holds the load step at 1.5 and 3.3 V, the line step at 50 uA and 1 mA and
+the start-up at both inputs into 1.2 and 24 kohm. `mesquite compare` reads it after
+`signoff run` beside report.json, the values table that signoff leaves next to it and the loop
+runs' logs.
 
-`mesquite compare` after the sign-off run at commit 445c54c, with the prediction of `mesquite
-size` at the same commit, gave these ratios of simulated over predicted. `make compare` after
-`make` at commit 366b0b2 gave the same.
+- Dropout, quiescent current, phase margin, unity-gain frequency, the least phase below the
+  crossing (as a lag, its negative) and the start-up's settling time must agree within a factor
+  of 1.5.
+- The undershoot and the other voltages of the transients are taken as excursions from the
+  target of 1.2 V, in mV. Two excursions agree within the factor of 1.5 or within 5 mV, because
+  a ratio of a few millivolts says nothing and an excursion may be zero or negative.
+- A loop run whose least phase below the crossing reaches -180 degrees fails whatever the
+  prediction, and no pending row excuses it.
 
-| figure | pairs | least ratio | greatest ratio | beyond 1.5 |
+A pair beyond the factor fails, unless a row `build:part:compare` or
+`build:part:compare:FIGURE` of signoff/pending lists it, and a listing row with no miss under it
+fails too. A missing or garbled input is an error that no row excuses.
+
+`mesquite compare` after `make signoff` at commit c5b6d11 gave these ratios of simulated over
+predicted.
+
+| figure | pairs | least ratio | greatest ratio | beyond the rule |
 | --- | --- | --- | --- | --- |
-| dropout | 3 | 0.927 | 0.961 | none |
-| quiescent current | 6 | 0.974 | 1.029 | none |
-| phase margin | 24 | 1.034 | 1.388 | none |
-| unity-gain frequency | 24 | 0.444 | 0.951 | 15, listed |
+| dropout | 3 | 1.059 | 1.090 | none |
+| quiescent current | 6 | 0.999 | 1.053 | none |
+| phase margin | 24 | 0.992 | 1.442 | none |
+| unity-gain frequency | 24 | 0.610 | 1.313 | 4, listed |
+| least phase below the crossing | 24 | 0.769 | 0.958 | none |
+| undershoot | 6 | 0.913 | 1.393 | none |
+| peak after the release | 6 | 1.662 | 2.252 | 6, listed |
+| least VOUT after the release | 6 | 0.126 | 0.307 | 6, listed |
+| line-step peak | 6 | 0.175 | 2.010 | 5, listed |
+| line-step dip | 6 | 0.647 | 2.072 | 3, listed |
+| start-up peak | 12 | | | 12, listed |
+| start-up settling | 12 | 1.133 | 1.335 | none |
 
-The solver puts the unity-gain frequency 1.52 to 2.25 times above the loop bench at every
-no-load and every slow_cold point and at 1 mA but for fast_hot at 3.3 V. Its undershoot of 117
-to 135 mV sits below the measured 138 to 160 mV, and its release and start-up peaks of 1.200 V
-leave out what makes them miss, so those charge-model figures are printed but not compared.
+The loop model holds every phase margin within the factor, so it sees the crossing
+that the bench sees. Its unity-gain frequency is 1.51 to 1.64 times too high at slow_cold at no
+load and at 50 uA. The macro model of the transients holds the undershoot and the start-up's
+settling within the factor, and misses the rest. It reads the release peak about half as high
+as the bench, the dip after the release several times deeper, and it ends the start-up into
+24 kohm 11 to 15 mV over the target where the bench ends 14 to 16 mV under it. Each miss stands
+in signoff/pending with its figures.
 
 ## Run times
 
 We timed one run of each transient bench and of the loop bench on one thread, from the run
-folders of the sign-off run at commit 445c54c, once on the schematic and once with ldo_pass
+folders of the sign-off run at commit 445c54c, before the gate drive was redrawn. We did not
+time the runs of the redrawn cells. Each was timed once on the schematic and once with ldo_pass
 (with its wiring resistance) and ldo_pair as `signoff extract` gives them. The other cells are
 not drawn yet, so a fully extracted regulator is not timed.
 
