@@ -2,6 +2,7 @@ use super::bias::{Bias, CLAMP_REFERENCE_A, PULLDOWN_STANDING_A};
 use super::complex::Complex;
 use super::corners::Corner;
 use super::device::at_current;
+use super::capacitors::PULLDOWN_COUPLING_F;
 use super::ldo_amp::PULLDOWN_RESISTOR_OHM;
 use super::ldo_div;
 use super::ldo_pair::{PAIR_FINGERS, PAIR_LENGTH_UM};
@@ -282,7 +283,7 @@ pub fn loop_gain(l: &Loop, f: &Figures, cc: f64, cm: f64, hz: f64) -> Complex {
     let beta = ldo_div::transfer(passives, l.divider, f.c_fb, l.feedforward_f, hz);
     let s = Complex::new(0.0, 2.0 * PI * hz);
     let c = Complex::real;
-    let cpd = 1e-12;
+    let cpd = PULLDOWN_COUPLING_F;
 
     // Half the pair's current change reaches F1 and leaves the mirror's diode through MNC1, and
     // MNX adds the slow path there. The mirror copies the sum into VG.
@@ -314,7 +315,7 @@ pub fn loop_gain(l: &Loop, f: &Figures, cc: f64, cm: f64, hz: f64) -> Complex {
 pub fn local_gain(l: &Loop, f: &Figures, cc: f64, hz: f64) -> Complex {
     let s = Complex::new(0.0, 2.0 * PI * hz);
     let c = Complex::real;
-    let cpd = 1e-12;
+    let cpd = PULLDOWN_COUPLING_F;
     let g_pd = c(1.0 / PULLDOWN_RESISTOR_OHM + f.gm_pulldown);
     // Unknowns F2, VOUT, SPD
     let a = [

@@ -149,10 +149,11 @@ pub fn line_steps(fixed: &Fixed, compensation: &Compensation, divider: &DividerS
 }
 
 // MACRO MODEL
-/// The regulator reduced to VOUT, VG and the start-up ramp, for the transient rows. The pass
-/// comes from the tables. The pair splits its tail as a tanh into the folding sinks and the
-/// mirror, Cc and the pull-down's coupling capacitor feed VOUT's slope into VG, and the control
-/// section holds MNX at its standing current over the few microseconds of each run.
+/// The regulator reduced to a few nodes and currents, for the transient rows. The pass comes from
+/// the tables. The pair splits its tail as a tanh into the folding sinks and the mirror, Cc
+/// couples VOUT into F2, the pull-down's source follows VOUT through its capacitor, the mirror and
+/// the load share lag with their nodes' time constants, and the control section integrates FB's
+/// error into MNX's current.
 pub struct Macro<'a> {
     pub tables: &'a Tables,
     pub corner: Corner,
@@ -195,7 +196,8 @@ pub const SAMPLE_STEPS: usize = 20;
 /// The pull-down's coupling capacitor, which the capacitor sizing repeats.
 const PULLDOWN_COUPLING_F: f64 = super::capacitors::PULLDOWN_COUPLING_F;
 
-/// VOUT, VG, F2 against its balance and the start-up ramp.
+/// The macro model's state: VOUT, VG, F2 against its balance, the lagging currents and the
+/// start-up ramp.
 #[derive(Clone, Copy)]
 pub struct State {
     pub vout: f64,
@@ -352,18 +354,6 @@ impl Macro<'_> {
         }
         Ok(trace)
     }
-}
-
-/// The transient figures at one corner, each at the conditions of its bench.
-#[derive(Clone, Debug)]
-pub struct Transients {
-    pub corner: Corner,
-    /// At each input: undershoot in mV, release peak and least VOUT after the release in V.
-    pub load_step: Vec<(f64, f64, f64, f64)>,
-    /// At each load: the peak on the step up and the least VOUT after the step back, in V.
-    pub line_step: Vec<(f64, f64, f64)>,
-    /// At each input and load resistance: the peak in V and the settling time in us.
-    pub startup: Vec<(f64, f64, f64, f64)>,
 }
 
 /// The load step of the specification: 50 uA to 1 mA from 2 to 3 us, back from 13 to 14 us.
