@@ -325,16 +325,18 @@ fn typical() -> &'static mesquite::solver::prediction::CornerPrediction {
     common::solved().prediction.corner.iter().find(|c| c.name == "typical").unwrap()
 }
 
-fn load_step_run() -> HashMap<String, f64> {
-    signoff_run_with("load_step_typical", "typical", ".param vdd=1.5\n", &committed_cells(), &bench("load_step")).1
+// Each test runs its bench in a folder of its own, because tests run side by side and a run
+// empties its folder first.
+fn load_step_run(name: &str) -> HashMap<String, f64> {
+    signoff_run_with(name, "typical", ".param vdd=1.5\n", &committed_cells(), &bench("load_step")).1
 }
 
-fn line_step_run() -> HashMap<String, f64> {
-    signoff_run("line_step_typical", "typical", 1.8, "50u", &committed_cells(), &bench("line_step")).1
+fn line_step_run(name: &str) -> HashMap<String, f64> {
+    signoff_run(name, "typical", 1.8, "50u", &committed_cells(), &bench("line_step")).1
 }
 
-fn startup_run() -> HashMap<String, f64> {
-    signoff_run_with("startup_typical", "typical", ".param vdd=1.5\n.param rload=24k\n", &committed_cells(), &bench("startup")).1
+fn startup_run(name: &str) -> HashMap<String, f64> {
+    signoff_run_with(name, "typical", ".param vdd=1.5\n.param rload=24k\n", &committed_cells(), &bench("startup")).1
 }
 
 fn predicted_load_step() -> &'static mesquite::solver::prediction::LoadStepPrediction {
@@ -343,34 +345,34 @@ fn predicted_load_step() -> &'static mesquite::solver::prediction::LoadStepPredi
 
 #[test]
 fn undershoot_prediction_beside_the_bench() {
-    beside("undershoot_mv", predicted_load_step().undershoot_mv, load_step_run()["undershoot_mv"]);
+    beside("undershoot_mv", predicted_load_step().undershoot_mv, load_step_run("undershoot_typical")["undershoot_mv"]);
 }
 
 #[test]
 fn release_peak_prediction_beside_the_bench() {
     let vout = common::solved().prediction.vout_v;
-    beside("release peak above the target, mV", 1e3 * (predicted_load_step().release_peak_v - vout), 1e3 * (load_step_run()["peak_v"] - vout));
+    beside("release peak above the target, mV", 1e3 * (predicted_load_step().release_peak_v - vout), 1e3 * (load_step_run("release_peak_typical")["peak_v"] - vout));
 }
 
 #[test]
 #[ignore = "listed miss: the macro model's release undershoots 11 mV where the bench dips 2 mV"]
 fn release_minimum_prediction_beside_the_bench() {
     let vout = common::solved().prediction.vout_v;
-    beside("least VOUT after the release below the target, mV", 1e3 * (vout - predicted_load_step().release_min_v), 1e3 * (vout - load_step_run()["release_min_v"]));
+    beside("least VOUT after the release below the target, mV", 1e3 * (vout - predicted_load_step().release_min_v), 1e3 * (vout - load_step_run("release_min_typical")["release_min_v"]));
 }
 
 #[test]
 fn line_step_peak_prediction_beside_the_bench() {
     let vout = common::solved().prediction.vout_v;
     let predicted = typical().line_step.iter().find(|s| (s.load_ua - 50.0).abs() < 1e-6).unwrap();
-    beside("line-step peak above the target, mV", 1e3 * (predicted.peak_v - vout), 1e3 * (line_step_run()["peak_v"] - vout));
+    beside("line-step peak above the target, mV", 1e3 * (predicted.peak_v - vout), 1e3 * (line_step_run("line_step_peak_typical")["peak_v"] - vout));
 }
 
 #[test]
 fn line_step_dip_prediction_beside_the_bench() {
     let vout = common::solved().prediction.vout_v;
     let predicted = typical().line_step.iter().find(|s| (s.load_ua - 50.0).abs() < 1e-6).unwrap();
-    beside("line-step dip below the target, mV", 1e3 * (vout - predicted.dip_v), 1e3 * (vout - line_step_run()["dip_v"]));
+    beside("line-step dip below the target, mV", 1e3 * (vout - predicted.dip_v), 1e3 * (vout - line_step_run("line_step_dip_typical")["dip_v"]));
 }
 
 fn predicted_startup() -> &'static mesquite::solver::prediction::StartupPrediction {
@@ -381,10 +383,10 @@ fn predicted_startup() -> &'static mesquite::solver::prediction::StartupPredicti
 #[ignore = "listed miss: the macro model ends the start-up 14 mV over the target where the bench ends 16 mV under it"]
 fn start_up_peak_prediction_beside_the_bench() {
     let vout = common::solved().prediction.vout_v;
-    beside("start-up peak above the target, mV", 1e3 * (predicted_startup().peak_v - vout), 1e3 * (startup_run()["peak_v"] - vout));
+    beside("start-up peak above the target, mV", 1e3 * (predicted_startup().peak_v - vout), 1e3 * (startup_run("startup_peak_typical")["peak_v"] - vout));
 }
 
 #[test]
 fn start_up_settling_prediction_beside_the_bench() {
-    beside("startup settle_us", predicted_startup().settle_us, startup_run()["settle_us"]);
+    beside("startup settle_us", predicted_startup().settle_us, startup_run("startup_settle_typical")["settle_us"]);
 }
