@@ -25,6 +25,13 @@ pub struct Attempt {
     pub at: String,
 }
 
+impl Attempt {
+    /// The margin, the least phase below the crossing and the local loop's margin all held.
+    pub fn meets(&self) -> bool {
+        self.pm_deg >= poles::MARGIN_MIN_DEG && self.least_phase_deg >= poles::LEAST_PHASE_MIN_DEG && self.local_pm_deg >= poles::LOCAL_MARGIN_MIN_DEG
+    }
+}
+
 /// The chosen bias, the amplifier sized for it, and the capacitors that compensate the loop.
 pub struct Compensation {
     pub bias: Bias,
@@ -51,10 +58,12 @@ fn points() -> Vec<(Corner, f64, f64)> {
 }
 
 /// The floors in the order of their quiescent current, least first: the first whose best Cc
-/// holds the margin and the least phase at every point.
+/// holds every bound of the loop at every point.
 pub fn solve(fixed: &Fixed, targets: &Targets, divider: &DividerStep) -> Result<Compensation> {
+    // The floors' share of the quiescent current: the tail and both sinks
+    let cost = |(floor, ratio): &(f64, f64)| floor * (1.0 + 2.0 * ratio);
     let mut candidates: Vec<(f64, f64)> = TAIL_FLOORS_A.iter().flat_map(|&floor| SINK_RATIOS.map(|ratio| (floor, ratio))).collect();
-    candidates.sort_by(|a, b| (a.0 * (1.0 + 2.0 * a.1)).total_cmp(&(b.0 * (1.0 + 2.0 * b.1))));
+    candidates.sort_by(|a, b| cost(a).total_cmp(&cost(b)));
     let pulldown = transistors::pulldown_device(fixed.tables)?;
     let standing = worst_standing(fixed, &pulldown, divider)?;
     let mut attempts = Vec::new();
@@ -65,7 +74,7 @@ pub fn solve(fixed: &Fixed, targets: &Targets, divider: &DividerStep) -> Result<
         let c_fb = fixed.loop_at(&amp, bias, TYPICAL, 1.8, targets.light, 0.0).figures()?.c_fb;
         let (feedforward, error) = ldo_div::feedforward(TYPICAL.passives(fixed.tables)?, fixed.divider, c_fb);
         let attempt = best_cc(fixed, &amp, bias, feedforward)?;
-        let met = attempt.pm_deg >= poles::MARGIN_MIN_DEG && attempt.least_phase_deg >= poles::LEAST_PHASE_MIN_DEG && attempt.local_pm_deg >= poles::LOCAL_MARGIN_MIN_DEG;
+        let met = attempt.meets();
         let (cc, cm) = (attempt.cc, attempt.cm);
         attempts.push(attempt);
         if met {
@@ -126,8 +135,7 @@ fn best_cc(fixed: &Fixed, amp: &Transistors, bias: Bias, feedforward: f64) -> Re
             least.2 = least.2.min(m.local_pm_deg);
         }
         let attempt = Attempt { bias, cc, cm, pm_deg: least.0, least_phase_deg: least.1, local_pm_deg: least.2, at: least.3 };
-        let met = |a: &Attempt| a.pm_deg >= poles::MARGIN_MIN_DEG && a.least_phase_deg >= poles::LEAST_PHASE_MIN_DEG && a.local_pm_deg >= poles::LOCAL_MARGIN_MIN_DEG;
-        if met(&attempt) {
+        if attempt.meets() {
             return Ok(attempt);
         }
         // Short of a Cc that meets all three, the best least of the two margins over its bound

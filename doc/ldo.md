@@ -168,7 +168,8 @@ the PSRR. The mismatch column is 30 fixed-seed samples at the typical corner and
 Every row of the specification is met on the schematic at the three corners and over mismatch
 but the stretch row of the PSRR at 1 mA. The dropout at ss and 85 C, which is not a corner of
 the specification, reads 187.0 mV on the cells of c5b6d11, in the dropout bench with the ss
-models, wcs resistors and capacitors and 85 C, run by hand outside signoff.
+models, wcs resistors and capacitors and 85 C, run in ngspice from a deck of our own outside
+signoff.
 
 - Every loop point at the corners has one unity-gain crossing and a positive T(0), with the
   phase at 0.1 Hz between -0.3 and -1.4 degrees. Over mismatch, 26 of the 60 samples read a
