@@ -345,7 +345,8 @@ impl Macro<'_> {
             s.fold += slope_fold * dt;
             s.mirror += (drawn - s.mirror) * (dt / lag).min(1.0);
             s.mnx = (s.mnx + self.slow_a_per_vs * error * dt).clamp(0.0, alive * b.mnx_max(pass));
-            s.source += (slope_out - s.source / (PULLDOWN_RESISTOR_OHM * PULLDOWN_COUPLING_F) - (pulldown - standing) / PULLDOWN_COUPLING_F) * dt;
+            // The pull-down's current charges its own source back up
+            s.source += (slope_out + (pulldown - standing - s.source / PULLDOWN_RESISTOR_OHM) / PULLDOWN_COUPLING_F) * dt;
             s.vg = (s.vg + slope_gate * dt).clamp(VG_FLOOR_V.min(v.max(0.0)), v.max(0.0));
             // The ramp climbs towards VIN and stays where it is when VIN falls below it
             if s.ramp < v {
