@@ -355,7 +355,7 @@ fn release_peak_prediction_beside_the_bench() {
 }
 
 #[test]
-#[ignore = "listed miss: the macro model's release undershoots 11 mV where the bench dips 2 mV"]
+#[ignore = "listed miss: the macro model reads no dip after the release where the bench dips 1.5 mV, which no factor can judge"]
 fn release_minimum_prediction_beside_the_bench() {
     let vout = common::solved().prediction.vout_v;
     beside("least VOUT after the release below the target, mV", 1e3 * (vout - predicted_load_step().release_min_v), 1e3 * (vout - load_step_run("release_min_typical")["release_min_v"]));

@@ -2,6 +2,7 @@ use super::bias::{self, Bias};
 use super::compensation::Compensation;
 use super::corners::{Corner, SPECIFIED};
 use super::device::{at_current, figure, vgs_for_current};
+use super::ldo_pair::{PAIR_FINGERS, PAIR_LENGTH_UM};
 use super::ldo_pass::{self, PassStep};
 use super::poles::{self, Fixed, Loop, Margin, JUNCTION_F_PER_UM, NODE_WIRING_F};
 use super::sensitivity::SensitivityStep;
@@ -123,6 +124,12 @@ pub fn inputs_with(own: f64) -> Vec<f64> {
     inputs
 }
 
+/// The divider's resistance as FB sees it, R1 in parallel with R2.
+fn fb_ohm(total_ohm: f64, divider: &crate::sizing::DividerSizing) -> f64 {
+    let units = (divider.upper_units + divider.lower_units) as f64;
+    total_ohm * divider.upper_units as f64 * divider.lower_units as f64 / (units * units)
+}
+
 /// The macro model of one corner, with VG's capacitances split by where they end.
 pub fn macro_at<'a>(fixed: &Fixed<'a>, compensation: &'a Compensation, corner: Corner, vin: f64, targets: &Targets) -> Result<Macro<'a>> {
     let amp = &compensation.transistors;
@@ -143,6 +150,7 @@ pub fn macro_at<'a>(fixed: &Fixed<'a>, compensation: &'a Compensation, corner: C
     let (mn1, mnb) = (device("MN1")?, device("MNB")?);
     let quarter = compensation.bias.tail(targets.light + f.divider_current) / 4.0;
     let (_, diode) = at_current(n, mnb.w_um, mnb.l_um, quarter, 0.5)?;
+    let (_, pair) = at_current(p, amp.pair.finger_width_um * PAIR_FINGERS, PAIR_LENGTH_UM, compensation.bias.tail(targets.light + f.divider_current) / 2.0, 0.7)?;
     let c_share = diode.cgg_per_w * (2.0 * mn1.w_um + mnb.w_um * 2.0 + device("MNXL")?.w_um);
     Ok(Macro {
         tables: fixed.tables,
@@ -166,6 +174,9 @@ pub fn macro_at<'a>(fixed: &Fixed<'a>, compensation: &'a Compensation, corner: C
         c_share,
         share_gm_over_id: diode.gm_over_id,
         slow_a_per_vs: f.gm_control * f.gm_mnx / compensation.cm,
+        fb_ohm: fb_ohm(fixed.vout / f.divider_current, fixed.divider),
+        fb_f: f.c_fb + compensation.feedforward,
+        pair_cgs_f: 2.0 / 3.0 * pair.cgg_per_w * amp.pair.finger_width_um * PAIR_FINGERS,
         switch_v,
         alive_v,
     })

@@ -185,6 +185,12 @@ pub struct Macro<'a> {
     pub share_gm_over_id: f64,
     /// The slow path as an integrator: gm(control input) gm(MNX) / Cm, in A/s per V at FB.
     pub slow_a_per_vs: f64,
+    /// FB as a node: the divider's resistance seen there, its capacitance with the capacitor
+    /// across R1, and the gate-source capacitance of the pair's device on FB, through which the
+    /// tail's common source pulls FB as the load share moves it.
+    pub fb_ohm: f64,
+    pub fb_f: f64,
+    pub pair_cgs_f: f64,
     /// The threshold of the hold's switch, and the input at which the bias comes up.
     pub switch_v: f64,
     pub alive_v: f64,
@@ -211,6 +217,8 @@ pub struct State {
     pub share: f64,
     /// MNX's current, or NaN until the first step sets it to the standing sink.
     pub mnx: f64,
+    /// FB against the divider's own output.
+    pub fb: f64,
     pub ramp: f64,
 }
 
@@ -259,7 +267,7 @@ impl Macro<'_> {
         let demand = |vout: f64| load_a + vout / self.divider_ohm;
         if self.pass_current(vin, VG_FLOOR_V, self.vout)? >= demand(self.vout) {
             let vg = gate_at(self.tables, self.corner, self.pass_width_um, vin, self.vout, demand(self.vout))?;
-            return Ok(State { vout: self.vout, vg, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: f64::NAN, ramp: f64::INFINITY });
+            return Ok(State { vout: self.vout, vg, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: f64::NAN, fb: 0.0, ramp: f64::INFINITY });
         }
         let (mut low, mut high) = (0.0, vin);
         for _ in 0..60 {
@@ -270,7 +278,7 @@ impl Macro<'_> {
                 high = mid;
             }
         }
-        Ok(State { vout: low, vg: VG_FLOOR_V, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: f64::NAN, ramp: f64::INFINITY })
+        Ok(State { vout: low, vg: VG_FLOOR_V, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: f64::NAN, fb: 0.0, ramp: f64::INFINITY })
     }
 
     /// Integrates from `start` for `until` seconds. `vin` gives the input, `load` the load
@@ -306,10 +314,16 @@ impl Macro<'_> {
             }
             let tail = fixed * b.tail_floor + s.share;
             let share_lag = self.c_share / (self.share_gm_over_id * tail.max(1e-12) / 4.0);
-            s.share += (target - s.share) * (MACRO_STEP_S / share_lag).min(1.0);
+            let share_step = (target - s.share) * (MACRO_STEP_S / share_lag).min(1.0);
+            s.share += share_step;
+
+            // The common source moves by 1 / (gm/ID) per e of tail current and drags FB with it
+            let tail_next = fixed * b.tail_floor + s.share;
+            let slope_tail_v = if tail > 1e-15 && tail_next > 1e-15 { (tail_next / tail).ln() / PAIR_GM_OVER_ID / dt } else { 0.0 };
+            s.fb += (self.pair_cgs_f * slope_tail_v - s.fb / self.fb_ohm) / self.fb_f * dt;
             let sink = b.sink_ratio * tail;
             let reference = (s.ramp - self.switch_v).clamp(0.0, self.vref);
-            let error = beta * s.vout - reference;
+            let error = beta * s.vout + s.fb - reference;
             let diode_side = tail / (1.0 + (PAIR_GM_OVER_ID * error).clamp(-50.0, 50.0).exp());
             let output_side = tail - diode_side;
             let standing = fixed * PULLDOWN_STANDING_A;
@@ -379,7 +393,7 @@ pub fn line_step_figures(m: &Macro, load_a: f64) -> Result<(f64, f64)> {
 /// into `rload`. Returns the peak and the last time VOUT stood outside the output window, or
 /// infinity where it is still outside at 50 us.
 pub fn startup(m: &Macro, vdd: f64, rload: f64, window: (f64, f64)) -> Result<(f64, f64)> {
-    let start = State { vout: 0.0, vg: 0.0, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: 0.0, ramp: 0.0 };
+    let start = State { vout: 0.0, vg: 0.0, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: 0.0, fb: 0.0, ramp: 0.0 };
     let vin = |t: f64| vdd * (t / 10e-6).clamp(0.0, 1.0);
     let trace = m.run(start, 50e-6, vin, |_, vout| vout / rload, |t| (t / 10e-6).clamp(0.0, 1.0))?;
     let outside = |v: f64| v < window.0 || v > window.1;
