@@ -50,11 +50,12 @@ bash .ci/run
 ```
 
 `bash .ci/run` is what CI runs. It sets RUSTUP_HOME itself, builds the tables from nothing, runs
-the tool's own tests, the generator samples, the whole sign-off and `mesquite compare`, prints the
-open items of signoff/pending and ends with the wall time, signoff's verdict, compare's verdict
-and the count of tests that passed and failed. On a fresh clone at commit 4717974, whose code is
-that of 366b0b2, with an empty HOME it took 796 s on two cores (`taskset -c 0,1`) and ended with
-184 passed and 0 failed. On eight cores it took 257 s at 366b0b2.
+the tool's own tests and the listed misses, the generator samples, the whole sign-off and
+`mesquite compare`, prints the open items of signoff/pending and ends with the wall time,
+signoff's verdict, compare's verdict, the count of tests that passed and failed and the count of
+listed misses. On a fresh clone at commit 05f5100 with an empty HOME and shared/ beside the clone
+it took 498 s on two cores (`taskset -c 0,1`) and ended with 211 passed, 0 failed and 3 listed
+misses. On six cores (`taskset -c 2-7`) it took 242 s at the same commit.
 
 ## Where the results land
 
@@ -75,8 +76,8 @@ build/signoff/ldo/spec/load_step/slow_cold_vdd_3.3/run.log. A mismatch sample ad
 
 `make compare` reads the last sign-off run beside build/ldo/prediction.toml and prints a table of
 predicted against simulated figures at every point, with the ratio and its state. Its last line
-is the verdict. After `make signoff` at commit c5b6d11 it read `compare: OPEN, 36 of 135 pairs
-open on the pending list, 99 within 1.5`. It writes no file.
+is the verdict. After `make signoff` at commit 07ce06f and `make size` at e5c8daa it read
+`compare: OPEN, 24 of 135 pairs open on the pending list, 111 within 1.5`. It writes no file.
 
 ## Reading the verdict
 

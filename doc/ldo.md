@@ -243,8 +243,8 @@ A pair beyond the factor fails, unless a row `build:part:compare` or
 `build:part:compare:FIGURE` of signoff/pending lists it, and a listing row with no miss under it
 fails too. A missing or garbled input is an error that no row excuses.
 
-`mesquite compare` after `make signoff` at commit c5b6d11 gave these ratios of simulated over
-predicted.
+`mesquite compare` after `make signoff` at commit 07ce06f, whose cells are those of c5b6d11,
+with the prediction of `make size` at e5c8daa, gave these ratios of simulated over predicted.
 
 | figure | pairs | least ratio | greatest ratio | beyond the rule |
 | --- | --- | --- | --- | --- |
@@ -253,21 +253,24 @@ predicted.
 | phase margin | 24 | 0.992 | 1.442 | none |
 | unity-gain frequency | 24 | 0.610 | 1.313 | 4, listed |
 | least phase below the crossing | 24 | 0.769 | 0.958 | none |
-| undershoot | 6 | 0.913 | 1.393 | none |
-| peak after the release | 6 | 1.662 | 2.252 | 6, listed |
-| least VOUT after the release | 6 | 0.126 | 0.307 | 6, listed |
-| line-step peak | 6 | 0.175 | 2.010 | 5, listed |
-| line-step dip | 6 | 0.647 | 2.072 | 3, listed |
+| undershoot | 6 | 0.889 | 1.325 | none |
+| peak after the release | 6 | 1.098 | 1.182 | none |
+| least VOUT after the release | 6 | 0.440 | 1.678 | none, all within 5 mV |
+| line-step peak | 6 | 0.542 | 2.185 | 4, listed |
+| line-step dip | 6 | 0.586 | 2.171 | 4, listed |
 | start-up peak | 12 | | | 12, listed |
 | start-up settling | 12 | 1.133 | 1.335 | none |
 
-The loop model holds every phase margin within the factor, so it sees the crossing
-that the bench sees. Its unity-gain frequency is 1.51 to 1.64 times too high at slow_cold at no
-load and at 50 uA. The macro model of the transients holds the undershoot and the start-up's
-settling within the factor, and misses the rest. It reads the release peak about half as high
-as the bench, the dip after the release several times deeper, and it ends the start-up into
-24 kohm 11 to 15 mV over the target where the bench ends 14 to 16 mV under it. Each miss stands
-in signoff/pending with its figures.
+The loop model holds every phase margin within the factor, so it sees the crossing that the
+bench sees. Its unity-gain frequency is 1.51 to 1.64 times too high at slow_cold at no load and
+at 50 uA. The macro model of the transients holds the load step, its release and the start-up's
+settling within the rule. The release peak came within it once the macro model took FB as a
+node of its own: as the load share falls, the tail's common source falls with it and pulls FB
+down through the gate of MD1, by about 13 mV at typical, so the loop lifts VOUT by 2.4 times
+that. The macro model reads the line-step peak and dip at 50 uA about 1.7 times the bench's and
+half of them at fast_hot and 1 mA, and it ends the start-up into 24 kohm 12 to 15 mV over the
+target where the bench ends 14 to 16 mV under it. Each miss stands in signoff/pending with its
+figures.
 
 ## Run times
 
