@@ -183,8 +183,10 @@ pub struct Macro<'a> {
     /// the tail, so that the load share reaches the sinks late.
     pub c_share: f64,
     pub share_gm_over_id: f64,
-    /// The slow path as an integrator: gm(control input) gm(MNX) / Cm, in A/s per V at FB.
+    /// The slow path as an integrator: gm(control input) gm(MNX) / Cm, in A/s per V at FB, and
+    /// the fastest it moves MNX's current, gm(MNX) times half the control current over Cm.
     pub slow_a_per_vs: f64,
+    pub slow_slew_a_per_s: f64,
     /// FB as a node: the divider's resistance seen there, its capacitance with the capacitor
     /// across R1, and the gate-source capacitance of the pair's device on FB, through which the
     /// tail's common source pulls FB as the load share moves it.
@@ -284,7 +286,8 @@ impl Macro<'_> {
     /// Integrates from `start` for `until` seconds. `vin` gives the input, `load` the load
     /// current from the time and VOUT, and `scale` the bias current against its nominal value.
     /// The control section integrates FB's error into MNX's current between nothing and its
-    /// limit, from the standing sink where the run starts settled and from nothing at start-up.
+    /// limit, no faster than it slews, from the standing sink where the run starts settled and
+    /// from nothing at start-up.
     pub fn run(&self, start: State, until: f64, vin: impl Fn(f64) -> f64, load: impl Fn(f64, f64) -> f64, scale: impl Fn(f64) -> f64) -> Result<Trace> {
         let b = &self.bias;
         let beta = self.vref / self.vout;
@@ -358,7 +361,8 @@ impl Macro<'_> {
             s.vout += slope_out * dt;
             s.fold += slope_fold * dt;
             s.mirror += (drawn - s.mirror) * (dt / lag).min(1.0);
-            s.mnx = (s.mnx + self.slow_a_per_vs * error * dt).clamp(0.0, alive * b.mnx_max(pass));
+            let slow = (self.slow_a_per_vs * error).clamp(-self.slow_slew_a_per_s, self.slow_slew_a_per_s);
+            s.mnx = (s.mnx + slow * dt).clamp(0.0, alive * b.mnx_max(pass));
             // The pull-down's current charges its own source back up
             s.source += (slope_out + (pulldown - standing - s.source / PULLDOWN_RESISTOR_OHM) / PULLDOWN_COUPLING_F) * dt;
             s.vg = (s.vg + slope_gate * dt).clamp(VG_FLOOR_V.min(v.max(0.0)), v.max(0.0));

@@ -269,7 +269,9 @@ node of its own: as the load share falls, the tail's common source falls with it
 down through the gate of MD1, by about 13 mV at typical, so the loop lifts VOUT by 2.4 times
 that. The macro model reads the line-step peak and dip at 50 uA about 1.7 times the bench's and
 half of them at fast_hot and 1 mA, and it ends the start-up into 24 kohm 12 to 15 mV over the
-target where the bench ends 14 to 16 mV under it. Each miss stands in signoff/pending with its
+target where the bench ends 14 to 16 mV under it. In the bench the control output comes up high
+with the bias, at 0.64 V against 0.54 V in operation, and at 50 us the control section is still
+slewing MNX down with FB 7 mV under VREFS. The macro model starts MNX at nothing. Each miss stands in signoff/pending with its
 figures.
 
 ## Run times
