@@ -174,7 +174,7 @@ pub fn macro_at<'a>(fixed: &Fixed<'a>, compensation: &'a Compensation, corner: C
         c_share,
         share_gm_over_id: diode.gm_over_id,
         slow_a_per_vs: f.gm_control * f.gm_mnx / compensation.cm,
-        slow_slew_a_per_s: f.gm_mnx * compensation.bias.control / 2.0 / compensation.cm,
+        slow_slew_a_per_s: f.gm_mnx * compensation.bias.control / compensation.cm,
         fb_ohm: fb_ohm(fixed.vout / f.divider_current, fixed.divider),
         fb_f: f.c_fb + compensation.feedforward,
         pair_cgs_f: 2.0 / 3.0 * pair.cgg_per_w * amp.pair.finger_width_um * PAIR_FINGERS,

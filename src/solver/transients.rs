@@ -184,7 +184,8 @@ pub struct Macro<'a> {
     pub c_share: f64,
     pub share_gm_over_id: f64,
     /// The slow path as an integrator: gm(control input) gm(MNX) / Cm, in A/s per V at FB, and
-    /// the fastest it moves MNX's current, gm(MNX) times half the control current over Cm.
+    /// the fastest it moves MNX's current, gm(MNX) times the control tail over Cm, since the
+    /// mirror hands the whole tail to Cm when the pair is steered fully.
     pub slow_a_per_vs: f64,
     pub slow_slew_a_per_s: f64,
     /// FB as a node: the divider's resistance seen there, its capacitance with the capacitor
