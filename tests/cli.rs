@@ -32,10 +32,45 @@ fn assert_refused(output: &Output, out: &Path, says: &str) {
 
 #[test]
 fn layout_writes_the_pass_cell() {
-    let (output, out) = layout_with("good", LAYOUT_SIZING, &[]);
+    let (output, out) = layout_with("good", LAYOUT_SIZING, &["--cell", "ldo_pass"]);
     assert!(output.status.success(), "{}", stderr(&output));
     let size = std::fs::metadata(out.join("ldo_pass.gds")).unwrap().len();
     assert!(size > 1000 && size < 50_000);
+}
+
+/// The solved sizing as `mesquite size` writes it.
+fn solved_sizing() -> String {
+    mesquite::solver::size(&common::spec(), &common::tables()).unwrap().sizing.to_toml().unwrap()
+}
+
+#[test]
+fn layout_writes_every_drawn_cell_from_the_solved_sizing() {
+    let (output, out) = layout_with("every_cell", &solved_sizing(), &[]);
+    assert!(output.status.success(), "{}", stderr(&output));
+    let mut written: Vec<_> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name().into_string().unwrap()).collect();
+    written.sort();
+    assert_eq!(written, ["ldo_cout.gds", "ldo_div.gds", "ldo_pair.gds", "ldo_pass.gds"]);
+}
+
+#[test]
+fn passives_from_a_missing_garbled_or_short_sizing_are_refused() {
+    for cell in ["ldo_div", "ldo_cout"] {
+        let folder = scratch(&format!("missing_{cell}"));
+        let out = folder.join("gds");
+        let output = mesquite(&["layout", "--sizing", "no/such.toml", "--cell", cell, "--out", out.to_str().unwrap()]);
+        assert_refused(&output, &out, "reading the sizing no/such.toml");
+
+        let garbled = solved_sizing().replacen("[divider]", "[divider", 1);
+        let (output, out) = layout_with(&format!("garbled_{cell}"), &garbled, &["--cell", cell]);
+        assert_refused(&output, &out, "in the sizing");
+    }
+    let (output, out) = layout_with("no_divider", LAYOUT_SIZING, &["--cell", "ldo_pass", "--cell", "ldo_div"]);
+    assert_refused(&output, &out, "the sizing has no divider");
+    let (output, out) = layout_with("no_capacitors", LAYOUT_SIZING, &["--cell", "ldo_cout"]);
+    assert_refused(&output, &out, "the sizing has no capacitors");
+    let off_grid = solved_sizing().replacen("unit_length_um = 64.4", "unit_length_um = 64.402", 1);
+    let (output, out) = layout_with("divider_off_grid", &off_grid, &["--cell", "ldo_div"]);
+    assert_refused(&output, &out, "not on the 5 nm grid");
 }
 
 #[test]
@@ -80,15 +115,18 @@ fn cell_without_a_layout_is_refused_by_layout() {
 }
 
 #[test]
-fn netlist_of_one_undrawn_cell_writes_that_cell_alone() {
+fn netlist_of_one_cell_writes_that_cell_alone() {
     let folder = scratch("netlist_one");
     let sizing = folder.join("sizing.toml");
     std::fs::write(&sizing, mesquite::solver::size(&common::spec(), &common::tables()).unwrap().sizing.to_toml().unwrap()).unwrap();
     let out = folder.join("cells");
-    let output = mesquite(&["netlist", "--sizing", sizing.to_str().unwrap(), "--cell", "ldo_div", "--out", out.to_str().unwrap()]);
-    assert!(output.status.success(), "{}", stderr(&output));
-    let written: Vec<_> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name()).collect();
-    assert_eq!(written, ["ldo_div.spice"]);
+    for cell in ["ldo_amp", "ldo_div"] {
+        let output = mesquite(&["netlist", "--sizing", sizing.to_str().unwrap(), "--cell", cell, "--out", out.to_str().unwrap()]);
+        assert!(output.status.success(), "{}", stderr(&output));
+        let written: Vec<_> = std::fs::read_dir(&out).unwrap().map(|e| e.unwrap().file_name()).collect();
+        assert_eq!(written, [format!("{cell}.spice").as_str()]);
+        std::fs::remove_dir_all(&out).unwrap();
+    }
 }
 
 #[test]

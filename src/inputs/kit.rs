@@ -106,6 +106,11 @@ impl Kit {
 
     /// A rule's value in nm, named as in the SG13G2 layout rules, such as "Cnt.b".
     pub fn rule(&self, name: &str) -> Result<i32> {
+        to_nm(self.rule_value(name)?).with_context(|| format!("rule {name}"))
+    }
+
+    /// A rule's value in the unit that the kit's table gives it, um or um2.
+    pub fn rule_value(&self, name: &str) -> Result<f64> {
         let key = name.replace('.', "_");
         // The deck's table gives Metal2 to Metal5 and Via2 to Via4 once, as Mn and Vn.
         let shared = match key.as_bytes() {
@@ -118,7 +123,7 @@ impl Kit {
             .get(&key)
             .or_else(|| shared.and_then(|k| self.rules.get(&k)))
             .ok_or_else(|| anyhow!("the kit's rule table has no rule {name}"))?;
-        to_nm(*value).with_context(|| format!("rule {name}"))
+        Ok(*value)
     }
 }
 

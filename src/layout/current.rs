@@ -22,3 +22,9 @@ pub fn check(path: &str, current_ua: f64, limit_ua: f64) -> Result<()> {
     }
     Ok(())
 }
+
+/// Largest DC current of a TopMetal1 line of the given width, from the DC current density of
+/// 15 mA/um that the kit's technology LEF gives for TopMetal1.
+pub fn topmetal1_ua(width_nm: i32) -> f64 {
+    15_000.0 * width_nm as f64 / 1000.0
+}

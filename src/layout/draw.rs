@@ -68,3 +68,81 @@ pub fn port_pad(cell: &mut Cell, pad: Rect, name: &str, layers: &Layers, rules: 
     cell.label(layers.metal2_text, name, rules.snap_down(x), rules.snap_down(y));
     Ok(())
 }
+
+pub const VIA2_CELL: &str = "ldo_via2";
+pub const VIA3_CELL: &str = "ldo_via3";
+pub const VIA4_CELL: &str = "ldo_via4";
+pub const TOPVIA1_CELL: &str = "ldo_topvia1";
+
+/// A cell of one square cut at its origin.
+pub fn cut_cell(name: &str, layer: super::gds::Layer, size: i32) -> Cell {
+    let mut cell = Cell::new(name);
+    cell.rect(layer, Rect::new(0, 0, size, size));
+    cell
+}
+
+/// The metals from Metal1 up, in the order of the stack.
+#[derive(Clone, Copy, Debug, PartialEq, Eq, PartialOrd, Ord)]
+pub enum Metal {
+    M1,
+    M2,
+    M3,
+    M4,
+    M5,
+    TopMetal1,
+}
+
+impl Metal {
+    const ALL: [Metal; 6] = [Metal::M1, Metal::M2, Metal::M3, Metal::M4, Metal::M5, Metal::TopMetal1];
+
+    pub fn layer(&self, layers: &Layers) -> super::gds::Layer {
+        match self {
+            Metal::M1 => layers.metal1,
+            Metal::M2 => layers.metal2,
+            Metal::M3 => layers.metal3,
+            Metal::M4 => layers.metal4,
+            Metal::M5 => layers.metal5,
+            Metal::TopMetal1 => layers.topmetal1,
+        }
+    }
+
+    /// The cut from this metal to the next: its cell, layer, size, space in an array, and the
+    /// enclosure that both metals keep around it.
+    fn cut_up(&self, layers: &Layers, r: &Rules) -> Option<(&'static str, super::gds::Layer, i32, i32, i32)> {
+        match self {
+            Metal::M1 => Some((VIA1_CELL, layers.via1, r.V1_a, r.V1_b1, r.V1_c1.max(r.M2_c1))),
+            Metal::M2 => Some((VIA2_CELL, layers.via2, r.V2_a, r.V2_b1, r.V2_c1.max(r.M3_c1))),
+            Metal::M3 => Some((VIA3_CELL, layers.via3, r.V3_a, r.V3_b1, r.V3_c1.max(r.M4_c1))),
+            Metal::M4 => Some((VIA4_CELL, layers.via4, r.V4_a, r.V4_b1, r.V4_c1.max(r.M5_c1))),
+            Metal::M5 => Some((TOPVIA1_CELL, layers.topvia1, r.TV1_a, r.TV1_b, r.TV1_c.max(r.TV1_d))),
+            Metal::TopMetal1 => None,
+        }
+    }
+}
+
+/// The one-cut cells that `stack` places.
+pub fn cut_cells(layers: &Layers, rules: &Rules) -> Vec<Cell> {
+    vec![
+        cut_cell(VIA2_CELL, layers.via2, rules.V2_a),
+        cut_cell(VIA3_CELL, layers.via3, rules.V3_a),
+        cut_cell(VIA4_CELL, layers.via4, rules.V4_a),
+        cut_cell(TOPVIA1_CELL, layers.topvia1, rules.TV1_a),
+    ]
+}
+
+/// A pad of `region` on every metal from `from` to `to`, joined by a cut field between each
+/// two, at the wider space that the rules ask of fields larger than three by three cuts.
+pub fn stack(cell: &mut Cell, region: Rect, from: Metal, to: Metal, layers: &Layers, rules: &Rules) -> Result<()> {
+    if to == Metal::TopMetal1 && (region.width() < rules.TM1_a || region.height() < rules.TM1_a) {
+        bail!("a stack to TopMetal1 of {:?} is narrower than TM1.a in {}", region, cell.name);
+    }
+    for metal in Metal::ALL.into_iter().filter(|m| *m >= from && *m <= to) {
+        cell.rect(metal.layer(layers), region);
+        if metal == to {
+            break;
+        }
+        let (subcell, _, size, space, enclosure) = metal.cut_up(layers, rules).expect("a metal below the top");
+        cut_array(cell, subcell, size, space, region.grow(-enclosure), rules)?;
+    }
+    Ok(())
+}

@@ -132,24 +132,34 @@ impl Library {
         self.subcells.iter().find(|c| c.name == name)
     }
 
-    /// Every shape of the top cell with the arrays expanded, for checks that read geometry.
+    /// Every shape of the top cell with the arrays expanded at every level, for checks that
+    /// read geometry.
     pub fn flat_boxes(&self) -> Result<Vec<(Layer, Rect)>> {
-        let mut boxes = self.top.boxes.clone();
-        for array in &self.top.arrays {
+        let mut boxes = Vec::new();
+        self.expand(&self.top, 0, 0, 0, &mut boxes)?;
+        Ok(boxes)
+    }
+
+    fn expand(&self, cell: &Cell, dx: i32, dy: i32, depth: usize, boxes: &mut Vec<(Layer, Rect)>) -> Result<()> {
+        if depth > 8 {
+            bail!("{} nests its subcells more than 8 deep", self.top.name);
+        }
+        for (layer, r) in &cell.boxes {
+            boxes.push((*layer, Rect::new(r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy)));
+        }
+        for array in &cell.arrays {
             let Some(sub) = self.subcell(&array.cell) else {
-                bail!("{} places {}, which the library does not hold", self.top.name, array.cell);
+                bail!("{} places {}, which the library does not hold", cell.name, array.cell);
             };
             for column in 0..array.columns as i32 {
                 for row in 0..array.rows as i32 {
-                    let dx = array.x + column * array.pitch_x;
-                    let dy = array.y + row * array.pitch_y;
-                    for (layer, r) in &sub.boxes {
-                        boxes.push((*layer, Rect::new(r.x0 + dx, r.y0 + dy, r.x1 + dx, r.y1 + dy)));
-                    }
+                    let x = dx + array.x + column * array.pitch_x;
+                    let y = dy + array.y + row * array.pitch_y;
+                    self.expand(sub, x, y, depth + 1, boxes)?;
                 }
             }
         }
-        Ok(boxes)
+        Ok(())
     }
 
     /// Coordinates that are off the grid, as text, for an error message.

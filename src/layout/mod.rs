@@ -1,10 +1,16 @@
+pub mod connect;
 pub mod current;
 pub mod draw;
 pub mod gds;
+pub mod ldo_cout;
+pub mod ldo_div;
 pub mod ldo_pair;
 pub mod ldo_pass;
+pub mod mim;
 pub mod mos;
+pub mod resistor;
 pub mod rules;
+pub mod tracks;
 pub mod transistor;
 
 use crate::inputs::kit::Kit;
@@ -20,7 +26,8 @@ pub struct Drawn {
 }
 
 /// The cells that the generators draw, in the order that `mesquite layout` writes them.
-pub const DRAWN: [&str; 2] = [crate::netlist::ldo_pass::CELL, crate::netlist::ldo_pair::CELL];
+pub const DRAWN: [&str; 4] =
+    [crate::netlist::ldo_pass::CELL, crate::netlist::ldo_pair::CELL, crate::netlist::ldo_div::CELL, crate::netlist::ldo_cout::CELL];
 
 /// Draws one cell from the sizing on the kit.
 pub fn generate(cell: &str, sizing: &Sizing, kit: &Kit) -> Result<Drawn> {
@@ -29,6 +36,8 @@ pub fn generate(cell: &str, sizing: &Sizing, kit: &Kit) -> Result<Drawn> {
     match cell {
         crate::netlist::ldo_pass::CELL => ldo_pass::draw(sizing, &layers, &rules),
         crate::netlist::ldo_pair::CELL => ldo_pair::draw(sizing, &layers, &rules),
+        crate::netlist::ldo_div::CELL => ldo_div::draw(sizing, &layers, &rules),
+        crate::netlist::ldo_cout::CELL => ldo_cout::draw(sizing, &layers, &rules),
         transistor::SAMPLE => transistor::sample(&layers, &rules),
         _ => bail!("no generator for cell {cell:?}; the cells are {}", DRAWN.join(", ")),
     }

@@ -33,6 +33,7 @@ pub fn subcircuit(sizing: &Sizing) -> Result<Subcircuit> {
     for k in d.dummies.div_ceil(2)..d.dummies {
         elements.push(unit(format!("RDUMMY{}", k + 1), "VSS".into(), "VSS".into()));
     }
-    elements.push(cmim("CFF", "VSENSE", "FB", &caps.feedforward));
+    // FB takes the top plate, which couples least to the substrate
+    elements.push(cmim("CFF", "FB", "VSENSE", &caps.feedforward));
     Ok(Subcircuit { name: CELL.to_string(), ports: strings(&PORTS), devices: Vec::new(), elements })
 }

@@ -160,8 +160,8 @@ impl Subcircuit {
 }
 
 
-/// The cells that only the netlister writes, after the drawn ldo_pass and ldo_pair.
-pub const UNDRAWN: [&str; 8] = [ldo_amp::CELL, ldo_ctrl::CELL, ldo_bias::CELL, ldo_hold::CELL, ldo_div::CELL, ldo_cout::CELL, ldo_core::CELL, ldo::CELL];
+/// The cells that only the netlister writes, after the drawn cells.
+pub const UNDRAWN: [&str; 6] = [ldo_amp::CELL, ldo_ctrl::CELL, ldo_bias::CELL, ldo_hold::CELL, ldo_core::CELL, ldo::CELL];
 
 /// The subcircuit of one undrawn cell from the solved sizing.
 pub fn subcircuit(cell: &str, sizing: &Sizing) -> Result<Subcircuit> {

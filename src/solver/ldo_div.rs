@@ -34,15 +34,68 @@ impl fmt::Display for DividerStep {
         let d = &self.sizing;
         write!(
             f,
-            "divider: {} + {} units of {} um by {} um, {:.3} Mohm typical, longest at {}",
+            "divider: {} + {} units of {} um by {} um, {:.3} Mohm typical, longest at {}, drawn {}",
             d.upper_units,
             d.lower_units,
             d.unit_width_um,
             d.unit_length_um,
             d.total_kohm / 1e3,
-            self.worst.name()
+            self.worst.name(),
+            order_text(&order(d))
         )
     }
+}
+
+/// A place in the divider's row: a dummy, a unit of R1 or a unit of R2.
+#[derive(Clone, Copy, Debug, PartialEq, Eq)]
+pub enum Segment {
+    Dummy,
+    Upper,
+    Lower,
+}
+
+impl Segment {
+    pub fn name(&self) -> &'static str {
+        match self {
+            Segment::Dummy => "D",
+            Segment::Upper => "R1",
+            Segment::Lower => "R2",
+        }
+    }
+}
+
+/// The row as text, such as "D R1 R2 R1 D".
+pub fn order_text(order: &[Segment]) -> String {
+    order.iter().map(Segment::name).collect::<Vec<_>>().join(" ")
+}
+
+/// The row of the drawn divider from left to right. The resistor with fewer units is spread
+/// evenly among the other's, unit k at the floor of (k + 1/2) n / m, which keeps the two
+/// centroids within a fraction of a pitch of each other; the dummies go half to each end.
+pub fn order(divider: &DividerSizing) -> Vec<Segment> {
+    let (upper, lower) = (divider.upper_units as usize, divider.lower_units as usize);
+    let n = upper + lower;
+    let (fewer, more, spread) =
+        if lower <= upper { (lower, Segment::Upper, Segment::Lower) } else { (upper, Segment::Lower, Segment::Upper) };
+    let mut row = vec![more; n];
+    for k in 0..fewer {
+        row[(2 * k + 1) * n / (2 * fewer)] = spread;
+    }
+    let left = divider.dummies.div_ceil(2) as usize;
+    let right = divider.dummies as usize - left;
+    let mut full = vec![Segment::Dummy; left];
+    full.extend(row);
+    full.extend(vec![Segment::Dummy; right]);
+    full
+}
+
+/// Distance between the centroids of R1's and R2's units, in unit pitches.
+pub fn centroid_gap(order: &[Segment]) -> f64 {
+    let centroid = |kind: Segment| {
+        let places: Vec<f64> = order.iter().enumerate().filter(|(_, s)| **s == kind).map(|(k, _)| k as f64).collect();
+        places.iter().sum::<f64>() / places.len() as f64
+    };
+    (centroid(Segment::Upper) - centroid(Segment::Lower)).abs()
 }
 
 /// Upper and lower unit counts for the ratio VREF / VOUT, in the least whole units.

@@ -39,7 +39,7 @@ make
 ```
 
 `make` builds the tool, builds the gm/ID tables when they are missing and sizes the regulator.
-It then draws ldo_pass and ldo_pair, writes every subcircuit, runs our guard-ring check and ends
+It then draws ldo_pass, ldo_pair, ldo_div and ldo_cout, writes every subcircuit, runs our guard-ring check and ends
 with `signoff run signoff/ldo.toml`. It does not run `make compare`. On a fresh clone at commit
 366b0b2 with an empty HOME it took 676 s on two cores (`taskset -c 0,1`), of which 71 s built the
 tool and 437 s went to the specification's benches. In a work tree at the same commit it took
@@ -141,8 +141,8 @@ whose load steps itself, refuses `--at iload=...`. `signoff sim --help` lists th
 | step | state |
 | --- | --- |
 | `mesquite size spec/ldo.toml` | checks the specification against the locked limits, reads every table and sizes the whole regulator from the corner with the least margin; writes build/ldo/sizing.toml and build/ldo/prediction.toml and prints each step |
-| `mesquite layout` | draws `ldo_pass`, the pass array with its sense finger, and `ldo_pair`, the error pair in common centroid inside its guard ring, into build/gds/ |
-| `mesquite netlist` | writes the subcircuit of every cell of the regulator from the sizing: the two drawn cells as their layouts hold them, then ldo_amp, ldo_ctrl, ldo_bias, ldo_hold, ldo_div, ldo_cout, ldo_core and ldo |
+| `mesquite layout` | draws `ldo_pass`, the pass array with its sense finger, `ldo_pair`, the error pair in common centroid inside its guard ring, `ldo_div`, the rhigh divider in the solver's order with its capacitor across R1, and `ldo_cout`, 13 placements of one cap_cmim unit, into build/gds/ |
+| `mesquite netlist` | writes the subcircuit of every cell of the regulator from the sizing: the four drawn cells as their layouts hold them, then ldo_amp, ldo_ctrl, ldo_bias, ldo_hold, ldo_core and ldo |
 | `mesquite layout --cell sample_hv_nmos` | draws a sample of the multi-finger thick-oxide transistor generator, which the amplifier cells will use |
 | `mesquite tables` | sweeps sg13_hv_nmos and sg13_hv_pmos at three corners and three temperatures, and rhigh and cap_cmim at the same corners, into tests/cases/tables/, as the note "gm/ID tables" describes |
 | `mesquite compare` | holds the predicted dropout, quiescent current, phase margin, unity-gain frequency, least phase below the crossing and the transient figures against those of the last sign-off run at every point that both hold, and fails on a pair more than 1.5 times apart unless signoff/pending lists it; the transients' voltages are held as excursions from 1.2 V, which also agree within 5 mV |
@@ -188,7 +188,7 @@ src/solver/ldo_pass.rs, src/netlist/ldo_pass.rs and src/layout/ldo_pass.rs.
 | src/solver/ | `size` in mod.rs, which calls each step in turn and gathers its report lines, and one file per step |
 | src/sizing.rs | build/ldo/sizing.toml, which the solver writes and the views read |
 | src/netlist/ | the SPICE writer and one file per cell, from ldo.rs to ldo_pass.rs |
-| src/layout/ | the generators of ldo_pass, ldo_pair and the multi-finger transistor, the kit's layers and rules (rules.rs), shared shapes (draw.rs, mos.rs), the current limits of metal and cuts (current.rs) and the GDS writer (gds.rs) |
+| src/layout/ | the generators of ldo_pass, ldo_pair, ldo_div, ldo_cout and the multi-finger transistor, the rhigh and MIM units (resistor.rs, mim.rs), the kit's layers and rules (rules.rs), shared shapes and via stacks (draw.rs, mos.rs), channel tracks (tracks.rs), the nets that the own checks trace (connect.rs), the current limits of metal and cuts (current.rs) and the GDS writer (gds.rs) |
 | src/compare.rs | `mesquite compare` |
 
 The solver's steps run in this order.
@@ -196,7 +196,7 @@ The solver's steps run in this order.
 | step | file | what it sets |
 | --- | --- | --- |
 | pass | ldo_pass.rs | the pass width and the sense finger |
-| divider | ldo_div.rs | the rhigh units of R1 and R2 |
+| divider | ldo_div.rs | the rhigh units of R1 and R2, and their order in the drawn row |
 | compensation | compensation.rs | the tail floor and the sinks' ratio to the tail, MNX's range, every transistor (transistors.rs, from units shared by ldo_pair.rs, ldo_amp.rs, ldo_ctrl.rs, ldo_bias.rs and ldo_hold.rs), the capacitor across R1, Cc and Cm |
 | capacitors | capacitors.rs | every cap_cmim, the output units of ldo_cout among them, and the pull-down's resistor |
 | signs | signs.rs | refuses a positive loop sign read from the written subcircuits, unequal folding sinks or cascodes, and a control section biased from the sense finger |

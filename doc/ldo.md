@@ -304,4 +304,4 @@ faults, and CI near 40 minutes.
 
 ## Not built yet
 
-- The layouts of every cell but ldo_pass and ldo_pair.
+- The layouts of every cell but ldo_pass, ldo_pair, ldo_div and ldo_cout.
