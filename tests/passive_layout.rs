@@ -171,6 +171,7 @@ fn every_written_file_is_under_the_limit_and_a_flat_mim_unit_is_not() {
     let cout = drawn(&kit, "ldo_cout");
     let flat = with_flat_unit(&cout.library, "ldo_cmim_71550");
     let bytes = flat.to_bytes().unwrap();
+    eprintln!("ldo_cout with its unit drawn flat: {} bytes", bytes.len());
     assert!(bytes.len() > FILE_LIMIT_BYTES);
     let error = check_file_size("ldo_cout", &bytes).unwrap_err().to_string();
     assert!(error.contains("over the limit"), "{error}");
