@@ -19,6 +19,11 @@ fn drawn(kit: &Kit, cell: &str) -> Drawn {
     generate(cell, &solved().sizing, kit).unwrap()
 }
 
+fn layers_and_rules() -> (Layers, Rules) {
+    let kit = kit();
+    (Layers::of(&kit).unwrap(), Rules::of(&kit).unwrap())
+}
+
 fn divider(upper: u32, lower: u32) -> DividerSizing {
     DividerSizing { unit_width_um: 1.0, unit_length_um: 64.4, upper_units: upper, lower_units: lower, dummies: 2, total_kohm: 1144.0 }
 }
@@ -58,15 +63,13 @@ fn swapped(row: &[Segment], a: usize, b: usize) -> Vec<Segment> {
 
 #[test]
 fn swapped_units_fail_the_order_check() {
-    let kit = kit();
-    let layers = Layers::of(&kit).unwrap();
-    let rules = Rules::of(&kit).unwrap();
+    let (layers, rules) = layers_and_rules();
     let sizing = &solved().sizing;
     let expected = order(sizing.divider.as_ref().unwrap());
     assert_eq!((expected[1], expected[2]), (Segment::Upper, Segment::Lower));
 
-    // R1 and R2 exchanged, in both directions along the row
-    for (a, b) in [(1, 2), (2, 1), (10, 11)] {
+    // an R1 unit moved right past R2, one moved left past R2, and the same at the far end
+    for (a, b) in [(1, 2), (2, 3), (10, 11)] {
         let row = swapped(&expected, a, b);
         assert_ne!(row, expected);
         let cell = draw_in_order(sizing, &row, &layers, &rules).unwrap();
@@ -84,9 +87,7 @@ fn swapped_units_fail_the_order_check() {
 
 #[test]
 fn a_row_with_other_counts_is_refused() {
-    let kit = kit();
-    let layers = Layers::of(&kit).unwrap();
-    let rules = Rules::of(&kit).unwrap();
+    let (layers, rules) = layers_and_rules();
     let sizing = &solved().sizing;
     let mut row = order(sizing.divider.as_ref().unwrap());
     row[2] = Segment::Upper;
@@ -242,7 +243,7 @@ fn divider_resistance_by_geometry_solver_and_extraction() {
 }
 
 #[test]
-fn output_capacitance_by_hand_and_by_extraction() {
+fn output_capacitance_by_calculation_and_by_extraction() {
     // HAND CALCULATION
     // The kit's own figures for cap_cmim: 1.5 fF/um2 of area and 0.04 fF/um of perimeter.
     let (area_ff_per_um2, perimeter_ff_per_um) = kit_cmim_figures();

@@ -105,8 +105,8 @@ tests/passive_layout.rs holds the generators to the drawing and to a second calc
 | --- | --- | --- |
 | resistance by geometry | the drawn bodies' squares at 1360 ohm/sq of the narrowed width, and both heads, against the solver | 1.144319 against 1.144 Mohm |
 | resistance by extraction | an ngspice operating point of the ldo_div that `signoff extract` wrote, at res_typ, against the geometry | 1.144322 Mohm, FB at 0.4999994 V |
-| output capacitance | 13 units by hand from 1.5 fF/um2 and 0.04 fF/um, the kit's figures for cap_cmim, against an AC run at 100 kHz of the extracted ldo_cout | 99.98 pF by hand, 100.12 pF extracted |
-| order | the row read back from the drawing against the solver's; R1 and R2 exchanged at places 1 and 2, 2 and 1, and 10 and 11 must fail | as expected |
+| output capacitance | 13 units calculated from 1.5 fF/um2 and 0.04 fF/um, the kit's figures for cap_cmim, against an AC run at 100 kHz of the extracted ldo_cout | 99.98 pF calculated, 100.12 pF extracted |
+| order | the row read back from the drawing against the solver's; R1 and R2 exchanged at places 1 and 2, 2 and 3, and 10 and 11 must fail | as expected |
 | file limit | every drawn cell under 50,000 bytes; ldo_cout with its unit drawn flat must fail the limit | 453,792 bytes flat, refused |
 
 The tolerances are 0.5 % for the geometry, 2 % for the extractions and 0.2 % for FB, which a
