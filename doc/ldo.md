@@ -29,8 +29,8 @@ sg13_hv_nmos, sg13_hv_pmos, rhigh or cap_cmim, and no cell holds an ideal elemen
 | ldo_ctrl | VIN VSS FB VREF D1 PC NB IBIAS CLB | the two-stage Miller control section with Cm, MNX and its current limit, and the clamp MCLP of the control output |
 | ldo_bias | VIN VSS IBIAS SENSE PB NB NBC PBC PC PDB PDB2 CLB | the IBIAS diode, the sense diode and the load-tracking share with its cap, the tail and cascode biases, the control section's bias, the pull-down's replica and the clamp's bias |
 | ldo_hold | VIN VSS VREF VREFS PDB2 | the ramp source MSP and its capacitor CSS, the switch MSS from VREF to VREFS, and CRF at VREFS |
-| ldo_div | VSENSE FB VSS | seven rhigh units from VSENSE to FB, five to VSS, a dummy at each end, and the capacitor across R1 |
-| ldo_cout | VOUT VSS | 13 cap_cmim units |
+| ldo_div | VSENSE FB VSS | seven rhigh units from VSENSE to FB, five to VSS, a dummy at each end, and the capacitor across R1, drawn |
+| ldo_cout | VOUT VSS | 13 cap_cmim units, drawn as placements of one unit cell |
 
 In ldo_core the amplifier's and the control section's VREF ports take VREFS, the hold's output.
 We draw ldo_core at block level in doc/ldo_core.sch. The six cells are our own symbols, grouped
