@@ -78,7 +78,7 @@ fn committed_spec_passes_its_lock() {
     assert!(close(spec.design.vref_v, 0.5));
     assert!(close(spec.design.ibias_a, 1e-6));
     assert!(close(spec.design.cout_f, 100e-12));
-    assert_eq!(spec.rows.len(), 22);
+    assert_eq!(spec.rows.len(), 28);
 
     let pm = spec.row("pm_deg").unwrap();
     assert_eq!(pm.min, Some(45.0));
@@ -95,7 +95,7 @@ fn committed_spec_passes_its_lock() {
 fn committed_spec_reads_from_the_project() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let spec = Spec::read(&root.join("spec/ldo.toml"), root).unwrap();
-    assert_eq!(spec.rows.len(), 22);
+    assert_eq!(spec.rows.len(), 28);
 }
 
 // LIMITS
@@ -190,9 +190,9 @@ fn condition_on_one_side_only_fails() {
     let without = changed(SPEC, startup, "max = 30\nunit = \"us\"\nat = { vdd = [1.5, 3.3] }");
     fails(&without, LIMITS, &["row startup_settle_us", "at rload is not set here"]);
 
-    let mc = "samples = 30\nabout = \"load-step undershoot";
-    let with = changed(SPEC, mc, "samples = 30\nat = { vdd = 1.8 }\nabout = \"load-step undershoot");
-    fails(&with, LIMITS, &["row undershoot_mv_mc", "at vdd is 1.8 here but not set"]);
+    let mc = "samples = 30\nat = { vdd = [1.5, 3.3] }\nabout = \"load-step undershoot";
+    let with = changed(SPEC, mc, "samples = 30\nat = { vdd = [1.5, 3.3], temp = 27 }\nabout = \"load-step undershoot");
+    fails(&with, LIMITS, &["row undershoot_mv_mc", "at temp is 27 here but not set"]);
 }
 
 #[test]
