@@ -186,6 +186,14 @@ signoff.
 - The PSRR at 1 mA is 11.6 to 14.6 dB. The three attempts at the stretch row and their figures
   stand in signoff/pending.
 
+The specification's lock of this session adds rows that the table above predates. The mismatch
+rows of the undershoot and of the phase margin now hold at 1.5 and 3.3 V, and new rows ask for the
+phase margin at no load and the start-up settling over mismatch, and for the slow load ramp.
+The two-core run of .ci/run at f8257c6 met each new mismatch row on the schematic
+but one. The start-up settling over mismatch at 1.5 V into 24 kohm read 17.26 to 30.65 us, with
+sample 16 of 30 over the limit of 30 us. The rows of the slow load ramp wait for their bench,
+which is not written. Both stand in signoff/pending.
+
 The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent current of 3.24,
 2.90 and 3.88 uA at the three corners, each at the corner's own input. Its dropout takes VG at
 0.1 V. At 1 mA the input gives 70 to 96 uA beside the load over mismatch, most of it to the
@@ -305,3 +313,4 @@ faults, and CI near 40 minutes.
 ## Not built yet
 
 - The layouts of every cell but ldo_pass, ldo_pair, ldo_div and ldo_cout.
+- The load_ramp bench of the slow load ramp rows.
