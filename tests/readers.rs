@@ -90,6 +90,7 @@ fn metal_current_limits_follow_the_process_table() {
     assert_eq!(metal_ua(2, 300).unwrap(), 600.0);
     assert!((metal_ua(2, 1200).unwrap() - 2400.0).abs() < 1e-9);
     assert!(metal_ua(6, 1000).is_err());
+    assert!((mesquite::layout::current::topmetal1_ua(2000) - 30_000.0).abs() < 1e-9);
     check("edge", 360.0, 360.0).unwrap();
     assert!(check("edge", 360.5, 360.0).is_err());
 }

@@ -6,15 +6,11 @@ pub const CONTACT_CELL: &str = "ldo_contact";
 pub const VIA1_CELL: &str = "ldo_via1";
 
 pub fn contact_cell(layers: &Layers, rules: &Rules) -> Cell {
-    let mut cell = Cell::new(CONTACT_CELL);
-    cell.rect(layers.cont, Rect::new(0, 0, rules.Cnt_a, rules.Cnt_a));
-    cell
+    cut_cell(CONTACT_CELL, layers.cont, rules.Cnt_a)
 }
 
 pub fn via1_cell(layers: &Layers, rules: &Rules) -> Cell {
-    let mut cell = Cell::new(VIA1_CELL);
-    cell.rect(layers.via1, Rect::new(0, 0, rules.V1_a, rules.V1_a));
-    cell
+    cut_cell(VIA1_CELL, layers.via1, rules.V1_a)
 }
 
 /// Places as many cuts of `size` as fit in `region` at `space`, centred on the grid.
@@ -106,15 +102,15 @@ impl Metal {
         }
     }
 
-    /// The cut from this metal to the next: its cell, layer, size, space in an array, and the
+    /// The cut from this metal to the next: its cell, size, space in an array, and the
     /// enclosure that both metals keep around it.
-    fn cut_up(&self, layers: &Layers, r: &Rules) -> Option<(&'static str, super::gds::Layer, i32, i32, i32)> {
+    fn cut_up(&self, r: &Rules) -> Option<(&'static str, i32, i32, i32)> {
         match self {
-            Metal::M1 => Some((VIA1_CELL, layers.via1, r.V1_a, r.V1_b1, r.V1_c1.max(r.M2_c1))),
-            Metal::M2 => Some((VIA2_CELL, layers.via2, r.V2_a, r.V2_b1, r.V2_c1.max(r.M3_c1))),
-            Metal::M3 => Some((VIA3_CELL, layers.via3, r.V3_a, r.V3_b1, r.V3_c1.max(r.M4_c1))),
-            Metal::M4 => Some((VIA4_CELL, layers.via4, r.V4_a, r.V4_b1, r.V4_c1.max(r.M5_c1))),
-            Metal::M5 => Some((TOPVIA1_CELL, layers.topvia1, r.TV1_a, r.TV1_b, r.TV1_c.max(r.TV1_d))),
+            Metal::M1 => Some((VIA1_CELL, r.V1_a, r.V1_b1, r.V1_c1.max(r.M2_c1))),
+            Metal::M2 => Some((VIA2_CELL, r.V2_a, r.V2_b1, r.V2_c1.max(r.M3_c1))),
+            Metal::M3 => Some((VIA3_CELL, r.V3_a, r.V3_b1, r.V3_c1.max(r.M4_c1))),
+            Metal::M4 => Some((VIA4_CELL, r.V4_a, r.V4_b1, r.V4_c1.max(r.M5_c1))),
+            Metal::M5 => Some((TOPVIA1_CELL, r.TV1_a, r.TV1_b, r.TV1_c.max(r.TV1_d))),
             Metal::TopMetal1 => None,
         }
     }
@@ -141,7 +137,7 @@ pub fn stack(cell: &mut Cell, region: Rect, from: Metal, to: Metal, layers: &Lay
         if metal == to {
             break;
         }
-        let (subcell, _, size, space, enclosure) = metal.cut_up(layers, rules).expect("a metal below the top");
+        let (subcell, size, space, enclosure) = metal.cut_up(rules).expect("a metal below the top");
         cut_array(cell, subcell, size, space, region.grow(-enclosure), rules)?;
     }
     Ok(())

@@ -3,7 +3,7 @@ use crate::layout::connect::Nets;
 use crate::layout::draw::{contact_cell, cut_array, cut_cells, stack, track_height, via1_cell, Metal, VIA1_CELL};
 use crate::layout::gds::{Cell, Library, Rect};
 use crate::layout::mim::MimUnit;
-use crate::layout::mos::{tap_ring, tap_ring_width, Pitch};
+use crate::layout::mos::{tap_ring, tap_ring_width};
 use crate::layout::resistor::{Heads, Rhigh};
 use crate::layout::rules::{Layers, Rules};
 use crate::layout::tracks::{left_edge, Span};
@@ -82,7 +82,8 @@ pub fn draw_in_order(sizing: &Sizing, row: &[Segment], layers: &Layers, rules: &
     // CHANNELS
     // One channel of Metal2 tracks below the row and one above. Each head climbs to its net's
     // track on a Metal1 stub.
-    let stripe = Pitch::of(r.Gat_a4, r).stripe;
+    // one contact with its M1.c1 endcaps
+    let stripe = r.Cnt_a + 2 * r.M1_c1;
     let track_end = r.M2_c1 - (stripe - r.V1_a) / 2;
     let track = track_height(r);
     let ring_clear = r.EXT_c + r.pSD_c1;
