@@ -38,27 +38,31 @@ let phase = 180 / pi * cph(loop)
 let hz = real(ac1.frequency)
 let gain_db = 20 * log10(magnitude[0])
 print gain_db
-
-* EVERY UNITY-GAIN CROSSING AND THE LEAST PHASE BELOW THE FIRST
-* phase_min_deg is the least phase at which the gain still exceeds one, from 0.1 Hz up to the
-* first crossing; a loop that reaches -180 degrees there is only conditionally stable.
-* gain_margin_db is how far the gain stays under one where the phase first reaches -180 degrees
-* above the first crossing, or at 1 GHz where it never does. A resonance of the local loop
-* through Cc shows here as a small margin.
-* The phase runs on from 0.1 Hz without jumps, so a loop that passes -180 degrees before it
-* crosses, or a whole turn past it, reads a negative margin. A margin over 180 degrees is taken
-* a whole turn down, because a loop whose gain is negative at 0.1 Hz starts half a turn away and
-* can gain a turn of lead before it crosses. A phase lead past 0 degrees at a crossing then reads
-* as a negative margin, which errs on the safe side.
 let dc_phase_deg = phase[0]
 print dc_phase_deg
+
+* BRANCH
+* A loop whose gain is negative at 0.1 Hz starts near +180 or -180 degrees, whichever side its
+* first point falls on. We take a trace that starts above +90 degrees a whole turn down, so that
+* the readings below count from -180 degrees on the branch where the loop starts.
+if phase[0] > 90
+  let phase = phase - 360
+end
+
+* CROSSINGS, LEAST PHASE AND GAIN MARGIN
+* The phase runs on from 0.1 Hz without jumps, so a loop that is past -180 degrees at a
+* crossing, by however many turns, reads a negative margin. A margin over 180 degrees, from a
+* phase lead past 0 degrees at a crossing, is taken a whole turn down and reads negative too,
+* which errs on the safe side.
+* A loop whose phase is already at or below -180 degrees at its first crossing reads a gain
+* margin of 0 dB there, not one from a later pass through -180 degrees.
 let count = length(magnitude)
 let index = 1
 let crossings = 0
 let pm_deg = 1e9
 let ugf_hz = 0
 let phase_min_deg = phase[0]
-let at_turn = magnitude[count - 1]
+let at_turn = 0
 let found_turn = 0
 repeat $&count
   if index >= count
@@ -66,6 +70,8 @@ repeat $&count
   end
   let above = magnitude[index - 1]
   let below = magnitude[index]
+
+  * Least phase below the first crossing
   if crossings = 0
     if below > 1
       if phase[index] < phase_min_deg
@@ -73,14 +79,8 @@ repeat $&count
       end
     end
   end
-  if crossings > 0
-    if found_turn = 0
-      if phase[index] <= -180
-        let at_turn = below
-        let found_turn = 1
-      end
-    end
-  end
+
+  * Unity-gain crossing
   if (above - 1) * (below - 1) <= 0
     if above <> below
       let part = ln(above) / (ln(above) - ln(below))
@@ -92,11 +92,26 @@ repeat $&count
       end
       if crossings = 0
         let ugf_hz = hz_cross
+        if phase_cross <= -180
+          let at_turn = 1
+          let found_turn = 1
+        end
       end
       if margin < pm_deg
         let pm_deg = margin
       end
       let crossings = crossings + 1
+    end
+  end
+
+  * First pass through -180 degrees
+  if crossings > 0
+    if found_turn = 0
+      if phase[index] <= -180
+        let part = (phase[index - 1] + 180) / (phase[index - 1] - phase[index])
+        let at_turn = exp(ln(above) + part * (ln(below) - ln(above)))
+        let found_turn = 1
+      end
     end
   end
   let index = index + 1
@@ -111,7 +126,11 @@ print pm_deg
 print ugf_hz
 print crossings
 print phase_min_deg
-let gain_margin_db = -20 * log10(at_turn)
-print gain_margin_db
+if found_turn = 0
+  echo "the loop has no gain margin because its phase never reaches -180 degrees above the crossing"
+else
+  let gain_margin_db = -20 * log10(at_turn)
+  print gain_margin_db
+end
 .endc
 .end

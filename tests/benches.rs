@@ -67,12 +67,15 @@ fn excursions(triangles: &[(f64, f64)]) -> String {
 }
 
 // LOOP
-// An amplifier of gain A on VREF - VSENSE, buffered RC poles at 1 kohm, an optional high pass,
-// and an output resistance into VOUT; VSENSE is loaded by a resistor. The probe then sees
-// T = A x Rsense / (Rsense + Rout) times the poles.
+// An amplifier of gain A on VREF - VSENSE, buffered sections for the poles and zeros, an
+// optional high pass, and an output resistance into VOUT; VSENSE is loaded by a resistor. The
+// probe then sees T = A x Rsense / (Rsense + Rout) times the sections.
 struct Loop {
     gain: f64,
     poles_hz: &'static [f64],
+    right_poles_hz: &'static [f64],
+    zeros_hz: &'static [f64],
+    right_zeros_hz: &'static [f64],
     high_pass_hz: Option<f64>,
     sense_ohm: f64,
     output_ohm: f64,
@@ -82,7 +85,16 @@ impl Loop {
     // The driver keeps 1 ohm of output resistance: with none, the whole injected current flows
     // into VOUT and the deck's current ratio divides by zero.
     fn new(gain: f64, poles_hz: &'static [f64]) -> Loop {
-        Loop { gain, poles_hz, high_pass_hz: None, sense_ohm: 1e6, output_ohm: 1.0 }
+        Loop {
+            gain,
+            poles_hz,
+            right_poles_hz: &[],
+            zeros_hz: &[],
+            right_zeros_hz: &[],
+            high_pass_hz: None,
+            sense_ohm: 1e6,
+            output_ohm: 1.0,
+        }
     }
 
     fn stand_in(&self) -> String {
@@ -93,10 +105,22 @@ impl Loop {
         );
 
         // Poles
+        // An RC section of -1 kohm gives 1 / (1 - s / p), a pole in the right half plane.
         let mut stage = 0;
-        for hz in self.poles_hz {
-            body += &format!("rpole{stage} stage{stage} lag{stage} 1k\ncpole{stage} lag{stage} vss {:.9e}\n", farad(*hz));
+        let poles = self.poles_hz.iter().map(|hz| (hz, "1k")).chain(self.right_poles_hz.iter().map(|hz| (hz, "-1k")));
+        for (hz, ohm) in poles {
+            body += &format!("rpole{stage} stage{stage} lag{stage} {ohm}\ncpole{stage} lag{stage} vss {:.9e}\n", farad(*hz));
             body += &format!("ebuffer{stage} stage{} vss lag{stage} vss 1\n", stage + 1);
+            stage += 1;
+        }
+
+        // Zeros
+        // The current that charges C through a 0 V source, times 1 kohm, adds s R C v to the
+        // stage's voltage: 1 + s / z, or 1 - s / z with -1 kohm.
+        let zeros = self.zeros_hz.iter().map(|hz| (hz, "1k")).chain(self.right_zeros_hz.iter().map(|hz| (hz, "-1k")));
+        for (hz, ohm) in zeros {
+            body += &format!("vzero{stage} stage{stage} charge{stage} 0\nczero{stage} charge{stage} vss {:.9e}\n", farad(*hz));
+            body += &format!("hzero{stage} stage{} stage{stage} vzero{stage} {ohm}\n", stage + 1);
             stage += 1;
         }
 
@@ -227,6 +251,199 @@ fn loop_probe_sees_through_loading() {
     near(&run, "pm_deg", 90.1, 0.2);
 }
 
+fn no_gain_margin(run: &Run) {
+    assert!(!run.figures.contains_key("gain_margin_db"), "{}", run.log);
+    assert!(run.log.contains("has no gain margin because its phase never reaches -180 degrees"), "{}", run.log);
+}
+
+#[test]
+fn loop_one_pole_has_no_gain_margin() {
+    // One pole lags 90 degrees at most, so the phase never reaches -180 and the run still gives
+    // its phase margin.
+    let run = passes("loop_one_pole_no_margin", "loop", LOOP_AT, &Loop::new(1000.0, &[1e3]).stand_in());
+    near(&run, "pm_deg", 90.06, 0.2);
+    no_gain_margin(&run);
+}
+
+#[test]
+fn loop_three_poles_ordinary_sign() {
+    // Poles at 1 kHz, 1 MHz and 10 MHz: with x = f / 1 MHz and u = x^2,
+    // u (1 + u)(1 + u / 100) = 1 puts the crossing at x = 0.7844, where the lags of 89.927,
+    // 38.111 and 4.485 degrees leave a margin of 47.48. The phase reaches -180 where
+    // atan(x) + atan(x / 10) = 90 + atan(1 / 1000 x), that is 1 - x^2 / 10 = -0.0011,
+    // x^2 = 10.011 and 3.164 MHz, where the gain is 1000 / (3164 x 3.318 x 1.0489) = 0.0908,
+    // 20.84 dB. The least phase below the crossing is at the last point above unity, 707.9 kHz:
+    // -(89.919 + 35.296 + 4.049) = -129.26.
+    let run = passes("loop_three_poles", "loop", LOOP_AT, &Loop::new(1000.0, &[1e3, 1e6, 1e7]).stand_in());
+    near(&run, "dc_phase_deg", -0.006, 0.01);
+    ratio_near(&run, "ugf_hz", 784.4e3, 0.01);
+    near(&run, "pm_deg", 47.48, 0.2);
+    near(&run, "phase_min_deg", -129.26, 0.2);
+    near(&run, "gain_margin_db", 20.84, 0.2);
+}
+
+#[test]
+fn loop_right_half_plane_pole_from_minus_180() {
+    // T = -1000 / ((1 - jf / 1 kHz)(1 + jf / 1 MHz)(1 + jf / 10 MHz)) has the magnitude of the
+    // three-pole loop and crosses at the same 784.4 kHz. The right-half-plane pole leads, so the
+    // phase at 0.1 Hz is -180 + 0.006 degrees, already on the branch, and that is its least below
+    // the crossing. It rises to -180 + 89.927 - 38.111 - 4.485 = -132.67 at the crossing, a margin
+    // of 47.33, and falls back to -180 where atan(x) + atan(x / 10) = 90 - atan(1 / 1000 x),
+    // x^2 = 9.989 and 3.1605 MHz, where the gain is 1000 / (3160.5 x 3.315 x 1.0488) = 0.0910,
+    // 20.82 dB.
+    let right = Loop { poles_hz: &[1e6, 1e7], right_poles_hz: &[1e3], ..Loop::new(-1000.0, &[]) };
+    let run = passes("loop_right_pole_minus", "loop", LOOP_AT, &right.stand_in());
+    near(&run, "gain_db", 60.0, 0.05);
+    near(&run, "dc_phase_deg", -179.994, 0.01);
+    ratio_near(&run, "ugf_hz", 784.4e3, 0.01);
+    near(&run, "pm_deg", 47.33, 0.2);
+    near(&run, "crossings", 1.0, 0.0);
+    near(&run, "phase_min_deg", -179.994, 0.2);
+    near(&run, "gain_margin_db", 20.82, 0.2);
+}
+
+#[test]
+fn loop_right_half_plane_pole_from_plus_180() {
+    // The loop above with a lag doublet, a pole at 1 Hz and a zero at 2 Hz, and its gain doubled
+    // to -2000 so that it is the same above 20 Hz. The doublet's lag puts the phase at 0.1 Hz at
+    // 180 - atan(0.1) + atan(0.05) + 0.006 = 177.16 degrees, as the regulator's negative loops
+    // start, and the deck takes it a turn down to -182.84. The lag is most at 1.413 Hz,
+    // atan(1.413) - atan(0.707) = 19.47 degrees less 0.08 of lead, so the least phase is -199.39.
+    // The margins are those above, 47.33 degrees and 20.82 dB. Read from +177.16, the least phase
+    // would be 160.61 and the phase would never reach -180.
+    let right = Loop { poles_hz: &[1.0, 1e6, 1e7], right_poles_hz: &[1e3], zeros_hz: &[2.0], ..Loop::new(-2000.0, &[]) };
+    let run = passes("loop_right_pole_plus", "loop", LOOP_AT, &right.stand_in());
+    near(&run, "gain_db", 65.99, 0.05);
+    near(&run, "dc_phase_deg", 177.16, 0.01);
+    ratio_near(&run, "ugf_hz", 784.4e3, 0.01);
+    near(&run, "pm_deg", 47.33, 0.2);
+    near(&run, "phase_min_deg", -199.39, 0.2);
+    near(&run, "gain_margin_db", 20.82, 0.2);
+}
+
+#[test]
+fn loop_gain_margin_just_above_the_crossing() {
+    // Poles at 1 kHz and twice at 1 MHz reach -180 degrees where
+    // 2 atan(x) = 90 + atan(1 / 1000 x), x = f / 1 MHz = 1.001, and there T = A / (1001 x 2.002).
+    // A gain of 1900 crosses just below, where x (1 + x^2) = 1.9, x = 0.9745, with
+    // 180 - 89.941 - 2 x 44.261 = 1.54 degrees of margin, so the gain margin is read above the
+    // crossing: 1900 / 2004 = 0.948, 0.46 dB.
+    let run = passes("loop_margin_above", "loop", LOOP_AT, &Loop::new(1900.0, &[1e3, 1e6, 1e6]).stand_in());
+    ratio_near(&run, "ugf_hz", 974.5e3, 0.01);
+    near(&run, "pm_deg", 1.54, 0.2);
+    near(&run, "gain_margin_db", 0.46, 0.2);
+}
+
+#[test]
+fn loop_past_minus_180_at_the_crossing() {
+    // A gain of 2100 crosses just above the -180 point, at x (1 + x^2) = 2.1, x = 1.0245, where
+    // the phase is -89.944 - 2 x 45.694 = -181.33 degrees: a margin of -1.33, and a gain margin
+    // of 0 dB read at the crossing.
+    let run = passes("loop_past_at_crossing", "loop", LOOP_AT, &Loop::new(2100.0, &[1e3, 1e6, 1e6]).stand_in());
+    ratio_near(&run, "ugf_hz", 1.0245e6, 0.01);
+    near(&run, "pm_deg", -1.33, 0.2);
+    near(&run, "gain_margin_db", 0.0, 0.2);
+}
+
+// TWO PASSES THROUGH -180 DEGREES
+// A pole at 10 Hz and a right-half-plane zero at 10 kHz hold the phase just above -180 degrees
+// above 10 kHz, at a gain of 100 x 10 / 10k = 0.1, after a crossing at 1.005 kHz with a margin
+// of 84.8. A lag doublet from a pole at 1 MHz takes the phase below -180, a lead doublet of a
+// zero at 10 MHz and a pole at 40 MHz brings it back above with four times the gain, and a pole
+// at 100 MHz takes it below again.
+fn two_passes(case: &str, zeros_hz: &'static [f64]) -> Run {
+    let stand_in = Loop { right_zeros_hz: &[1e4], zeros_hz, ..Loop::new(100.0, &[10.0, 1e6, 4e7, 1e8]) };
+    let run = passes(case, "loop", LOOP_AT, &stand_in.stand_in());
+    ratio_near(&run, "ugf_hz", 1005.0, 0.01);
+    near(&run, "pm_deg", 84.8, 0.2);
+    run
+}
+
+#[test]
+fn loop_first_pass_nearer_unity() {
+    // The lag doublet's zero at 8 MHz: the first pass is at 111.3 kHz, where the lags of 89.995,
+    // 84.866, 6.350, 0.159 and 0.064 degrees less the leads of 0.797 and 0.638 make 180, and the
+    // gain is 0.0998, 20.02 dB. The second, at 38.9 MHz with a gain of 0.0342, would read
+    // 29.31 dB.
+    let run = two_passes("loop_first_pass_nearer", &[8e6, 1e7]);
+    near(&run, "gain_margin_db", 20.02, 0.2);
+}
+
+#[test]
+fn loop_second_pass_nearer_unity() {
+    // The lag doublet's zero at 2 MHz: the first pass is at 152.8 kHz, where the lags of 89.996,
+    // 86.255, 8.686, 0.219 and 0.088 degrees less the leads of 4.368 and 0.875 make 180, and the
+    // gain is 0.0994, 20.06 dB. The second, at 49.6 MHz with a gain of 0.142, would read
+    // 16.93 dB.
+    let run = two_passes("loop_second_pass_nearer", &[2e6, 1e7]);
+    near(&run, "gain_margin_db", 20.06, 0.2);
+}
+
+// LEAST PHASE ON THE SHIFTED BRANCH
+// T = -1000 times two lag doublets, over a right-half-plane pole at 10 kHz: the gain falls to
+// 1000 / 8 = 125 through the doublets and crosses at 125 x 10 kHz = 1.25 MHz, where the pole's
+// lead leaves -180 + atan(125) = -90.46 degrees, a margin of 89.54. The phase then rises
+// towards -90 and never reaches -180. A doublet of ratio 2 lags at most
+// atan(1.414) - atan(0.707) = 19.47 degrees, one of ratio 4 atan(2) - atan(0.5) = 36.87.
+fn two_dips(case: &str, poles_hz: &'static [f64], zeros_hz: &'static [f64]) -> Run {
+    let stand_in = Loop { right_poles_hz: &[1e4], zeros_hz, ..Loop::new(-1000.0, poles_hz) };
+    let run = passes(case, "loop", LOOP_AT, &stand_in.stand_in());
+    ratio_near(&run, "ugf_hz", 1.25e6, 0.01);
+    near(&run, "pm_deg", 89.54, 0.2);
+    no_gain_margin(&run);
+    run
+}
+
+#[test]
+fn loop_least_phase_deeper_dip_first() {
+    // Ratio 4 at 1 to 4 Hz, ratio 2 at 100 to 200 Hz: 180 - 5.711 + 1.432 - 0.029 = 175.69
+    // degrees at 0.1 Hz, taken a turn down. The least is at 1.995 Hz, -180 - 36.870 less 0.571
+    // of the other doublet's lag and with 0.011 of lead: -217.43.
+    let run = two_dips("loop_deeper_dip_first", &[1.0, 100.0], &[4.0, 200.0]);
+    near(&run, "dc_phase_deg", 175.69, 0.01);
+    near(&run, "phase_min_deg", -217.43, 0.2);
+}
+
+#[test]
+fn loop_least_phase_deeper_dip_second() {
+    // Ratio 2 at 1 to 2 Hz, ratio 4 at 100 to 400 Hz: 180 - 5.711 + 2.862 - 0.043 = 177.11
+    // degrees at 0.1 Hz, taken a turn down. The least is at 199.5 Hz, -180 - 36.870 less 0.287
+    // of the other doublet's lag and with 1.143 of lead: -216.01.
+    let run = two_dips("loop_deeper_dip_second", &[1.0, 100.0], &[2.0, 400.0]);
+    near(&run, "dc_phase_deg", 177.11, 0.01);
+    near(&run, "phase_min_deg", -216.01, 0.2);
+}
+
+// START EITHER SIDE OF +90 DEGREES
+// T = -1000 / (1 + jf / p)^2 crosses at p x sqrt(999), where the two poles lag
+// 2 atan(31.6) = 176.38 degrees, so the margin is -176.38 on either branch.
+
+#[test]
+fn loop_start_just_above_90_degrees() {
+    // Poles at 0.11 Hz: 180 - 2 atan(0.909) = 95.45 degrees at 0.1 Hz, taken a turn down, so the
+    // phase is -356.38 at the crossing at 3.477 Hz and the gain margin reads 0 dB there. The least
+    // phase is at 3.162 Hz: -180 - 2 atan(28.75) = -356.02.
+    let run = passes("loop_start_above_90", "loop", LOOP_AT, &Loop::new(-1000.0, &[0.11, 0.11]).stand_in());
+    near(&run, "dc_phase_deg", 95.45, 0.01);
+    ratio_near(&run, "ugf_hz", 3.477, 0.01);
+    near(&run, "pm_deg", -176.38, 0.2);
+    near(&run, "phase_min_deg", -356.02, 0.2);
+    near(&run, "gain_margin_db", 0.0, 0.2);
+}
+
+#[test]
+fn loop_start_just_below_90_degrees() {
+    // Poles at 0.09 Hz: 180 - 2 atan(1.111) = 83.97 degrees at 0.1 Hz, kept, so the phase falls
+    // to 3.62 at the crossing at 2.845 Hz and never reaches -180. The least phase is at 2.818 Hz:
+    // 180 - 2 atan(31.32) = 3.66.
+    let run = passes("loop_start_below_90", "loop", LOOP_AT, &Loop::new(-1000.0, &[0.09, 0.09]).stand_in());
+    near(&run, "dc_phase_deg", 83.97, 0.01);
+    ratio_near(&run, "ugf_hz", 2.845, 0.01);
+    near(&run, "pm_deg", -176.38, 0.2);
+    near(&run, "phase_min_deg", 3.66, 0.2);
+    no_gain_margin(&run);
+}
+
 // LOAD STEP
 // VOUT = 1.2 V - 100 ohm x I(load) plus the excursions: 1.195 V at 50 uA and 1.1 V at 1 mA, so
 // 95 mV of undershoot. On the ramps at 2.1 and 13.1 us the load is 145 uA and 905 uA, which
@@ -294,6 +511,55 @@ fn load_step_takes_the_extremes_in_either_order() {
         near(&run, "undershoot_mv", 295.0, 0.5);
         near(&run, "peak_v", 1.395, 0.0005);
         near(&run, "release_min_v", 0.995, 0.0005);
+    }
+}
+
+// LOAD RAMP
+// VOUT = 1.2 V - 100 ohm x I(load) plus the excursions: 1.1 V at 1 mA, rising to 1.2 V as the
+// load ramps to 0 from 10 us to 1.01 ms, held there until 2.51 ms, and back to 1.1 V at 3.51 ms.
+fn load_ramp(case: &str, triangles: &[(f64, f64)]) -> Run {
+    let stand_in = ldo(&format!(
+        "rbias ibias vss 1meg\nvset set vss 1.2\nvexcursion shifted set {}\nrout shifted vout 100\n",
+        excursions(triangles)
+    ));
+    passes(case, "load_ramp", &[("vdd", "1.5")], &stand_in)
+}
+
+#[test]
+fn load_ramp_follows_the_load() {
+    // 1.2 V through the hold at no load, and 1.1 V at the full load on either side.
+    let run = load_ramp("load_ramp_plain", &[]);
+    near(&run, "peak_v", 1.2, 0.0005);
+    near(&run, "min_v", 1.1, 0.0005);
+}
+
+#[test]
+fn load_ramp_opens_at_10us() {
+    // A rise and a dip of 0.4 V at 9.8 and 9.9 us are before the window. The dip of 0.2 V at
+    // 10.1 us, with 999.9 uA of load, reaches 1.2 - 0.09999 - 0.2 = 0.90001 V, and the rise of
+    // 0.2 V at 10.2 us, with 999.8 uA, 1.2 - 0.09998 + 0.2 = 1.30002 V.
+    let run = load_ramp("load_ramp_10us", &[(9.8, 0.4), (9.9, -0.4), (10.1, -0.2), (10.2, 0.2)]);
+    near(&run, "min_v", 0.90001, 0.0005);
+    near(&run, "peak_v", 1.30002, 0.0005);
+}
+
+#[test]
+fn load_ramp_runs_to_3960us() {
+    // A rise of 0.3 V at 3959.7 us and a dip of 0.2 V at 3959.9 us from the loaded 1.1 V.
+    let run = load_ramp("load_ramp_3960us", &[(3959.7, 0.3), (3959.9, -0.2)]);
+    near(&run, "peak_v", 1.4, 0.0005);
+    near(&run, "min_v", 0.9, 0.0005);
+}
+
+#[test]
+fn load_ramp_takes_the_extremes_in_either_order() {
+    // Rises of 0.1 and 0.2 V and dips of 0.1 and 0.2 V in the hold at 1.2 V: 1.4 and 1.0 V.
+    let larger_first = [(1500.0, 0.2), (1800.0, 0.1), (2000.0, -0.2), (2300.0, -0.1)];
+    let larger_second = [(1500.0, 0.1), (1800.0, 0.2), (2000.0, -0.1), (2300.0, -0.2)];
+    for (case, triangles) in [("load_ramp_larger_first", larger_first), ("load_ramp_larger_second", larger_second)] {
+        let run = load_ramp(case, &triangles);
+        near(&run, "peak_v", 1.4, 0.0005);
+        near(&run, "min_v", 1.0, 0.0005);
     }
 }
 

@@ -214,17 +214,28 @@ end 10 us after their last edge.
 | load_step | 50 uA to 1 mA from 2 to 3 us, back from 13 to 14 us, run to 24 us | undershoot_mv (VOUT at 2 us less its least value up to 13 us), peak_v and release_min_v (13 to 24 us) |
 | line_step | VIN from {vdd} down to 1.3 V in 10 us, 1.3 to 3.3 V from 20 to 21 us, back from 31 to 32 us, run to 42 us, at {iload} | vout_start_v (at 20 us), peak_v (20 to 42 us), dip_v (31 to 42 us) |
 | startup | VIN from 0 to {vdd} in 10 us, the bias current 1 uA times VIN over {vdd}, {rload}, run to 50 us | peak_v, settle_us (from the start of the ramp until VOUT stays within 1.15 to 1.25 V) |
-| loop | double injection between VOUT and VSENSE, 0.1 Hz to 1 GHz at 20 points a decade, {vdd}, {iload} | gain_db and dc_phase_deg (at 0.1 Hz), pm_deg (least over every unity-gain crossing), ugf_hz (first crossing), crossings, phase_min_deg (least phase while the gain exceeds one below the first crossing), gain_margin_db (below unity where the phase first reaches -180 degrees above the crossing) |
+| load_ramp | 1 mA down to 0 from 10 us to 1.01 ms, 0 until 2.51 ms, back to 1 mA at 3.51 ms, run to 3.96 ms in steps of at most 0.5 us | peak_v and min_v (10 us to 3.96 ms) |
+| loop | double injection between VOUT and VSENSE, 0.1 Hz to 1 GHz at 20 points a decade, {vdd}, {iload} | gain_db and dc_phase_deg (at 0.1 Hz, before the branch is chosen), pm_deg (least over every unity-gain crossing), ugf_hz (first crossing), crossings, phase_min_deg (least phase while the gain exceeds one below the first crossing), gain_margin_db (below unity where the phase first reaches -180 degrees above the first crossing, interpolated on log frequency) |
 | psrr | 1 V of ripple on VIN at 20 MHz, {iload} | psrr_db |
 
 The loop bench replaces the VSENSE source by a 0 V probe with AC on it, and injects an AC
 current at VSENSE in a second run. It takes the loop gain from the two runs by Middlebrook's
-null double injection, so the loading on both sides of the probe is counted. The phase runs on
-from 0.1 Hz without jumps, so a loop whose phase passes -180 degrees before it crosses reads a
-negative margin. A margin over 180 degrees is taken a whole turn down, because a loop whose gain
-is negative at 0.1 Hz starts half a turn away. The probe does not open the local loop that Cc
-closes from VOUT through the output cascode into VG, so the solver bounds that loop's margin on
-its own.
+null double injection, so the loading on both sides of the probe is counted. The probe does not
+open the local loop that Cc closes from VOUT through the output cascode into VG, so the solver
+bounds that loop's margin on its own.
+
+The phase runs on from 0.1 Hz without jumps. A loop whose gain is negative at 0.1 Hz, as when
+the regulator holds an inner regenerative loop, starts near +180 or -180 degrees. We take a
+trace that starts above +90 degrees a whole turn down, so that phase_min_deg, the margins and
+gain_margin_db are all read from -180 degrees on the branch where the loop starts, whatever the
+sign of its gain at 0.1 Hz.
+
+- A loop past -180 degrees at a crossing reads a negative margin.
+- A margin over 180 degrees, from a phase lead past 0 degrees at a crossing, is taken a whole
+  turn down and reads negative too.
+- A loop already at or below -180 degrees at its first crossing reads a gain margin of 0 dB.
+- A loop whose phase never reaches -180 degrees above the first crossing prints no
+  gain_margin_db, only a line that says it has no gain margin. The run still succeeds.
 
 A start-up that is still outside the window at 50 us prints no settle_us, and the run gives no
 figure.
@@ -313,4 +324,3 @@ faults, and CI near 40 minutes.
 ## Not built yet
 
 - The layouts of every cell but ldo_pass, ldo_pair, ldo_div and ldo_cout.
-- The load_ramp bench of the slow load ramp rows.
