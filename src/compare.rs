@@ -5,7 +5,7 @@ use std::path::Path;
 
 /// The simulated figure may be at most this many times the predicted one, or this many times less.
 pub const FACTOR: f64 = 1.5;
-pub const FIGURES: [&str; 12] = [
+pub const FIGURES: [&str; 14] = [
     "dropout_mv",
     "iq_ua",
     "pm_deg",
@@ -14,6 +14,8 @@ pub const FIGURES: [&str; 12] = [
     "undershoot_mv",
     "release_peak_mv",
     "release_min_mv",
+    "ramp_peak_mv",
+    "ramp_min_mv",
     "line_step_peak_mv",
     "line_step_dip_mv",
     "startup_peak_mv",
@@ -22,7 +24,16 @@ pub const FIGURES: [&str; 12] = [
 /// Excursions of VOUT from its target, in mV. Two excursions this close agree whatever their
 /// ratio, because a ratio of a few millivolts says nothing, and an excursion may be zero or
 /// negative on either side.
-pub const EXCURSIONS: [&str; 6] = ["undershoot_mv", "release_peak_mv", "release_min_mv", "line_step_peak_mv", "line_step_dip_mv", "startup_peak_mv"];
+pub const EXCURSIONS: [&str; 8] = [
+    "undershoot_mv",
+    "release_peak_mv",
+    "release_min_mv",
+    "ramp_peak_mv",
+    "ramp_min_mv",
+    "line_step_peak_mv",
+    "line_step_dip_mv",
+    "startup_peak_mv",
+];
 pub const EXCURSION_FLOOR_MV: f64 = 5.0;
 /// The least phase below the first crossing, negated, must stay under half a turn in every run.
 pub const PHASE_LAG_MAX_DEG: f64 = 180.0;
@@ -132,6 +143,10 @@ pub fn read_prediction(path: &Path) -> Result<(Vec<Value>, f64)> {
             add("release_peak_mv", name, Some(step.vin), None, None, 1e3 * (step.release_peak_v - vout));
             add("release_min_mv", name, Some(step.vin), None, None, 1e3 * (vout - step.release_min_v));
         }
+        for ramp in &corner.load_ramp {
+            add("ramp_peak_mv", name, Some(ramp.vin), None, None, 1e3 * (ramp.peak_v - vout));
+            add("ramp_min_mv", name, Some(ramp.vin), None, None, 1e3 * (vout - ramp.min_v));
+        }
         for step in &corner.line_step {
             add("line_step_peak_mv", name, None, Some(step.load_ua), None, 1e3 * (step.peak_v - vout));
             add("line_step_dip_mv", name, None, Some(step.load_ua), None, 1e3 * (vout - step.dip_v));
@@ -236,6 +251,8 @@ fn parse_values(text: &str, vout: f64) -> Result<Vec<Value>> {
             "undershoot_mv" => ("undershoot_mv", "mV", Reading::As),
             "load_release_peak_v" => ("release_peak_mv", "V", Reading::Above),
             "load_release_min_v" => ("release_min_mv", "V", Reading::Below),
+            "load_ramp_peak_v" => ("ramp_peak_mv", "V", Reading::Above),
+            "load_ramp_min_v" => ("ramp_min_mv", "V", Reading::Below),
             "line_step_peak_v" => ("line_step_peak_mv", "V", Reading::Above),
             "line_step_min_v" => ("line_step_dip_mv", "V", Reading::Below),
             "startup_peak_v" => ("startup_peak_mv", "V", Reading::Above),

@@ -13,6 +13,14 @@ vout_per_vref = 2.4
 line_mv_per_v = 0.00000001264
 load_mv_per_ma = 0.00000221
 
+[[share_loop]]
+corner = "tt 27 C"
+vin = 1.5
+load_ua = 50.0
+gain_per_tail = 1044.0
+sigma = 67.45
+three_sigma = 202.4
+
 [[corner]]
 name = "typical"
 process = "tt"
@@ -58,6 +66,11 @@ undershoot_mv = 40.0
 release_peak_v = 1.23
 release_min_v = 1.19
 
+[[corner.load_ramp]]
+vin = 1.5
+peak_v = 1.207
+min_v = 1.191
+
 [[corner.line_step]]
 load_ua = 50.0
 peak_v = 1.22
@@ -84,6 +97,9 @@ undershoot_mv,typical vdd=1.5,40,mV,schematic
 undershoot_mv_mc,typical sample 3,45,mV,schematic
 load_release_peak_v,typical vdd=1.5,1.23,V,schematic
 load_release_min_v,typical vdd=1.5,1.19,V,schematic
+load_ramp_peak_v,typical vdd=1.5,1.209,V,schematic
+load_ramp_peak_v_mc,typical vdd=1.5 sample 4,1.5019,V,schematic
+load_ramp_min_v,typical vdd=1.5,1.188,V,schematic
 line_step_peak_v,typical iload=50u,1.22,V,schematic
 line_step_min_v,typical iload=50u,1.18,V,schematic
 startup_peak_v,typical rload=24k vdd=1.5,1.21,V,schematic
@@ -185,10 +201,10 @@ fn dropout(predicted: &str, simulated: &str) -> Case {
 #[test]
 fn equal_figures_pass() {
     let comparison = Case::new().judged("equal");
-    assert_eq!(comparison.pairs.len(), 15, "{}", comparison.table());
+    assert_eq!(comparison.pairs.len(), 17, "{}", comparison.table());
     assert!(comparison.pairs.iter().all(|p| p.verdict == Verdict::Within), "{}", comparison.table());
     assert!(!comparison.failed());
-    assert_eq!(comparison.verdict_line(), "compare: PASS, 15 pairs within 1.5");
+    assert_eq!(comparison.verdict_line(), "compare: PASS, 17 pairs within 1.5");
     assert_eq!(comparison.spec_status, "open");
 }
 
@@ -200,7 +216,7 @@ fn ratio_just_past_the_factor_fails_above_and_below() {
         assert!(comparison.failed());
         let failures = comparison.failures().join("\n");
         assert!(failures.contains("dropout_mv at typical") && failures.contains("beyond a factor of 1.5"), "{failures}");
-        assert!(comparison.verdict_line().starts_with("compare: FAIL, 1 of 15 pairs failed"), "{}", comparison.verdict_line());
+        assert!(comparison.verdict_line().starts_with("compare: FAIL, 1 of 17 pairs failed"), "{}", comparison.verdict_line());
     }
 }
 
@@ -423,7 +439,7 @@ fn solver_prediction_reads_back_at_every_corner_input_and_load() {
     for figure in ["pm_deg", "ugf_hz", "phase_lag_deg"] {
         assert_eq!(count(figure), 28, "{figure}");
     }
-    for figure in ["undershoot_mv", "release_peak_mv", "release_min_mv", "line_step_peak_mv", "line_step_dip_mv"] {
+    for figure in ["undershoot_mv", "release_peak_mv", "release_min_mv", "ramp_peak_mv", "ramp_min_mv", "line_step_peak_mv", "line_step_dip_mv"] {
         assert_eq!(count(figure), 6, "{figure}");
     }
     assert_eq!(count("startup_peak_mv"), 12);
@@ -439,7 +455,7 @@ fn listed_miss_is_open() {
         let key = row.split_whitespace().next().unwrap();
         assert_eq!(*verdict_of(&comparison, "dropout_mv"), Verdict::Open(key.to_string()));
         assert!(!comparison.failed(), "{}", comparison.failures().join("\n"));
-        assert_eq!(comparison.verdict_line(), "compare: OPEN, 1 of 15 pairs open on the pending list, 14 within 1.5");
+        assert_eq!(comparison.verdict_line(), "compare: OPEN, 1 of 17 pairs open on the pending list, 16 within 1.5");
         assert!(comparison.table().contains(&format!("open ({key})")), "{}", comparison.table());
     }
 }
@@ -480,6 +496,11 @@ fn excursions_are_taken_from_the_target_output() {
     close_to(pair("line_step_peak_mv").simulated, 20.0);
     close_to(pair("line_step_dip_mv").simulated, 20.0);
     close_to(pair("startup_peak_mv").simulated, 10.0);
+    close_to(pair("ramp_peak_mv").simulated, 9.0);
+    close_to(pair("ramp_min_mv").simulated, 12.0);
+    close_to(pair("ramp_peak_mv").predicted, 7.0);
+    close_to(pair("ramp_min_mv").predicted, 9.0);
+    assert_eq!(pair("ramp_peak_mv").point.vin, Some(1.5));
     assert_eq!(pair("startup_peak_mv").point.rload_kohm, Some(24.0));
     assert_eq!(pair("undershoot_mv").point.vin, Some(1.5));
     assert_eq!(pair("line_step_peak_mv").point.load_ua, Some(50.0));
@@ -552,15 +573,15 @@ fn last_line(output: &Output) -> String {
 fn exit_codes_of_pass_open_and_fail() {
     let output = mesquite_compare(&Case::new().write("cli_pass"));
     assert!(output.status.success());
-    assert_eq!(last_line(&output), "compare: PASS, 15 pairs within 1.5");
+    assert_eq!(last_line(&output), "compare: PASS, 17 pairs within 1.5");
 
     let output = mesquite_compare(&dropout("100.0", "160").with_pending("build:part:compare    predictions are rough\n").write("cli_open"));
     assert!(output.status.success());
-    assert!(last_line(&output).starts_with("compare: OPEN, 1 of 15 pairs open"), "{}", last_line(&output));
+    assert!(last_line(&output).starts_with("compare: OPEN, 1 of 17 pairs open"), "{}", last_line(&output));
 
     let output = mesquite_compare(&dropout("100.0", "160").write("cli_fail"));
     assert_eq!(output.status.code(), Some(1));
-    assert!(last_line(&output).starts_with("compare: FAIL, 1 of 15 pairs failed"), "{}", last_line(&output));
+    assert!(last_line(&output).starts_with("compare: FAIL, 1 of 17 pairs failed"), "{}", last_line(&output));
     let stdout = String::from_utf8_lossy(&output.stdout);
     assert!(stdout.contains("compare: dropout_mv at typical is 160 simulated against 100 predicted"), "{stdout}");
 

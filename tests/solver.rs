@@ -4,7 +4,7 @@ use common::{close, hand_run, solved, tables};
 use mesquite::netlist::{self, Element, Subcircuit};
 use mesquite::solver::corners::{self, Corner, TYPICAL};
 use mesquite::solver::prediction::{self, InputPrediction};
-use mesquite::solver::{ldo_div, ldo_pass, poles, signs, transients};
+use mesquite::solver::{ldo_div, ldo_pass, poles, share_loop, signs, transients};
 
 const SLOW_COLD: Corner = Corner { process: "ss", temp: -20 };
 const FAST_HOT: Corner = Corner { process: "ff", temp: 85 };
@@ -444,4 +444,59 @@ fn start_up_settling_at_and_just_past_its_bound() {
     assert!(error.contains("30.01 us"), "{error}");
     assert!(transients::check_startup(f64::INFINITY, 30.0).is_err());
     assert!(transients::check_startup(f64::NAN, 30.0).is_err());
+}
+
+// SHARE LOOP
+fn share_point(load_a: f64, sigma: f64) -> share_loop::ShareLoop {
+    share_loop::ShareLoop { corner: TYPICAL, vin: 1.5, load_a, terms: Vec::new(), r_vg: 1e8, gm_pass: 1e-3, gain_per_imbalance: 1e3, sigma }
+}
+
+#[test]
+fn share_loop_just_under_and_at_unity() {
+    share_loop::check(&share_point(50e-6, 0.9999 / 3.0)).unwrap();
+    let error = share_loop::check(&share_point(50e-6, 1.0001 / 3.0)).unwrap_err().to_string();
+    assert!(error.contains("reaches a gain of 1.00 at 3 sigma"), "{error}");
+    assert!(share_loop::check(&share_point(50e-6, f64::NAN)).is_err());
+}
+
+#[test]
+fn share_loop_worst_is_the_greatest_in_either_order() {
+    let (small, large) = (share_point(0.0, 2.0), share_point(1e-3, 5.0));
+    for points in [vec![small.clone(), large.clone()], vec![large.clone(), small.clone()]] {
+        assert_eq!(share_loop::worst(&points).unwrap().load_a, 1e-3);
+    }
+    assert!(share_loop::worst(&[small.clone(), share_point(50e-6, f64::NAN)]).is_err());
+    assert!(share_loop::worst(&[]).is_err());
+}
+
+#[test]
+fn share_loop_spread_of_one_pair_by_hand() {
+    // 10 um by 1 um at gm/ID 20: the threshold spreads by sqrt(2) 7 mV / sqrt(10) = 3.130 mV,
+    // 6.261 % of current, and the current factor by sqrt(2) 0.5 % / sqrt(10) = 0.2236 %, so
+    // 6.265 % in all.
+    let device = mesquite::sizing::MosSizing { w_um: 10.0, l_um: 1.0, fingers: 1 };
+    let spread = share_loop::pair_spread(20.0, device, share_loop::NMOS_THRESHOLD_V_UM, share_loop::NMOS_FACTOR_UM);
+    assert!((spread - 0.06265).abs() < 2e-5, "{spread}");
+}
+
+#[test]
+fn share_loop_mismatch_is_the_kits() {
+    let pdk_root = std::env::var("PDK_ROOT").unwrap_or_else(|_| "/opt/pdk".to_string());
+    let path = format!("{pdk_root}/ihp-sg13g2/libs.tech/ngspice/models/sg13g2_moshv_mismatch.lib");
+    let text = std::fs::read_to_string(&path).unwrap_or_else(|e| panic!("{path}: {e}"));
+    let value = |name: &str| -> f64 {
+        let line = text.lines().find(|l| l.split_whitespace().nth(1) == Some(name)).unwrap_or_else(|| panic!("no {name} in {path}"));
+        line.split('=').nth(1).unwrap().trim().parse().unwrap()
+    };
+    assert_eq!(value("sg13g2_hv_nmos_delvto_mm"), share_loop::NMOS_THRESHOLD_V_UM);
+    assert_eq!(value("sg13g2_hv_nmos_factuo_mm"), share_loop::NMOS_FACTOR_UM);
+    assert_eq!(value("sg13g2_hv_pmos_delvto_mm"), share_loop::PMOS_THRESHOLD_V_UM);
+    assert_eq!(value("sg13g2_hv_pmos_factuo_mm"), share_loop::PMOS_FACTOR_UM);
+}
+
+#[test]
+fn share_loop_predicted_at_every_corner_input_and_load() {
+    let points = &solved().prediction.share_loop;
+    assert_eq!(points.len(), 3 * 2 * 4);
+    assert!(points.iter().all(|p| p.sigma.is_finite() && p.sigma > 0.0 && (p.three_sigma / p.sigma - 3.0).abs() < 1e-2));
 }

@@ -45,7 +45,11 @@ impl fmt::Display for PassStep {
             self.sizing.fingers,
             self.width_um
         )?;
-        write!(f, "pass: the half-width design drops {:.1} mV at {}", self.half_width_dropout_mv, self.worst.name())
+        writeln!(f, "pass: the half-width design drops {:.1} mV at {}", self.half_width_dropout_mv, self.worst.name())?;
+        match self.dropout_mv.iter().max_by(|a, b| a.1.total_cmp(&b.1)) {
+            Some((corner, mv)) => write!(f, "pass: the greatest dropout of any corner of the tables is {mv:.1} mV at {}", corner.name()),
+            None => write!(f, "pass: no dropout predicted at any corner"),
+        }
     }
 }
 

@@ -14,6 +14,7 @@ pub mod ldo_pass;
 pub mod poles;
 pub mod prediction;
 pub mod sensitivity;
+pub mod share_loop;
 pub mod signs;
 pub mod transients;
 pub mod transistors;
@@ -102,12 +103,16 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
     lines(&mut report, &transients::line_steps(&fixed, &compensation, &divider, &targets)?);
 
     let reference = fixed.loop_at(&compensation.transistors, compensation.bias, TYPICAL, 1.8, 0.0, compensation.feedforward);
+    let share = share_loop::solve(&reference)?;
+    lines(&mut report, &share);
+    let _ = writeln!(report, "share loop at worst: {}", share_loop::worst(&share)?);
+
     let corners = prediction::corners(&fixed, &compensation, &reference, &targets, &pass)?;
     let _ = writeln!(report, "{corners}");
 
     let sensitivities = sensitivity::solve(tables, &sizing, &compensation.bias, &reference, &targets, pass.width_um)?;
     let _ = writeln!(report, "{sensitivities}");
 
-    let prediction = prediction::assemble(corners, &compensation, &pass, &sensitivities, targets.vout);
+    let prediction = prediction::assemble(corners, &compensation, &pass, &sensitivities, &share, targets.vout);
     Ok(Solution { sizing, prediction, report })
 }

@@ -6,6 +6,7 @@ use super::ldo_pair::{PAIR_FINGERS, PAIR_LENGTH_UM};
 use super::ldo_pass::{self, PassStep};
 use super::poles::{self, Fixed, Loop, Margin, JUNCTION_F_PER_UM, NODE_WIRING_F};
 use super::sensitivity::SensitivityStep;
+use super::share_loop::ShareLoop;
 use super::transients::{self, Macro};
 use super::{Targets, INPUTS_V, LOADS_A};
 use crate::inputs::lookup::Tables;
@@ -53,6 +54,27 @@ pub struct LoadStepPrediction {
 
 #[derive(Serialize, Deserialize)]
 #[serde(deny_unknown_fields)]
+pub struct LoadRampPrediction {
+    pub vin: f64,
+    pub peak_v: f64,
+    pub min_v: f64,
+}
+
+/// The spread of the loop through the load share at one point, as its gain at 1 and 3 sigma.
+#[derive(Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
+pub struct ShareLoopPrediction {
+    pub corner: String,
+    pub vin: f64,
+    pub load_ua: f64,
+    /// The gain that an imbalance at VG of the whole tail would give.
+    pub gain_per_tail: f64,
+    pub sigma: f64,
+    pub three_sigma: f64,
+}
+
+#[derive(Serialize, Deserialize)]
+#[serde(deny_unknown_fields)]
 pub struct LineStepPrediction {
     pub load_ua: f64,
     pub peak_v: f64,
@@ -81,6 +103,7 @@ pub struct CornerPrediction {
     pub dropout_mv: f64,
     pub input: Vec<InputPrediction>,
     pub load_step: Vec<LoadStepPrediction>,
+    pub load_ramp: Vec<LoadRampPrediction>,
     pub line_step: Vec<LineStepPrediction>,
     pub startup: Vec<StartupPrediction>,
 }
@@ -96,6 +119,7 @@ pub struct Prediction {
     pub vout_per_vref: f64,
     pub line_mv_per_v: f64,
     pub load_mv_per_ma: f64,
+    pub share_loop: Vec<ShareLoopPrediction>,
 }
 
 /// One corner of the specification with the unrounded figures that the report prints.
@@ -224,9 +248,12 @@ pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, tar
 
         // TRANSIENTS
         let mut load_step = Vec::new();
+        let mut load_ramp = Vec::new();
         let mut startup = Vec::new();
         for vin in INPUTS_V {
             let m = macro_at(fixed, compensation, corner, vin, targets)?;
+            let (peak_v, min_v) = transients::load_ramp(&m, vin, targets.heavy)?;
+            load_ramp.push(LoadRampPrediction { vin, peak_v: figure(peak_v), min_v: figure(min_v) });
             let (undershoot_mv, release_peak_v, release_min_v) = transients::load_step(&m, vin, targets.light, targets.heavy)?;
             load_step.push(LoadStepPrediction { vin, undershoot_mv: figure(undershoot_mv), release_peak_v: figure(release_peak_v), release_min_v: figure(release_min_v) });
             for rload in STARTUP_LOADS_OHM {
@@ -250,6 +277,7 @@ pub fn corners(fixed: &Fixed, compensation: &Compensation, reference: &Loop, tar
             dropout_mv: figure(dropout_mv),
             input,
             load_step,
+            load_ramp,
             line_step,
             startup,
         };
@@ -295,7 +323,7 @@ pub fn quiescent(bias: &Bias, divider_a: f64, pass_width_um: f64, vin: f64, corn
 }
 
 /// The file's predictions from the corners and the figures at the typical corner.
-pub fn assemble(corners: Corners, compensation: &Compensation, pass: &PassStep, sensitivities: &SensitivityStep, vout: f64) -> Prediction {
+pub fn assemble(corners: Corners, compensation: &Compensation, pass: &PassStep, sensitivities: &SensitivityStep, share: &[ShareLoop], vout: f64) -> Prediction {
     let s = &sensitivities.figures;
     Prediction {
         vout_v: vout,
@@ -306,6 +334,17 @@ pub fn assemble(corners: Corners, compensation: &Compensation, pass: &PassStep, 
         vout_per_vref: figure(s.vout_per_vref),
         line_mv_per_v: figure(s.line_mv_per_v),
         load_mv_per_ma: figure(s.load_mv_per_ma),
+        share_loop: share
+            .iter()
+            .map(|point| ShareLoopPrediction {
+                corner: point.corner.name(),
+                vin: point.vin,
+                load_ua: figure(point.load_a * 1e6),
+                gain_per_tail: figure(point.gain_per_imbalance),
+                sigma: figure(point.sigma),
+                three_sigma: figure(point.three_sigma()),
+            })
+            .collect(),
     }
 }
 
@@ -332,6 +371,9 @@ impl fmt::Display for CornerStep {
         writeln!(f, "{} quiescent at worst, uA: {}", p.name, items.join(", "))?;
         for s in &p.load_step {
             writeln!(f, "{} {} V load step: undershoot {:.1} mV, release peak {:.3} V, least {:.3} V", p.name, s.vin, s.undershoot_mv, s.release_peak_v, s.release_min_v)?;
+        }
+        for s in &p.load_ramp {
+            writeln!(f, "{} {} V slow load ramp: highest {:.4} V, least {:.4} V", p.name, s.vin, s.peak_v, s.min_v)?;
         }
         for s in &p.line_step {
             writeln!(f, "{} {:.0} uA line step: peak {:.3} V, least after the step back {:.3} V", p.name, s.load_ua, s.peak_v, s.dip_v)?;

@@ -385,6 +385,15 @@ pub fn load_step(m: &Macro, vin: f64, light: f64, heavy: f64) -> Result<(f64, f6
     Ok((undershoot_mv, trace.max(13e-6, 24e-6), trace.min(13e-6, 24e-6)))
 }
 
+/// The slow load ramp of the load_ramp bench: from `heavy` to nothing in 1 ms from 10 us on,
+/// 1.5 ms at nothing, back in 1 ms and 0.45 ms after. Returns VOUT's highest and least values.
+pub fn load_ramp(m: &Macro, vin: f64, heavy: f64) -> Result<(f64, f64)> {
+    let start = m.settled(vin, heavy)?;
+    let load = |t: f64, _: f64| heavy * (1.0 - ((t - 10e-6) / 1e-3).clamp(0.0, 1.0) + ((t - 2.51e-3) / 1e-3).clamp(0.0, 1.0));
+    let trace = m.run(start, 3.96e-3, |_| vin, load, |_| 1.0)?;
+    Ok((trace.max(10e-6, 3.96e-3), trace.min(10e-6, 3.96e-3)))
+}
+
 /// The line step: from dropout at 1.3 V up to 3.3 V in 1 us and back after 10 us, from the
 /// bench's 20 us on.
 pub fn line_step_figures(m: &Macro, load_a: f64) -> Result<(f64, f64)> {
