@@ -534,3 +534,82 @@ doublet and Cm at a tenth still left 66 degrees. We ran the line-step and start-
 more, outside CI, at slow_cold with 3.3 V and at fast_hot with 1.5 V: the line-step peaks were
 1.216 and 1.251 V, the dips 1.104 and 1.155 V, the start-up peaks 1.194 and 1.202 V and the
 settling 21.4 and 17.6 us at worst, all within their rows.
+
+Findings measured on the schematic at c6ffe97
+---------------------------------------------
+
+Runs outside the locked cases at commit c6ffe97 found five weak spots of the redrawn gate drive:
+a fresh mismatch draw, a slow load ramp, and forced starts and sweeps over the locked samples.
+The locked limits gained rows for each of them. We built the benches and the studies that
+measure them and searched the circuit for a cure. Two of the serious findings are not yet
+cured, and their rows stand open with their figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 29 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 40
+     - The load ramped from 1 mA to 0 in 1 ms and back, typical, over the locked 30 samples at
+       1.5 and 3.3 V, drove VOUT from 1.0711 to 1.5019 V, 36 of 60 runs outside 1.15 to 1.25 V.
+       Nominal fast_hot at 3.3 V reached 1.2493 V. The excursion comes as the load reaches zero.
+     - serious
+     - Not cured. The cause is that the control section winds up at 1 mA, where the mismatch
+       current at VG exceeds MNX's whole standing current, and at no load the pair's floor tail
+       alone cannot hold VG against the pull-down's standing sink while the control section
+       recovers. The section "Slow load ramp" of the regulator's notes gives the node currents.
+       Eight changes tried on copies of the cells are recorded in studies/share_loop. A tail
+       floor of 0.4 uA with larger control inputs came closest, 2 of 60 ramps outside, but the
+       least no-load margin over the locked samples fell to 47.2 degrees and the solver's loop
+       model finds no Cc that holds its bound of 55 degrees at that floor.
+     - ``spec:load_ramp_peak_v`` and ``spec:load_ramp_min_v``, met at the three corners on the
+       schematic (peaks 1.2387 to 1.2493 V, least 1.1886 V), and their ``_mc`` twins, missed:
+       1.0704 to 1.5019 V, 28 of 60 runs over and 9 under (``signoff run --only spec`` at d2b766c).
+       benches/load_ramp.sp with its tests in tests/benches.rs.
+   * - 41
+     - The loop through the load share has a gain L of -5.5 at nominal and 50 uA and spreads
+       from -59 to +51 over the locked samples. T(0) is negative in 26 of 60.
+     - serious
+     - Not cured. The solver now predicts L's spread at every corner, input and load from the
+       mismatch of the sinks, the mirror, the pair and the control section's offset. Its
+       refusal of L at 3 sigma at or over unity is written and tested but not applied, because
+       the present design would be refused. Of eight changes on copies of the cells, a steering
+       pair beside MNX (v5) kept L under unity in every locked sample at 50 uA, but not at 1 mA,
+       and its slow ramp went into a limit cycle near no load. None holds L under unity at
+       3 sigma with every other row met.
+     - studies/share_loop (``make -C studies/share_loop``), its ``gain`` and ``stability``
+       parts. The sweeps of the load and the input up and down agree within 0.07 mV in all 30
+       samples, and 235 of 240 forced starts come back within 0.3 mV of the operating point. The
+       other 5 stopped in ngspice with too small a time step, so 5 samples are not shown in full. ``spec:pm_deg_mc`` (66.0 degrees at least) and ``spec:pm_noload_deg_mc`` (47.7
+       degrees at least) on the schematic at d2b766c. The solver's tests
+       ``share_loop_just_under_and_at_unity`` and ``share_loop_of_a_wider_sink_beside_the_prediction``.
+   * - 42
+     - Where T(0) is negative the loop bench printed the gain at 1 GHz as the gain margin,
+       87.7 dB where the waveform showed about 8 dB.
+     - serious
+     - The loop bench reads the margins, the least phase and the gain margin on the branch
+       that starts at the phase at 0.1 Hz, and prints no gain margin where the phase never
+       reaches -180 degrees above the crossing.
+     - ``loop_right_half_plane_pole_from_plus_180`` (20.82 dB on a loop of negative T(0)),
+       ``loop_one_pole_has_no_gain_margin`` and the other loop cases of tests/benches.rs.
+       Sample 10 of the locked draw at typical, 1.8 V and 50 uA reads 8.21 dB with the new
+       deck, where the old one printed 86.9 dB.
+   * - 43
+     - A fresh 30-sample draw at typical gave 40.3 degrees of margin at no load and 1.5 V, where
+       the lock held no mismatch at no load or at the ends of the input range.
+     - serious
+     - The lock holds mismatch twins at both input ends and at no load.
+     - ``spec:pm_deg_mc`` at 1.5 and 3.3 V and ``spec:pm_noload_deg_mc``, met on the schematic
+       as above. A fresh draw of 100 samples with seeds 7001 to 7100 (studies/fresh_draw at
+       8e9097e) finds 7 no-load points under 45 degrees, down to 8.4 degrees at sample 32,
+       listed in signoff/pending.
+   * - 44
+     - The same draw gave 31.3 us of start-up settling at 1.5 V into 24 kohm.
+     - minor
+     - The lock holds a mismatch twin of the settling row at the low input and the light load.
+     - ``spec:startup_settle_us_mc``, missed on the schematic with 30.65 us at sample 16 (same
+       run). The fresh draw finds 7 points over 30 us, up to 34.40 us at sample 92.

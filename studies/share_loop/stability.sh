@@ -1,0 +1,127 @@
+#!/usr/bin/env bash
+set -euo pipefail
+runs=$1
+source ./common.sh
+started=$SECONDS
+vdd=1.8
+loads="50u 1m"
+manifest=$runs/stability/manifest
+build_cells committed closed
+cells=$(cells_of committed closed)
+
+# GAP BETWEEN THE SWEEPS UP AND DOWN
+# Plots dc1 and dc2 hold the sweep up and the sweep down of the same points. Nothing is printed
+# for the gap when their lengths differ, so that a sweep cut short fails.
+gap() {
+  cat <<CONTROL
+let ${1}_points_up = length(dc1.v(vout))
+let ${1}_points_down = length(dc2.v(vout))
+print ${1}_points_up ${1}_points_down
+if ${1}_points_up = ${1}_points_down
+  let index = 0
+  let ${1}_gap = 0
+  repeat \$&${1}_points_up
+    let difference = abs(dc1.v(vout)[index] - dc2.v(vout)[${1}_points_up - 1 - index])
+    if difference > ${1}_gap
+      let ${1}_gap = difference
+    end
+    let index = index + 1
+  end
+  print ${1}_gap
+end
+CONTROL
+}
+
+# DECKS
+mkdir -p "$runs/stability"
+: > "$manifest"
+for sample in $(seq 1 "$samples"); do
+
+  # Load sweep
+  folder=$runs/stability/$sample/load_sweep
+  new_run "$folder"
+  {
+    header "Load swept up and down, sample $sample, $vdd V" "$sample" "$vdd" 0 "$cells"
+    circuit
+    echo ".control"
+    echo "set num_threads=1"
+    echo "dc iload 0 1m 10u"
+    echo "dc iload 1m 0 -10u"
+    gap load
+    echo ".endc"
+    echo ".end"
+  } > "$folder/deck.cir"
+  echo "$sample load_sweep - $folder" >> "$manifest"
+
+  for iload in $loads; do
+
+    # Operating point and input sweep
+    folder=$runs/stability/$sample/point_$iload
+    new_run "$folder"
+    {
+      header "Operating point and input swept up and down, sample $sample, $vdd V, $iload" \
+        "$sample" "$vdd" "$iload" "$cells"
+      circuit
+      echo ".control"
+      echo "set num_threads=1"
+      echo "op"
+      echo "let vout_op = v(vout)"
+      echo "print vout_op"
+      echo "dc vin 1.5 3.3 10m"
+      echo "dc vin 3.3 1.5 -10m"
+      gap vin
+      echo ".endc"
+      echo ".end"
+    } > "$folder/deck.cir"
+    echo "$sample point $iload $folder" >> "$manifest"
+
+    # Forced starts
+    # A switch of 1 ohm holds VOUT or VG at VSS or at VIN from 10 to 30 us and lets go. A few runs
+    # stop with too small a time step just after the release; a release over 2 us, and Gear
+    # integration with it, stopped more of them, so the table counts those runs as failed. The run
+    # starts from the operating point, because .ic of a node inside the hold left ngspice with
+    # too small a time step at IBIAS in most samples, and it runs to 3 ms, because the control
+    # section takes up to a millisecond to come back from its clamp. The load is the resistor
+    # that draws the same current at 1.2 V, because the bench's ideal current source drives VOUT
+    # below VSS while the pass is held off, and ngspice then stops.
+    case $iload in 50u) rload=24k ;; 1m) rload=1.2k ;; *) echo "no load resistor for $iload" >&2; exit 1 ;; esac
+    for node in vout xdut.xcore.vg; do
+      for level in 0 $vdd; do
+        name=${node##*.}
+        folder=$runs/stability/$sample/start_${iload}_${name}_$level
+        new_run "$folder"
+        {
+          header "$name held at $level V from 10 to 30 us, sample $sample, $vdd V, $rload" \
+            "$sample" "$vdd" 0 "$cells"
+          circuit
+          echo "RLOAD vout 0 $rload"
+          echo "VFORCE force 0 $level"
+          echo "VKICK kick 0 pwl(0 0 10u 0 10.1u 1 30u 1 30.1u 0)"
+          echo "SFORCE $node force kick 0 hold"
+          echo ".model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12"
+          cat <<CONTROL
+.control
+set num_threads=1
+op
+let vout_op = v(vout)
+print vout_op
+tran 0.5u 3m 0 0.5u
+meas tran held find v($node) at=25u
+meas tran vout_2900u find v(vout) at=2.9m
+meas tran vout_3000u find v(vout) at=3m
+.endc
+.end
+CONTROL
+        } > "$folder/deck.cir"
+        echo "$sample start $iload $folder $name $level" >> "$manifest"
+      done
+    done
+  done
+done
+
+# RUN
+cut -d' ' -f4 "$manifest" | run_decks
+
+# TABLE
+awk -v runs="$(wc -l < "$manifest")" -v seconds=$((SECONDS - started)) -f stability.awk "$manifest" \
+  | tee "$runs/stability.txt"

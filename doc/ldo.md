@@ -80,8 +80,18 @@ from the corner with the least margin.
 - **Control section.** 50 nA from the bias current alone.
 - **Transients.** A macro model of VOUT, VG, F2, the mirror's output, the pull-down's source,
   the load share, MNX and the start-up ramp, with the pass from the tables, predicts the load
-  step, the line step and the start-up at each corner. The start-up must settle within the
-  specification's 30 us.
+  step, the line step, the start-up and the slow load ramp at each corner. The start-up must
+  settle within the specification's 30 us. The model's devices match, so its ramp holds none of
+  the mismatch current that drives the ramp's excursions.
+- **Share loop.** The spread of the loop through the load share at every corner, input and
+  load, from the kit's mismatch of the sinks, the mirror, the pair and the control section's
+  inputs and mirror, with VG's resistance from the loop model and the pull-down. The refusal of
+  a design whose gain reaches unity at 3 sigma is written and tested, but the solver does not
+  apply it, because the present design would be refused.
+- **Dropout.** The report also prints the greatest dropout of any corner of the tables, 168.7 mV
+  at ss and 85 C (`mesquite size` at d2b766c). The dropout bench on the same cells at ss, wcs
+  and 85 C, which the specification's corners do not hold, gives 186.96 mV
+  (`make -C studies/dropout` at d2b766c).
 - **Checks.** The no-load balance of VG with the pull-down's standing sink at every corner, the
   pull-down on a line step from 1.3 to 3.3 V at fast_hot, and a predicted worst-corner quiescent
   current of at most 12 uA.
@@ -186,25 +196,166 @@ signoff.
 - The PSRR at 1 mA is 11.6 to 14.6 dB. The three attempts at the stretch row and their figures
   stand in signoff/pending.
 
-The specification's lock of this session adds rows that the table above predates. The mismatch
-rows of the undershoot and of the phase margin now hold at 1.5 and 3.3 V, and new rows ask for the
+The table above predates the rows that the specification's latest lock added. The mismatch rows
+of the undershoot and of the phase margin now hold at 1.5 and 3.3 V, and new rows ask for the
 phase margin at no load and the start-up settling over mismatch, and for the slow load ramp.
-The two-core run of .ci/run at f8257c6 met each new mismatch row on the schematic
-but one. The start-up settling over mismatch at 1.5 V into 24 kohm read 17.26 to 30.65 us, with
-sample 16 of 30 over the limit of 30 us. The rows of the slow load ramp wait for their bench,
-which is not written. Both stand in signoff/pending.
+`signoff run signoff/ldo.toml --only spec` at d2b766c, on the same cells, gave these.
+
+| row | typical | slow_cold | fast_hot | over mismatch | limit |
+| --- | --- | --- | --- | --- | --- |
+| phase margin, 50 uA and 1 mA, 1.5 and 3.3 V (deg) | | | | 66.0 to 107.5 | at least 45 |
+| phase margin, no load, 1.5 and 3.3 V (deg) | | | | 47.7 to 79.0 | at least 45 |
+| undershoot, 1.5 and 3.3 V (mV) | | | | 26.4 to 45.1 | at most 200 |
+| start-up settling, 1.5 V, 24 kohm (us) | | | | 17.26 to 30.65, missed | at most 30 |
+| load ramp, highest VOUT (V) | 1.2415, 1.2442 | 1.2403, 1.2387 | 1.2428, 1.2493 | 1.1791 to 1.5019, missed | at most 1.25 |
+| load ramp, least VOUT (V) | 1.1921, 1.1900 | 1.1928, 1.1913 | 1.1914, 1.1886 | 1.0704 to 1.1986, missed | at least 1.15 |
+
+The start-up settling misses at sample 16 only. The slow load ramp misses over mismatch in 28
+of 60 runs above the window and 9 below, as the next section explains. All three stand in
+signoff/pending.
 
 The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent current of 3.24,
 2.90 and 3.88 uA at the three corners, each at the corner's own input. Its dropout takes VG at
 0.1 V. At 1 mA the input gives 70 to 96 uA beside the load over mismatch, most of it to the
 load-tracking bias, which no row limits.
 
+## Slow load ramp and the loop through the load share
+
+The load ramp rows take the load from 1 mA to nothing in 1 ms, hold it there for 1.5 ms and take
+it back in 1 ms. On the nominal cells VOUT stays within 1.1886 to 1.2493 V at the three corners.
+Over the locked samples it reaches 1.0704 to 1.5019 V, with 28 of 60 runs over the window and 9
+under (`signoff run signoff/ldo.toml --only spec` at d2b766c). Both rows over mismatch stand open
+in signoff/pending.
+
+### Cause
+
+At VG the currents add up as (MN1 - MN2) + (MD2 - MD1) + MNX - the pull-down's standing sink.
+The first two terms are the sinks' mismatch and the pair's steering, and both grow with the tail.
+The pair steers because the control section holds FB at its own offset from VREFS, so its offset
+of several millivolts turns into a current that is a fixed fraction of the tail. MNX carries the
+opposite of that sum, and over the ramp it must swing by hundreds of nanoamps. MNX's current is
+exponential in CTRL, so most of that swing falls in the last few tens of microamps of the ramp,
+where the tail is near its floor of about 0.12 uA. The control section does not follow it there,
+and the pair, with only its floor tail, cannot make up the difference.
+
+`make -C studies/load_ramp` at d2b766c prints the node currents in nA at typical, with the pass
+current in uA.
+
+| sample, input | time (us) | VOUT (V) | CTRL (V) | O1 (V) | MNX | pull-down | tail | MN1 - MN2 | MD2 - MD1 | pass (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| nominal, 3.3 V | 5 | 1.2000 | 0.530 | 0.618 | 77.1 | 96.1 | 13447 | 12.8 | -3.4 | 1001 |
+| | 1010 | 1.2355 | 0.543 | 0.604 | 70.7 | 96.5 | 157.2 | -1.8 | 27.9 | 1.69 |
+| | 1050 | 1.1989 | 0.570 | 0.610 | 101.0 | 99.9 | 136.6 | 0.0 | -0.8 | 1.05 |
+| 18, 3.3 V | 5 | 1.2037 | 0.359 | 0.965 | 0.8 | 116.7 | 13849 | 140.7 | -27.9 | 1001 |
+| | 1010 | 1.3534 | 0.388 | 0.880 | 1.8 | 110.9 | 163.8 | -1.9 | 104.9 | 2.79 |
+| | 1050 | 1.5018 | 0.446 | 0.722 | 8.6 | 120.6 | 126.8 | -2.9 | 115.0 | 1.33 |
+| | 1200 | 1.2164 | 0.581 | 0.617 | 112.2 | 120.8 | 119.0 | 1.8 | 6.9 | 1.06 |
+| 13, 1.5 V | 5 | 1.1833 | 0.681 | 0.596 | 782.5 | 60.8 | 10994 | -184.9 | -348.4 | 1001 |
+| | 1010 | 1.1060 | 0.602 | 0.611 | 137.8 | 67.3 | 117.9 | -0.8 | -52.6 | 0.64 |
+| | 1200 | 1.1833 | 0.558 | 0.599 | 84.4 | 65.2 | 121.1 | -3.9 | -9.3 | 1.03 |
+
+- In sample 18 the sinks differ by 141 nA at 1 mA, more than the pull-down's standing sink that
+  MNX balances. MNX is at nothing, CTRL sits on its clamp at 0.36 V and O1 has wound up to
+  0.97 V. When the load reaches zero, MNX must return to about 112 nA. Until O1 has come back
+  from its wound-up level, the pair steers 115 of its 127 nA to hold VG, FB stands about 125
+  mV high, and VOUT rises to 1.502 V about 40 us after the load reaches zero.
+- In sample 13 MNX carries 783 nA at 1 mA against the sinks' and the pair's mismatch. At the
+  end of the ramp it still carries 138 nA where 84 nA would balance, and the pair steers 53 of
+  its 118 nA the other way, so VOUT dips to 1.070 V.
+- On the nominal cells the same lag leaves the pair steering 28 nA, a fifth of its tail, and
+  VOUT rises by 37 to 49 mV at the three corners.
+
+The same sum sets the loop through the load share. A rise of the pass current raises the tail
+by 1/50 of it, the mismatch turns that into current at VG, and VG's resistance of 55 Mohm at 50
+uA (a run of our own on the share-opened copy at typical, 1.8 V) turns it into voltage on the pass
+gate. Its gain L is 1 - T_open(0) / T(0), with T_open the loop bench's gain on a copy of the cells
+whose sense current reaches SENSE only through a pole at 16 uHz. Over the locked samples L spans
+-58.9 to 50.9 at typical, 1.8 V and 50 uA, and T(0) is negative in 14 of 30 samples there
+(`make -C studies/share_loop`). Turning mismatch off in all devices but one group gives the
+spread of L that each group brings.
+
+| group | spread of L, 1 sigma, typical, 1.8 V, 50 uA |
+| --- | --- |
+| control section | 25.4 |
+| folding sinks | 17.1 |
+| mirror | 9.5 |
+| input pair | 5.3 |
+| pull-down, cascodes, pass and sense | 1.1 or less each |
+
+These came from runs of our own outside the study, on the same cells and samples. The solver's
+model of the spread takes the same four groups and reads them in the same order.
+
+### Attempts
+
+We tried eight changes on copies of the cells. Each holds something and loses something else.
+
+| attempt | change on a copy of the cells | L at 50 uA, 1.8 V | least margin at 50 uA, 1.8 V (deg) | ramps outside, 1.5 V and 3.3 V | ramp's highest and least VOUT (V) |
+| --- | --- | --- | --- | --- | --- |
+| committed | | -58.9 to 50.9 | 86.8 | 20, 16 | 1.5019, 1.0704 |
+| v1 | control inputs 16 um by 2 um, control mirror 8 um by 8 um | -48.0 to 30.4 | 92.6 | 18, 17 | 1.4348, 1.1366 |
+| v2 | v1 with the pull-down's standing sink and MNX's fixed range four times larger | -40.1 to 14.4 | 102.2 | 16, 10, and 34 runs stopped | limit cycle |
+| v3 | v1 with the PMOS cascodes of the mirror fully on | -23.2 to 15.0 | 24.4 | 19, 23 | 1.4400, 1.1108 |
+| v4 | v1 with a PMOS clamp on O1 | -6.3 to 56.6 | 68.2 | 20, 14 | 1.2392, 1.0176 |
+| v5 | v1 with a steering device from VG to MNX's source, its gate at an ideal 0.7 V | -42.1 to -0.4 | 82.7 | 20, 21, and 18 runs stopped | limit cycle |
+| v6 | tail floor 0.2 uA | -52.3 to 47.9 | 83.4 | 15, 14 | 1.3230, 1.1278 |
+| v7 | v1 with the tail floor at 0.4 uA | -38.3 to 26.7 | 83.4 | 1, 1 | 1.2549, 1.1743 |
+| v8 | the solver's own sizing with a tail floor of 0.2 uA and the control section of v1 | -45.2 to 29.2 | 6.4 | 12, 13 | 1.2945, 1.1833 |
+
+These come from `make -C studies/share_loop gain windup` at d2b766c, over the locked 30 samples
+at typical. The ramps of v2 and v5 left the window in every run that ngspice finished, and the
+others stopped with too small a time step after the output had already left it.
+
+- v7 came closest to the ramp rows, with one run outside at each input, 1.2505 and 1.2549 V at
+  sample 6. Its no-load margin over the locked samples fell to 47.2 degrees at 1.5 V in a run of
+  our own outside the study, and the solver's loop model finds no Cc that holds its own bound of
+  55 degrees at any tail floor of 0.4 uA or more.
+- v8 is what the solver gives when allowed a floor of 0.2 uA with the control section of v1. It
+  holds the ramp's least VOUT, but Cm falls from 9.22 to 2.59 pF and the margin at 50 uA drops
+  to 6.4 degrees over the locked samples, -9.5 at 3.3 V.
+- v5 keeps L under unity in every locked sample at 50 uA, though not at 1 mA, and MNX never
+  winds up, but its slow ramp goes into a limit cycle near no load.
+
+None of them holds L under unity at 3 sigma or the ramp rows with every other row met, so we
+keep the committed cells. The rule on L and the ramp rows stand open in signoff/pending with
+their best figures. The changes that remove the wind-up, a higher MNX working point and a
+steering pair, both go into a slow limit cycle near no load, so the slow path's compensation
+would have to be sized again with them. A tail floor high enough to absorb the control
+section's lag costs no-load margin, as v7 shows.
+
+### Fresh draw
+
+`make -C studies/fresh_draw` at 8e9097e ran 100 samples with seeds 7001 to 7100, typical, at
+1.5 and 3.3 V. It is a score, and it gates nothing. Every point outside a row stands in
+signoff/pending under `draw:`.
+
+| figure | input | case | least | greatest | points outside |
+| --- | --- | --- | --- | --- | --- |
+| phase margin (deg) | 1.5 V | no load | 8.4 | 78.5 | 4 |
+| phase margin (deg) | 3.3 V | no load | 22.7 | 78.5 | 3 |
+| phase margin (deg) | both | 50 uA | 54.1 | 110.4 | 0 |
+| phase margin (deg) | both | 1 mA | 64.7 | 72.6 | 0 |
+| load ramp, highest VOUT (V) | 1.5 V | | 1.1763 | 1.4462 | 57 |
+| load ramp, highest VOUT (V) | 3.3 V | | 1.1698 | 1.4752 | 57 |
+| load ramp, least VOUT (V) | 1.5 V | | 1.0020 | 1.2150 | 18 |
+| load ramp, least VOUT (V) | 3.3 V | | 1.0648 | 1.2135 | 10 |
+| start-up settling (us) | 1.5 V | 24 kohm | 17.87 | 34.40 | 6 |
+| start-up settling (us) | 1.5 V | 1.2 kohm | 17.53 | 31.23 | 1 |
+| start-up settling (us) | 3.3 V | both | 16.45 | 29.50 | 0 |
+| start-up peak (V) | both | both | 1.1650 | 1.2153 | 0 |
+
+Sample 32 reads a negative T(0) even at no load and crosses at 32 kHz with 8.4 degrees at 1.5 V.
+A step of the load from nothing to 5 uA and back on that sample, in a deck of our own, still rang
+with 3.2 mV peak to peak 200 us after the release, where on the nominal cells it had died out.
+Every ramp sample that dips under the window starts its loop near +180 degrees at 50 uA, and
+every one that rises over it starts near 0 degrees.
+
 ## Benches
 
 Each bench is a plain ngspice deck in benches/ that instantiates ldo, takes VREF (0.5 V) and
 IBIAS (1 uA) from ideal sources, and prints its figures as "name = value". Every bench but the
-loop ties VSENSE to VOUT with a 0 V source. The transients start from the operating point and
-end 10 us after their last edge.
+loop ties VSENSE to VOUT with a 0 V source. The transients start from the operating point. The
+fast ones end 10 us after their last edge, and the slow load ramp ends 0.45 ms after its ramp
+back up, as its rows ask.
 
 | bench | conditions | figures |
 | --- | --- | --- |
@@ -245,7 +396,8 @@ figure.
 build/ldo/prediction.toml holds every corner at 1.5 V, at 3.3 V and at its own input, each at no
 load, 50 uA, 200 uA and 1 mA, because the loop and quiescent rows are run at 1.5 and 3.3 V at
 every corner. It also holds the load step at 1.5 and 3.3 V, the line step at 50 uA and 1 mA and
-the start-up at both inputs into 1.2 and 24 kohm. `mesquite compare` reads it after
+the start-up at both inputs into 1.2 and 24 kohm, the slow load ramp at both inputs and the
+share loop's spread at every point. `mesquite compare` reads it after
 `signoff run` beside report.json, the values table that signoff leaves next to it and the loop
 runs' logs.
 
@@ -290,8 +442,22 @@ that. The macro model reads the line-step peak and dip at 50 uA about 1.7 times 
 half of them at fast_hot and 1 mA, and it ends the start-up into 24 kohm 12 to 15 mV over the
 target where the bench ends 14 to 16 mV under it. In the bench the control output comes up high
 with the bias, at 0.64 V against 0.54 V in operation, and at 50 us the control section is still
-slewing MNX down with FB 7 mV under VREFS. The macro model starts MNX at nothing. Each miss stands in signoff/pending with its
-figures.
+slewing MNX down with FB 7 mV under VREFS. The macro model starts MNX at nothing. Each miss
+stands in signoff/pending with its figures.
+
+`mesquite compare` after `signoff run --only spec` at d2b766c adds the slow load ramp. Its least
+VOUT agrees at all six points within the 5 mV floor. Its highest VOUT does not at any of them:
+the macro model reads 6 to 7 mV over the target where the bench reads 38.7 to 49.3 mV. In the
+bench the control section lags MNX's swing near no load and the pair steers about a fifth of its
+floor tail, as the section on the slow load ramp shows. signoff/pending lists the six points.
+
+The share loop's spread has no bench that signoff runs, so compare holds no pair of it. We put it
+beside the simulation at one point instead. An output-side sink 1 % wider at typical, 1.5 V and
+50 uA adds 6.94 to the share loop's gain in the loop bench, and the solver predicts 13.05, 1.88
+times more (tests/circuit_benches.rs). The solver's 1-sigma spread at that point is 67.5, where
+the locked samples spread by 27.4 (`make -C studies/share_loop`). Part of the difference lies in
+VG's resistance, which the solver reads 71 Mohm at 1.5 V and a run of our own on the
+share-opened copy reads 55 Mohm at 1.8 V. We have not traced the rest.
 
 ## Run times
 
