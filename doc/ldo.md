@@ -326,7 +326,7 @@ section's lag costs no-load margin, as v7 shows.
 
 `make -C studies/fresh_draw` at 8e9097e ran 100 samples with seeds 7001 to 7100, typical, at
 1.5 and 3.3 V. It is a score, and it gates nothing. Every point outside a row stands in
-signoff/pending under `draw:`.
+signoff/pending under `build:study:design_review:draw_`.
 
 | figure | input | case | least | greatest | points outside |
 | --- | --- | --- | --- | --- | --- |
