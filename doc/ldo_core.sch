@@ -16,7 +16,6 @@ T {Sizes are not drawn. The solver sets them,} 1140 -60 0 0 0.4 0.4 {}
 T {and each cell's subcircuit in cells/ holds them.} 1140 -20 0 0 0.4 0.4 {}
 T {Every block is one of our own cells.} 1140 40 0 0 0.4 0.4 {}
 T {Labels of one name are one net.} 1140 100 0 0 0.4 0.4 {}
-N 400 -440 600 -440 {}
 N 1180 -620 1360 -620 {}
 N 1360 -620 1360 -560 {}
 N 1440 -520 1560 -520 {}
@@ -32,9 +31,13 @@ C {lab_pin.sym} 200 -440 0 0 {name=l3 lab=PC}
 C {lab_pin.sym} 200 -420 0 0 {name=l4 lab=NB}
 C {lab_pin.sym} 200 -400 0 0 {name=l5 lab=IBIAS}
 C {lab_pin.sym} 200 -380 0 0 {name=l6 lab=CLB}
+C {lab_pin.sym} 200 -460 0 0 {name=l42 lab=SREF}
 C {lab_pin.sym} 300 -540 1 0 {name=l7 lab=VIN}
 C {lab_pin.sym} 300 -340 3 0 {name=l8 lab=VSS}
-C {lab_wire.sym} 460 -440 0 1 {name=l9 lab=D1}
+C {lab_pin.sym} 400 -460 0 1 {name=l9 lab=S1}
+C {lab_pin.sym} 400 -420 0 1 {name=l39 lab=S2}
+C {lab_pin.sym} 600 -440 0 0 {name=l40 lab=S1}
+C {lab_pin.sym} 600 -420 0 0 {name=l41 lab=S2}
 C {ldo_amp.sym} 700 -400 0 0 {name=XAMP}
 C {lab_pin.sym} 600 -500 0 0 {name=l10 lab=FB}
 C {lab_pin.sym} 600 -480 0 0 {name=l11 lab=VREFS}
@@ -67,6 +70,7 @@ C {lab_pin.sym} 380 160 0 1 {name=l29 lab=PC}
 C {lab_pin.sym} 380 180 0 1 {name=l30 lab=PDB}
 C {lab_pin.sym} 380 200 0 1 {name=l31 lab=PDB2}
 C {lab_pin.sym} 380 220 0 1 {name=l32 lab=CLB}
+C {lab_pin.sym} 380 240 0 1 {name=l43 lab=SREF}
 C {lab_pin.sym} 280 20 1 0 {name=l33 lab=VIN}
 C {lab_pin.sym} 280 300 3 0 {name=l34 lab=VSS}
 C {ipin.sym} 660 120 0 0 {name=p5 lab=VREF sim_pinnumber=5}

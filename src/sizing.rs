@@ -34,7 +34,7 @@ pub struct BiasSizing {
     pub sink_ratio: f64,
     pub control_ua: f64,
     pub pulldown_standing_ua: f64,
-    pub mnx_fixed_range_ua: f64,
+    pub steering_fixed_ua: f64,
     pub ramp_ua: f64,
 }
 

@@ -18,6 +18,7 @@ corner = "tt 27 C"
 vin = 1.5
 load_ua = 50.0
 gain_per_tail = 1044.0
+steering_left = 1.0
 sigma = 67.45
 three_sigma = 202.4
 

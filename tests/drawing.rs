@@ -284,10 +284,9 @@ fn committed_drawing_matches_the_netlist() {
 #[test]
 fn changed_net_label_fails() {
     let folder = scratch("changed_label");
-    let copy = drawing_copy(&folder, |text| changed(text, "lab=D1}", "lab=D1X}"));
+    let copy = drawing_copy(&folder, |text| changed(text, "name=l9 lab=S1}", "name=l9 lab=S1X}"));
     let findings = check(&copy, &netlist(), &folder, None).unwrap_or_else(|e| panic!("{e}"));
-    found(&findings, |line| line.starts_with("XCTRL: VIN VSS FB VREFS D1X "), "on XCTRL's D1 output");
-    found(&findings, |line| line.starts_with("XAMP: VIN VSS VG FB VREFS VOUT D1X "), "on XAMP's D1 input");
+    found(&findings, |line| line.starts_with("XCTRL: VIN VSS FB VREFS S1X S2 "), "on XCTRL's S1 output");
 }
 
 #[test]
@@ -306,7 +305,7 @@ fn extra_instance_on_the_drawing_fails() {
         changed(text, &line, &format!("{line}{}", changed(&line, "{name=XBIAS}", "{name=XBIASX}")))
     });
     let findings = check(&copy, &netlist(), &folder, None).unwrap_or_else(|e| panic!("{e}"));
-    let extra = "XBIASX (VIN VSS IBIAS SENSE PB NB NBC PBC PC PDB PDB2 CLB ldo_bias) is on the drawing but not in the netlist";
+    let extra = "XBIASX (VIN VSS IBIAS SENSE PB NB NBC PBC PC PDB PDB2 CLB SREF ldo_bias) is on the drawing but not in the netlist";
     found(&findings, |line| line == extra, "for XBIASX");
 }
 
@@ -386,7 +385,7 @@ fn committed_svg_is_drawn_from_the_schematic() {
 #[test]
 fn changed_schematic_draws_another_svg() {
     let folder = scratch("svg_changed");
-    let copy = drawing_copy(&folder, |text| changed(text, "lab=D1}", "lab=D1X}"));
+    let copy = drawing_copy(&folder, |text| changed(text, "name=l9 lab=S1}", "name=l9 lab=S1X}"));
     let drawn = draw(&copy, &folder).unwrap_or_else(|e| panic!("{e}"));
     let committed = fs::read(root().join("doc/ldo_core.svg")).unwrap();
     assert!(drawn != committed, "a changed label left the SVG as it was");

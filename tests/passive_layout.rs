@@ -277,20 +277,16 @@ fn kit_cmim_figures() -> (f64, f64) {
 }
 
 #[test]
-fn the_mim_generator_draws_every_solved_capacitor_but_cm() {
+fn the_mim_generator_draws_every_solved_capacitor() {
     let kit = kit();
     let layers = Layers::of(&kit).unwrap();
     let rules = Rules::of(&kit).unwrap();
     let c = solved().sizing.capacitors.as_ref().unwrap();
-    for (name, capacitor) in [("Cc", c.compensation), ("pull-down", c.pulldown), ("ramp", c.ramp), ("reference", c.reference), ("across R1", c.feedforward), ("output", c.output)] {
+    for (name, capacitor) in [("Cc", c.compensation), ("Cm", c.miller), ("pull-down", c.pulldown), ("ramp", c.ramp), ("reference", c.reference), ("across R1", c.feedforward), ("output", c.output)] {
         let side = (capacitor.side_um * 1000.0).round() as i32;
         let cell = MimUnit::new(side, &rules).unwrap().cell(&layers, &rules).unwrap();
         let mims: Vec<_> = cell.boxes_on(layers.mim).collect();
         assert_eq!(mims.len(), 1, "{name}");
         assert_eq!((mims[0].width(), mims[0].height()), (side, side), "{name}");
     }
-    // Cm is one square over MIM.g until the solver splits it into units
-    let side = (c.miller.side_um * 1000.0).round() as i32;
-    let error = MimUnit::new(side, &rules).unwrap_err().to_string();
-    assert!(error.contains("over MIM.g"), "{error}");
 }

@@ -272,11 +272,11 @@ fn pulldown_stays_put_on_a_line_step_at_fast_hot() {
 
 #[test]
 fn no_load_balance_is_printed_and_held_at_every_corner() {
-    let lines = report_values("no-load balance at", &["stands at", "must give", "nA of"]);
+    let lines = report_values("no-load balance at", &["stands at", "differs by", "pair turns"]);
     assert_eq!(lines.len(), corners::all().len() * 2);
     for line in &lines {
         assert!(line[1] <= line[2], "{line:?}");
-        assert!((line[1] - line[0]).abs() < 0.05, "with equal sinks MNX gives the standing sink alone: {line:?}");
+        assert!(line[1] > 0.0 && line[1] < line[0], "the copy differs by a part of the standing sink: {line:?}");
     }
 
     let short = transients::Balance { corner: FAST_HOT, vin: 3.3, vg: 2.98, standing_a: 107e-9, needed_a: 126e-9, range_a: 125.9e-9 };
@@ -448,7 +448,7 @@ fn start_up_settling_at_and_just_past_its_bound() {
 
 // SHARE LOOP
 fn share_point(load_a: f64, sigma: f64) -> share_loop::ShareLoop {
-    share_loop::ShareLoop { corner: TYPICAL, vin: 1.5, load_a, terms: Vec::new(), r_vg: 1e8, gm_pass: 1e-3, gain_per_imbalance: 1e3, sigma }
+    share_loop::ShareLoop { corner: TYPICAL, vin: 1.5, load_a, terms: Vec::new(), r_vg: 1e8, gm_pass: 1e-3, gain_per_imbalance: 1e3, steering_left: 1.0, sigma }
 }
 
 #[test]

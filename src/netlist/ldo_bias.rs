@@ -3,7 +3,7 @@ use crate::sizing::Sizing;
 use anyhow::Result;
 
 pub const CELL: &str = "ldo_bias";
-pub const PORTS: [&str; 12] = ["VIN", "VSS", "IBIAS", "SENSE", "PB", "NB", "NBC", "PBC", "PC", "PDB", "PDB2", "CLB"];
+pub const PORTS: [&str; 13] = ["VIN", "VSS", "IBIAS", "SENSE", "PB", "NB", "NBC", "PBC", "PC", "PDB", "PDB2", "CLB", "SREF"];
 
 pub const TRANSISTORS: &[Transistor] = &[
     ("MB0", N, ["IBIAS", "IBIAS", "VSS", "VSS"]),
@@ -29,8 +29,8 @@ pub const TRANSISTORS: &[Transistor] = &[
     ("MCBN2", N, ["CLB2", "IBIAS", "VSS", "VSS"]),
     ("MCBP", P, ["CLB2", "CLB2", "VIN", "VIN"]),
     ("MCBP2", P, ["CLB", "CLB2", "VIN", "VIN"]),
-    ("MCB1", N, ["CLB", "CLB", "CLM", "VSS"]),
-    ("MCB2", N, ["CLM", "CLM", "VSS", "VSS"]),
+    ("MCB1", N, ["CLB", "CLB", "SREF", "VSS"]),
+    ("MCB2", N, ["SREF", "SREF", "VSS", "VSS"]),
 ];
 
 pub fn subcircuit(sizing: &Sizing) -> Result<Subcircuit> {

@@ -3,7 +3,7 @@ use crate::sizing::Sizing;
 use anyhow::Result;
 
 pub const CELL: &str = "ldo_ctrl";
-pub const PORTS: [&str; 9] = ["VIN", "VSS", "FB", "VREF", "D1", "PC", "NB", "IBIAS", "CLB"];
+pub const PORTS: [&str; 11] = ["VIN", "VSS", "FB", "VREF", "S1", "S2", "PC", "NB", "IBIAS", "CLB", "SREF"];
 
 pub const TRANSISTORS: &[Transistor] = &[
     ("MCT", P, ["CT", "PC", "VIN", "VIN"]),
@@ -13,7 +13,8 @@ pub const TRANSISTORS: &[Transistor] = &[
     ("MCN2", N, ["O1", "CD1", "VSS", "VSS"]),
     ("MCO", N, ["CTRL", "O1", "VSS", "VSS"]),
     ("MCL", P, ["CTRL", "PC", "VIN", "VIN"]),
-    ("MNX", N, ["D1", "CTRL", "XS", "VSS"]),
+    ("MNX", N, ["S1", "CTRL", "XS", "VSS"]),
+    ("MNY", N, ["S2", "SREF", "XS", "VSS"]),
     ("MNXL", N, ["XS", "NB", "VSS", "VSS"]),
     ("MNXF", N, ["XS", "IBIAS", "VSS", "VSS"]),
     ("MCLP", N, ["VIN", "CLB", "CTRL", "VSS"]),

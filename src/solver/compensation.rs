@@ -1,15 +1,17 @@
-use super::bias::{Bias, MNX_RANGE_MIN_A, SINK_RATIOS};
+use super::bias::{Bias, SINK_RATIOS};
 use super::corners::{self, Corner, TYPICAL};
-use super::ldo_div::{self, DividerStep};
+use super::ldo_div;
 use super::poles::{self, Fixed};
 use super::transistors::{self, Transistors};
-use super::{ldo_pass, transients, Targets, INPUTS_V, LOADS_A};
+use super::{ldo_pass, Targets, INPUTS_V, LOADS_A};
 use crate::sizing::MosSizing;
 use anyhow::{bail, Context, Result};
 use std::fmt;
 
-/// Floors of the tail tried.
-pub const TAIL_FLOORS_A: [f64; 3] = [0.05e-6, 0.1e-6, 0.2e-6];
+/// Floors of the tail tried. A floor of 0.05 uA held every margin of the loop model, but with
+/// the steering pair 12 of 60 mismatch samples left the window on the slow load ramp, so the
+/// least floor tried is 0.1 uA.
+pub const TAIL_FLOORS_A: [f64; 2] = [0.1e-6, 0.2e-6];
 /// Cc is searched on this range and step.
 pub const CC_RANGE_F: (f64, f64, f64) = (0.2e-12, 2e-12, 0.05e-12);
 
@@ -59,17 +61,15 @@ fn points() -> Vec<(Corner, f64, f64)> {
 
 /// The floors in the order of their quiescent current, least first: the first whose best Cc
 /// holds every bound of the loop at every point.
-pub fn solve(fixed: &Fixed, targets: &Targets, divider: &DividerStep) -> Result<Compensation> {
+pub fn solve(fixed: &Fixed, targets: &Targets) -> Result<Compensation> {
     // The floors' share of the quiescent current: the tail and both sinks
     let cost = |(floor, ratio): &(f64, f64)| floor * (1.0 + 2.0 * ratio);
     let mut candidates: Vec<(f64, f64)> = TAIL_FLOORS_A.iter().flat_map(|&floor| SINK_RATIOS.map(|ratio| (floor, ratio))).collect();
     candidates.sort_by(|a, b| cost(a).total_cmp(&cost(b)));
     let pulldown = transistors::pulldown_device(fixed.tables)?;
-    let standing = worst_standing(fixed, &pulldown, divider)?;
     let mut attempts = Vec::new();
     for (floor, ratio) in candidates {
-        let mut bias = Bias::new(floor, ratio, targets.ibias);
-        bias.mnx_fixed = standing + MNX_RANGE_MIN_A;
+        let bias = Bias::new(floor, ratio, targets.ibias);
         let amp = transistors::solve(fixed.tables, &bias, fixed.pass_width_um, ldo_pass::SENSE_UM, targets.light, targets.heavy)?;
         let c_fb = fixed.loop_at(&amp, bias, TYPICAL, 1.8, targets.light, 0.0).figures()?.c_fb;
         let (feedforward, error) = ldo_div::feedforward(TYPICAL.passives(fixed.tables)?, fixed.divider, c_fb);
@@ -87,18 +87,6 @@ pub fn solve(fixed: &Fixed, targets: &Targets, divider: &DividerStep) -> Result<
     }
     let tried: Vec<String> = attempts.iter().map(|a| a.to_string()).collect();
     bail!("no tail floor, sink ratio and Cc give {} degrees at every corner and load; tried\n{}", poles::MARGIN_MIN_DEG, tried.join("\n"))
-}
-
-/// The pull-down's standing sink at its worst corner and input, which MNX's fixed range covers.
-fn worst_standing(fixed: &Fixed, pulldown: &MosSizing, divider: &DividerStep) -> Result<f64> {
-    let mut worst: f64 = 0.0;
-    for corner in corners::all() {
-        for vin in INPUTS_V {
-            let vg = transients::gate_at(fixed.tables, corner, fixed.pass_width_um, vin, fixed.vout, divider.current_at(corner))?;
-            worst = worst.max(transients::standing_sink(fixed.tables, corner, pulldown, vg)?);
-        }
-    }
-    Ok(worst)
 }
 
 /// The least Cc, on its search step, that holds the margin, the least phase and the local

@@ -27,7 +27,8 @@ pub fn transistors(u: &Units, sink_ratio: f64) -> Vec<(&'static str, MosSizing)>
         ("MP1", u.load),
         ("MP2", u.load),
 
-        // TRANSIENT PULL-DOWN
+        // TRANSIENT PULL-DOWN AND ITS COPY AT THE DIODE
         ("MPD", u.pulldown),
+        ("MPDD", u.pulldown),
     ]
 }

@@ -1,6 +1,8 @@
 use super::bias::{Bias, CLAMP_REFERENCE_A, PULLDOWN_REFERENCE_A, PULLDOWN_STANDING_A, TAIL_SHARE};
-use super::device::{mos, scaled, width_for};
-use super::ldo_pair::PAIR_GM_OVER_ID;
+use super::device::at_current;
+use super::ldo_ctrl;
+use super::transistors::{width_for_vgs, SENSE_EXCESS};
+use super::device::scaled;
 use super::transistors::Units;
 use crate::inputs::lookup::Tables;
 use crate::sizing::MosSizing;
@@ -10,6 +12,11 @@ use anyhow::Result;
 /// pass fully on, in dropout and on the way up from no supply, the uncapped share pulled the sum
 /// node to ground and the operating point failed at slow_cold.
 pub const SHARE_CAP: f64 = 1.5;
+
+/// The steering pair's common source above ground at its largest current, and the length of
+/// the diode that sets its reference.
+pub const STEERING_SOURCE_V: f64 = 0.15;
+pub const REFERENCE_LENGTH_UM: f64 = 8.0;
 
 pub fn transistors(tables: &Tables, u: &Units, bias: &Bias, heavy_load_a: f64) -> Result<Vec<(&'static str, MosSizing)>> {
     let vds = 0.5;
@@ -53,15 +60,18 @@ pub fn transistors(tables: &Tables, u: &Units, bias: &Bias, heavy_load_a: f64) -
         ("MPDR", u.pulldown),
     ]);
 
-    // CLAMP BIAS
-    // The clamp holds the control output where MNX carries an eighth of the standing sink,
-    // so that the slow path can't hold VG up in dropout.
+    // STEERING REFERENCE AND CLAMP BIAS
+    // SREF stands where the steering pair at half its largest current leaves its common source
+    // STEERING_SOURCE_V above ground, so that its sink stays saturated. CLB sits one wide diode
+    // above SREF, so that the clamp follows SREF across corners and lets go of CTRL at balance.
     let n = super::corners::TYPICAL.nmos(tables)?;
+    let largest = bias.steering(heavy_load_a * SENSE_EXCESS) / 2.0;
+    let (vgs_pair, _) = at_current(n, u.mnx.w_um, u.mnx.l_um, largest, vds)?;
     list.extend([
         ("MCBP", u.clamp_p),
         ("MCBP2", u.clamp_p),
-        ("MCB1", mos(width_for(n, CLAMP_REFERENCE_A, PAIR_GM_OVER_ID, 1.0, vds)?, 1.0)),
-        ("MCB2", scaled(u.mnx, CLAMP_REFERENCE_A / (PULLDOWN_STANDING_A / 8.0))),
+        ("MCB1", scaled(ldo_ctrl::CLAMP, ldo_ctrl::CLAMP_WIDTH_RATIO)),
+        ("MCB2", width_for_vgs(n, CLAMP_REFERENCE_A, vgs_pair + STEERING_SOURCE_V, REFERENCE_LENGTH_UM)?),
     ]);
     Ok(list)
 }

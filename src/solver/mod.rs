@@ -83,7 +83,7 @@ pub fn size(spec: &Spec, tables: &Tables) -> Result<Solution> {
     let _ = writeln!(report, "{divider}");
 
     let fixed = Fixed { tables, vout: targets.vout, vref: targets.vref, cout: targets.cout, pass_width_um: pass.width_um, divider: &divider.sizing };
-    let compensation = compensation::solve(&fixed, &targets, &divider)?;
+    let compensation = compensation::solve(&fixed, &targets)?;
     let _ = writeln!(report, "{compensation}");
 
     let sizing = Sizing {

@@ -155,7 +155,7 @@ impl Loop<'_> {
         let side_width = self.pair_width_um / 2.0;
         let c_fold = 2.0 / 3.0 * cascode.cgg_per_w * mnc2.w_um + JUNCTION_F_PER_UM * (mn2.w_um + mnc2.w_um + side_width) + NODE_WIRING_F;
         let mnx = device("MNX")?;
-        let c_diode = 2.0 * load.cgg_per_w * mp2.w_um + JUNCTION_F_PER_UM * (mnc2.w_um + mpc2.w_um + mnx.w_um) + NODE_WIRING_F;
+        let c_diode = 2.0 * load.cgg_per_w * mp2.w_um + JUNCTION_F_PER_UM * (mnc2.w_um + mpc2.w_um + device("MPDD")?.w_um) + NODE_WIRING_F;
         let pulldown = device("MPD")?;
         let c_gate = pass.cgg_per_w * self.pass_width_um + JUNCTION_F_PER_UM * (mnc2.w_um + mpc2.w_um + pulldown.w_um) + NODE_WIRING_F;
 
@@ -165,23 +165,17 @@ impl Loop<'_> {
         let mc = device("MC2")?;
         let (_, input) = at_current(p, mc.w_um, mc.l_um, control / 2.0, 0.5)?;
         let gm_control = input.gm_over_id * control / 2.0;
-        // MNX's source sits on its current limit, whose devices run in triode below their
-        // saturated current and degenerate it
-        let thermal = 8.617e-5 * (self.corner.temp as f64 + 273.15);
-        let (vgs_x, x) = at_current(n, mnx.w_um, mnx.l_um, PULLDOWN_STANDING_A, 0.5)?;
-        let limit = self.bias.mnx_max(pass_current);
-        let g_source = (limit - PULLDOWN_STANDING_A).max(0.0) / thermal;
-        let gm_raw = x.gm_over_id * PULLDOWN_STANDING_A;
-        let gm_mnx = gm_raw * g_source / (g_source + gm_raw);
-        let source_v = -thermal * (1.0 - (PULLDOWN_STANDING_A / limit).min(0.999)).ln();
+        // The steering pair shares its sink, so a move of CTRL turns gm of one side into MNX
+        // and out of MNY, and the two reach VG with the same sign
+        let steering = self.bias.steering(pass_current);
+        let (_, x) = at_current(n, mnx.w_um, mnx.l_um, steering / 2.0, 0.5)?;
+        let gm_mnx = x.gm_over_id * steering / 2.0;
 
-        // The clamp follows CTRL from a gate of two diodes at its reference, and its
-        // subthreshold current loads the second stage
-        let (mcb1, mcb2, mclp) = (device("MCB1")?, device("MCB2")?, device("MCLP")?);
-        let (upper, _) = at_current(n, mcb1.w_um, mcb1.l_um, CLAMP_REFERENCE_A, 0.5)?;
-        let (lower, _) = at_current(n, mcb2.w_um, mcb2.l_um, CLAMP_REFERENCE_A, 0.5)?;
-        let clamp_vgs = (upper + lower - vgs_x - source_v).max(0.0);
-        let clamp = n.at(clamp_vgs, (self.vin - vgs_x).clamp(crate::inputs::tables::DRAIN_V[0], 3.3), mclp.l_um)?;
+        // At balance CTRL stands at SREF, so the clamp sees the gate drive of its wide diode,
+        // and its subthreshold current loads the second stage
+        let (mcb1, mclp) = (device("MCB1")?, device("MCLP")?);
+        let (clamp_vgs, _) = at_current(n, mcb1.w_um, mcb1.l_um, CLAMP_REFERENCE_A, 0.5)?;
+        let clamp = n.at(clamp_vgs, (self.vin - 0.8).clamp(crate::inputs::tables::DRAIN_V[0], 3.3), mclp.l_um)?;
         let g_clamp = clamp.gm_over_id * clamp.id_per_w * mclp.w_um;
 
         // Each stage's gain against both devices at its output

@@ -69,6 +69,8 @@ pub struct ShareLoopPrediction {
     pub load_ua: f64,
     /// The gain that an imbalance at VG of the whole tail would give.
     pub gain_per_tail: f64,
+    /// The part of an imbalance that grows with the tail which the steering pair leaves.
+    pub steering_left: f64,
     pub sigma: f64,
     pub three_sigma: f64,
 }
@@ -308,7 +310,8 @@ pub fn quiescent_items(bias: &Bias, divider_a: f64, pass_width_um: f64, vin: f64
         ("sense finger", divider_a * ldo_pass::SENSE_UM / pass_width_um),
         ("tail", tail),
         ("mirror branches", 2.0 * bias.branch(divider_a)),
-        ("MNX and the pull-down", 2.0 * standing),
+        ("pull-down and its copy at the diode", 2.0 * standing),
+        ("steering pair", bias.steering(divider_a)),
         ("tail diode and three bias branches", tail + 3.0 * tail / 4.0),
         ("control section", 2.0 * bias.control),
         ("references of the pull-down and the share cap", 2.0 * bias::PULLDOWN_REFERENCE_A),
@@ -341,6 +344,7 @@ pub fn assemble(corners: Corners, compensation: &Compensation, pass: &PassStep, 
                 vin: point.vin,
                 load_ua: figure(point.load_a * 1e6),
                 gain_per_tail: figure(point.gain_per_imbalance),
+                steering_left: figure(point.steering_left),
                 sigma: figure(point.sigma),
                 three_sigma: figure(point.three_sigma()),
             })

@@ -1,4 +1,4 @@
-use super::bias::{PULLDOWN_STANDING_A, TAIL_SHARE};
+use super::bias::{PULLDOWN_STANDING_A, STEERING_SHARE, TAIL_SHARE};
 use super::ldo_amp::PULLDOWN_RESISTOR_OHM;
 use super::corners::{Corner, SPECIFIED};
 use super::device::at_current;
@@ -40,6 +40,8 @@ pub struct ShareLoop {
     pub gm_pass: f64,
     /// The loop's gain per unit of imbalance at VG, as a fraction of the tail.
     pub gain_per_imbalance: f64,
+    /// The part of an imbalance that grows with the tail which the steering pair leaves.
+    pub steering_left: f64,
     pub sigma: f64,
 }
 
@@ -57,8 +59,9 @@ pub fn gain_of_imbalance(gm_pass: f64, r_vg: f64, fraction: f64) -> f64 {
 }
 
 /// The spread of the share loop's gain from the mismatch of the folding sinks, the mirror, the
-/// input pair and the control section, whose offset steers the pair at DC. The design's own
-/// systematic gain, from unequal drain voltages, is not modelled.
+/// input pair and the control section, whose offset steers the pair at DC, less what the
+/// steering pair cancels, and from the pull-down against its copy. The design's own systematic
+/// gain, from unequal drain voltages, is not modelled.
 pub fn at(l: &Loop, f: &Figures) -> Result<ShareLoop> {
     let p = l.corner.pmos(l.tables)?;
     let n = l.corner.nmos(l.tables)?;
@@ -101,7 +104,23 @@ pub fn at(l: &Loop, f: &Figures) -> Result<ShareLoop> {
     let r_pulldown = pulldown.gm_over_gds / gm_pulldown * (1.0 + gm_pulldown * PULLDOWN_RESISTOR_OHM);
     let r_vg = f.r_vg * r_pulldown / (f.r_vg + r_pulldown);
 
-    let terms = vec![("folding sinks", sinks), ("mirror", mirror), ("input pair", pair), ("control section offset", control)];
+    // STEERING PAIR
+    // The control section holds VG's balance by turning the steering pair, whose current is a
+    // fixed part F and a share s of the tail. The share cancels the part of each imbalance that
+    // grows with the tail, so only F / (s tail + F) of it is left, and the pull-down against its
+    // copy, a fixed current, enters as s times its difference over the pair's current.
+    let steering = l.bias.steering(pass_current);
+    let left = l.bias.steering_fixed / steering;
+    let degenerated = pulldown.gm_over_id / (1.0 + gm_pulldown * PULLDOWN_RESISTOR_OHM);
+    let copy = STEERING_SHARE * pair_spread(degenerated, mpd, NMOS_THRESHOLD_V_UM, NMOS_FACTOR_UM) * PULLDOWN_STANDING_A / steering;
+
+    let terms = vec![
+        ("folding sinks", sinks * left),
+        ("mirror", mirror * left),
+        ("input pair", pair * left),
+        ("control section offset", control * left),
+        ("pull-down against its copy", copy),
+    ];
     let imbalance = terms.iter().map(|(_, t)| t * t).sum::<f64>().sqrt();
     let gain_per_imbalance = gain_of_imbalance(f.gm_pass, r_vg, 1.0);
     Ok(ShareLoop {
@@ -112,6 +131,7 @@ pub fn at(l: &Loop, f: &Figures) -> Result<ShareLoop> {
         r_vg,
         gm_pass: f.gm_pass,
         gain_per_imbalance,
+        steering_left: left,
         sigma: gain_per_imbalance * imbalance,
     })
 }

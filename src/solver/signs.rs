@@ -57,7 +57,24 @@ fn fast(amp: &Subcircuit) -> Result<PathSign> {
     Ok(PathSign { path: "fast path", sign: sign * PASS, reading: format!("FB's branch ends at {side} through {}", cascode.name) })
 }
 
-/// The slow path through the control section and MNX, which adds to the mirror's diode.
+/// Where a current drawn from `node` lands: +1 where it adds to the mirror's diode, either on
+/// the diode itself or on the source of its PMOS cascode, and -1 where it leaves VG or the
+/// source of VG's PMOS cascode.
+fn drawn_side(amp: &Subcircuit, node: &str) -> Option<i32> {
+    let is_diode = |net: &str| amp.devices.iter().any(|d| is_p(d) && d.nets[1] == net);
+    let cascode_to = |net: &str| amp.devices.iter().find(|d| is_p(d) && d.nets[2] == net).map(|d| d.nets[0].clone());
+    if is_diode(node) || cascode_to(node).is_some_and(|top| is_diode(&top)) {
+        Some(1)
+    } else if node == "VG" || cascode_to(node).is_some_and(|top| top == "VG") {
+        Some(-1)
+    } else {
+        None
+    }
+}
+
+/// The slow path through the control section and the steering pair. MNX on CTRL and its twin on
+/// the fixed gate share a source, so they must land on opposite sides, or a move of CTRL
+/// would cancel at VG.
 fn slow(ctrl: &Subcircuit, amp: &Subcircuit) -> Result<PathSign> {
     let input = device(ctrl, |d| is_p(d) && d.nets[1] == "FB").context("no input of the control section on FB")?;
     let node = &input.nets[0];
@@ -69,14 +86,17 @@ fn slow(ctrl: &Subcircuit, amp: &Subcircuit) -> Result<PathSign> {
         (false, None) => bail!("FB's branch of the control section, {node}, drives no second stage"),
     };
     let mnx = device(ctrl, |d| !is_p(d) && d.nets[1] == "CTRL").context("no device on the control output")?;
-    let into_diode = amp.devices.iter().any(|d| is_p(d) && d.nets[1] == mnx.nets[0]);
-    let to_vg = if into_diode { 1 } else if mnx.nets[0] == "VG" { -1 } else {
-        bail!("{} drains into {}, neither the mirror's diode nor VG", mnx.name, mnx.nets[0]);
-    };
+    let to_vg = drawn_side(amp, &mnx.nets[0])
+        .with_context(|| format!("{} drains from {}, neither the mirror's diode nor VG", mnx.name, mnx.nets[0]))?;
+    let twin = device(ctrl, |d| !is_p(d) && d.name != mnx.name && d.nets[2] == mnx.nets[2] && d.nets[1] != "CTRL")
+        .with_context(|| format!("no twin of {} on its source {}", mnx.name, mnx.nets[2]))?;
+    if drawn_side(amp, &twin.nets[0]) != Some(-to_vg) {
+        bail!("{} drains from {} and its twin {} from {}, which are not opposite sides of VG", mnx.name, mnx.nets[0], twin.name, twin.nets[0]);
+    }
     Ok(PathSign {
         path: "slow path",
         sign: to_ctrl * to_vg * PASS,
-        reading: format!("FB on {} of the control section, {} into {}", input.name, mnx.name, mnx.nets[0]),
+        reading: format!("FB on {} of the control section, {} from {} against {} from {}", input.name, mnx.name, mnx.nets[0], twin.name, twin.nets[0]),
     })
 }
 

@@ -10,6 +10,7 @@ use super::bias::TAIL_SHARE;
 use super::ldo_div::DividerStep;
 use super::ldo_pass::{LENGTH_UM, VG_FLOOR_V};
 use super::poles::Fixed;
+use super::share_loop;
 use super::{Targets, INPUTS_V};
 use crate::inputs::lookup::Tables;
 use crate::sizing::MosSizing;
@@ -39,8 +40,9 @@ pub fn gate_at(tables: &Tables, corner: Corner, pass_width_um: f64, vin: f64, vo
     Ok(vin - vgs_for_current(p, pass_width_um, LENGTH_UM, current, (vin - vout).max(0.05))?)
 }
 
-/// The no-load balance of VG at one corner: what MNX must supply against the standing sink, and
-/// what it can.
+/// The no-load balance of VG at one corner. The pull-down's copy at the mirror's diode balances
+/// its standing sink, and the steering pair must cover their difference at 3 sigma where the
+/// tail share is least.
 #[derive(Clone, Copy, Debug)]
 pub struct Balance {
     pub corner: Corner,
@@ -54,14 +56,18 @@ pub struct Balance {
 pub fn balance(tables: &Tables, corner: Corner, bias: &Bias, pulldown: &MosSizing, pass_width_um: f64, vin: f64, vout: f64, divider_a: f64) -> Result<Balance> {
     let vg = gate_at(tables, corner, pass_width_um, vin, vout, divider_a)?;
     let standing_a = standing_sink(tables, corner, pulldown, vg)?;
-    Ok(Balance { corner, vin, vg, standing_a, needed_a: standing_a, range_a: bias.mnx_max(divider_a) })
+    // The source resistor divides the threshold's share of the mismatch by 1 + gm R
+    let (_, point) = super::device::at_current(corner.nmos(tables)?, pulldown.w_um, pulldown.l_um, standing_a, 0.5)?;
+    let degenerated = point.gm_over_id / (1.0 + point.gm_over_id * standing_a * PULLDOWN_RESISTOR_OHM);
+    let spread = share_loop::pair_spread(degenerated, *pulldown, share_loop::NMOS_THRESHOLD_V_UM, share_loop::NMOS_FACTOR_UM);
+    Ok(Balance { corner, vin, vg, standing_a, needed_a: 3.0 * spread * standing_a, range_a: bias.steering(divider_a) })
 }
 
 impl fmt::Display for Balance {
     fn fmt(&self, f: &mut fmt::Formatter) -> fmt::Result {
         write!(
             f,
-            "no-load balance at {}, {} V: VG {:.2} V, pull-down stands at {:.1} nA, MNX must give {:.1} nA of {:.1} nA",
+            "no-load balance at {}, {} V: VG {:.2} V, pull-down stands at {:.1} nA, its copy differs by {:.1} nA at 3 sigma, the steering pair turns {:.1} nA",
             self.corner.name(),
             self.vin,
             self.vg,
@@ -86,14 +92,13 @@ pub fn balances(fixed: &Fixed, compensation: &Compensation, divider: &DividerSte
 }
 
 pub fn check_balance(b: &Balance) -> Result<()> {
-    if b.range_a < b.needed_a {
+    if !(b.range_a >= b.needed_a) {
         bail!(
-            "at {} and {} V with no load MNX can supply {:.0} nA but VG needs {:.0} nA against the pull-down's standing {:.0} nA",
+            "at {} and {} V with no load the steering pair turns {:.1} nA but the pull-down and its copy differ by {:.1} nA at 3 sigma",
             b.corner.name(),
             b.vin,
             b.range_a * 1e9,
-            b.needed_a * 1e9,
-            b.standing_a * 1e9
+            b.needed_a * 1e9
         );
     }
     Ok(())
@@ -218,7 +223,7 @@ pub struct State {
     pub source: f64,
     /// The load share as the bias has followed it, or NaN until the first step sets it.
     pub share: f64,
-    /// MNX's current, or NaN until the first step sets it to the standing sink.
+    /// The steering pair's correction at VG, or NaN until the first step sets it to balance.
     pub mnx: f64,
     /// FB against the divider's own output.
     pub fb: f64,
@@ -286,9 +291,9 @@ impl Macro<'_> {
 
     /// Integrates from `start` for `until` seconds. `vin` gives the input, `load` the load
     /// current from the time and VOUT, and `scale` the bias current against its nominal value.
-    /// The control section integrates FB's error into MNX's current between nothing and its
-    /// limit, no faster than it slews, from the standing sink where the run starts settled and
-    /// from nothing at start-up.
+    /// The control section integrates FB's error into the steering pair's correction, MNX's
+    /// current less MNY's, no faster than it slews and within the pair's current either way. A
+    /// run that starts settled starts balanced, and start-up starts with CTRL on its clamp.
     pub fn run(&self, start: State, until: f64, vin: impl Fn(f64) -> f64, load: impl Fn(f64, f64) -> f64, scale: impl Fn(f64) -> f64) -> Result<Trace> {
         let b = &self.bias;
         let beta = self.vref / self.vout;
@@ -346,9 +351,11 @@ impl Macro<'_> {
             // The mirror follows the current that its diode draws with the diode node's time
             // constant
             if s.mnx.is_nan() {
-                s.mnx = standing;
+                s.mnx = 0.0;
             }
-            let drawn = (sink - diode_side).max(0.0) + s.mnx;
+            let steering = alive * b.steering(pass);
+            s.mnx = s.mnx.clamp(-steering, steering);
+            let drawn = (sink - diode_side).max(0.0) + standing + s.mnx;
             if s.mirror.is_nan() {
                 s.mirror = drawn;
             }
@@ -363,7 +370,7 @@ impl Macro<'_> {
             s.fold += slope_fold * dt;
             s.mirror += (drawn - s.mirror) * (dt / lag).min(1.0);
             let slow = (self.slow_a_per_vs * error).clamp(-self.slow_slew_a_per_s, self.slow_slew_a_per_s);
-            s.mnx = (s.mnx + slow * dt).clamp(0.0, alive * b.mnx_max(pass));
+            s.mnx = (s.mnx + slow * dt).clamp(-steering, steering);
             // The pull-down's current charges its own source back up
             s.source += (slope_out + (pulldown - standing - s.source / PULLDOWN_RESISTOR_OHM) / PULLDOWN_COUPLING_F) * dt;
             s.vg = (s.vg + slope_gate * dt).clamp(VG_FLOOR_V.min(v.max(0.0)), v.max(0.0));
@@ -407,7 +414,7 @@ pub fn line_step_figures(m: &Macro, load_a: f64) -> Result<(f64, f64)> {
 /// into `rload`. Returns the peak and the last time VOUT stood outside the output window, or
 /// infinity where it is still outside at 50 us.
 pub fn startup(m: &Macro, vdd: f64, rload: f64, window: (f64, f64)) -> Result<(f64, f64)> {
-    let start = State { vout: 0.0, vg: 0.0, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: 0.0, fb: 0.0, ramp: 0.0 };
+    let start = State { vout: 0.0, vg: 0.0, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: f64::NEG_INFINITY, fb: 0.0, ramp: 0.0 };
     let vin = |t: f64| vdd * (t / 10e-6).clamp(0.0, 1.0);
     let trace = m.run(start, 50e-6, vin, |_, vout| vout / rload, |t| (t / 10e-6).clamp(0.0, 1.0))?;
     let outside = |v: f64| v < window.0 || v > window.1;

@@ -19,8 +19,9 @@ pub const CASCODE_BIAS_DENSITY: f64 = 16.0;
 /// The sense finger in saturation at 3.3 V carries more than its share of the pass current.
 pub const SENSE_EXCESS: f64 = 1.5;
 
-/// MNX in strong inversion, so that its gm and with it Cm stay small.
-pub const MNX_GM_OVER_ID: f64 = 5.0;
+/// The steering pair near strong inversion at its largest current, so that its common source
+/// stays above the saturation of its sink at the heaviest load.
+pub const MNX_GM_OVER_ID: f64 = 10.0;
 pub const MNX_LENGTH_UM: f64 = 8.0;
 
 /// Every transistor of the amplifier, the control section, the bias and the start-up hold, and
@@ -78,7 +79,7 @@ pub fn units(tables: &Tables, bias: &Bias, pass_width_um: f64, sense_width_um: f
         reference_p: mos(width_for(p, PULLDOWN_REFERENCE_A, BIAS_GM_OVER_ID, 4.0, vds)?, 4.0),
         control_source: mos(width_for(p, control_max, SOURCE_GM_OVER_ID, 1.0, vds)?, 1.0),
         control_mirror: mos(width_for(n, control_max / 2.0, SOURCE_GM_OVER_ID, 4.0, vds)?, 4.0),
-        mnx: mos(width_for(n, bias.mnx_max(heavy_load_a * SENSE_EXCESS), MNX_GM_OVER_ID, MNX_LENGTH_UM, vds)?, MNX_LENGTH_UM),
+        mnx: mos(width_for(n, bias.steering(heavy_load_a * SENSE_EXCESS), MNX_GM_OVER_ID, MNX_LENGTH_UM, vds)?, MNX_LENGTH_UM),
         clamp_p: mos(width_for(p, CLAMP_REFERENCE_A, BIAS_GM_OVER_ID, 4.0, vds)?, 4.0),
         pulldown: pulldown_device(tables)?,
     })
