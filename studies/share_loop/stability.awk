@@ -68,11 +68,19 @@ function shown(name, key) {
             start_order[++starts] = start
         }
         lost[start]++
-        if (!("vout_op" in value) || !("held" in value) || !("vout_2900u" in value) || !("vout_3000u" in value)) {
+        if (!("vout_op" in value) || !("vout_9u" in value) || !("held" in value) || !("vout_2900u" in value) ||
+            !("vout_3000u" in value)) {
             break_check("start", key, failure())
             next
         }
-        # The switch must have taken its node to the level
+        # The transient must start from the operating point that its end is compared with. Its own
+        # operating point came out up to 45 mV away in VOUT when the hold was on during source
+        # stepping, and the control section then took longer than the run to come back.
+        if (magnitude(value["vout_9u"] - value["vout_op"]) > 1e-4) {
+            break_check("start", key, "off op")
+            next
+        }
+        # The hold must have taken its node to the level
         if (magnitude(value["held"] - $6) > 0.1) {
             break_check("start", key, "not held")
             next

@@ -32,6 +32,13 @@ end
 CONTROL
 }
 
+# CORNERS OF A RAMP OF THE HOLD
+# Twenty steps of 50 ns after a start in us, from one value of the control to another.
+ramp() {
+  awk -v from="$1" -v to="$2" -v start="$3" \
+    'BEGIN { for (step = 1; step <= 20; step++) printf " %gu %g", start + step / 20, from + (to - from) * step / 20 }'
+}
+
 # DECKS
 mkdir -p "$runs/stability"
 : > "$manifest"
@@ -76,14 +83,18 @@ for sample in $(seq 1 "$samples"); do
     echo "$sample point $iload $folder" >> "$manifest"
 
     # Forced starts
-    # A switch of 1 ohm holds VOUT or VG at VSS or at VIN from 10 to 30 us and lets go. A few runs
-    # stop with too small a time step just after the release; a release over 2 us, and Gear
-    # integration with it, stopped more of them, so the table counts those runs as failed. The run
-    # starts from the operating point, because .ic of a node inside the hold left ngspice with
-    # too small a time step at IBIAS in most samples, and it runs to 3 ms, because the control
-    # section takes up to a millisecond to come back from its clamp. The load is the resistor
-    # that draws the same current at 1.2 V, because the bench's ideal current source drives VOUT
-    # below VSS while the pass is held off, and ngspice then stops.
+    # A B source holds VOUT or VG at VSS or at VIN from 10 to 30 us. Its conductance rises from 0
+    # to 1 S over 10 to 11 us, a decade every 77 ns, and falls back the same way over 30 to 31 us,
+    # since a switch of 1 ohm that let go within one step stopped runs with too small a time step
+    # at IBIAS. For the same reason the run integrates by Gear, and each ramp has 20 corners, at
+    # each of which ngspice takes a short step. The control of the hold is 0 at the operating
+    # point, because ngspice scales sources while it steps them up to the operating point, and a
+    # control in the exponent turned the hold on there.
+    # The run starts from the operating point, because .ic of a node inside the hold left ngspice
+    # with too small a time step at IBIAS in most samples, and it runs to 3 ms, because the
+    # control section takes up to a millisecond to come back from its clamp. The load is the
+    # resistor that draws the same current at 1.2 V, because the bench's ideal current source
+    # drives VOUT below VSS while the pass is held off, and ngspice then stops.
     case $iload in 50u) rload=24k ;; 1m) rload=1.2k ;; *) echo "no load resistor for $iload" >&2; exit 1 ;; esac
     for node in vout xdut.xcore.vg; do
       for level in 0 $vdd; do
@@ -95,10 +106,9 @@ for sample in $(seq 1 "$samples"); do
             "$sample" "$vdd" 0 "$cells"
           circuit
           echo "RLOAD vout 0 $rload"
-          echo "VFORCE force 0 $level"
-          echo "VKICK kick 0 pwl(0 0 10u 0 10.1u 1 30u 1 30.1u 0)"
-          echo "SFORCE $node force kick 0 hold"
-          echo ".model hold sw vt=0.5 vh=0.1 ron=1 roff=1e12"
+          echo ".option method=gear"
+          echo "VHOLD hold 0 pwl(0 0 10u 0$(ramp 0 1 10) 30u 1$(ramp 1 0 30))"
+          echo "BHOLD $node 0 i = 1e-13 * (exp(29.93 * v(hold)) - 1) * (v($node) - $level)"
           cat <<CONTROL
 .control
 set num_threads=1
@@ -106,6 +116,7 @@ op
 let vout_op = v(vout)
 print vout_op
 tran 0.5u 3m 0 0.5u
+meas tran vout_9u find v(vout) at=9u
 meas tran held find v($node) at=25u
 meas tran vout_2900u find v(vout) at=2.9m
 meas tran vout_3000u find v(vout) at=3m
