@@ -541,8 +541,9 @@ Findings measured on the schematic at c6ffe97
 Runs outside the locked cases at commit c6ffe97 found five weak spots of the redrawn gate drive:
 a fresh mismatch draw, a slow load ramp, and forced starts and sweeps over the locked samples.
 The locked limits gained rows for each of them. We built the benches and the studies that
-measure them and searched the circuit for a cure. Two of the serious findings are not yet
-cured, and their rows stand open with their figures.
+measure them and searched the circuit for a cure. The steering pair of bf01bdf cures the slow
+load ramp and the start-up over mismatch. The loop through the load share is smaller but not
+under unity at 3 sigma, and its row stands open with its figures.
 
 .. list-table::
    :header-rows: 1
@@ -558,18 +559,17 @@ cured, and their rows stand open with their figures.
        1.5 and 3.3 V, drove VOUT from 1.0711 to 1.5019 V, 36 of 60 runs outside 1.15 to 1.25 V.
        Nominal fast_hot at 3.3 V reached 1.2493 V. The excursion comes as the load reaches zero.
      - serious
-     - Not cured. The cause is that the control section winds up at 1 mA, where the mismatch
-       current at VG exceeds MNX's whole standing current, and at no load the pair's floor tail
-       alone cannot hold VG against the pull-down's standing sink while the control section
-       recovers. The section "Slow load ramp" of the regulator's notes gives the node currents.
-       Eight changes tried on copies of the cells are recorded in studies/share_loop. A tail
-       floor of 0.4 uA with larger control inputs came closest, 2 of 60 ramps outside, but the
-       least no-load margin over the locked samples fell to 47.2 degrees and the solver's loop
-       model finds no Cc that holds its bound of 55 degrees at that floor.
-     - ``spec:load_ramp_peak_v`` and ``spec:load_ramp_min_v``, met at the three corners on the
-       schematic (peaks 1.2387 to 1.2493 V, least 1.1886 V), and their ``_mc`` twins, missed:
-       1.0704 to 1.5019 V, 28 of 60 runs over and 9 under (``signoff run --only spec`` at d2b766c).
-       benches/load_ramp.sp with its tests in tests/benches.rs.
+     - Cured at bf01bdf. The control section wound up at 1 mA, where the mismatch current at VG
+       exceeded MNX's whole standing current, and at no load the pair's floor tail alone could
+       not hold VG while the control section recovered. The slow path is now a steering pair
+       whose sink follows the tail, so the split that balances the mismatch holds at every load,
+       and a copy of the pull-down at the mirror's diode balances the pull-down's standing sink.
+       The section "Slow load ramp" of the regulator's notes gives the node currents before and
+       after, and the eight earlier attempts stay recorded in studies/share_loop.
+     - ``spec:load_ramp_peak_v`` and ``spec:load_ramp_min_v`` and their ``_mc`` twins, met on the
+       schematic: 1.1939 to 1.2053 V at the corners and 1.1707 to 1.2436 V over the locked
+       samples (``signoff run --only spec`` on the cells of bf01bdf). benches/load_ramp.sp with
+       its tests in tests/benches.rs.
    * - 41
      - The loop through the load share has a gain L of -5.5 at nominal and 50 uA and spreads
        from -59 to +51 over the locked samples. T(0) is negative in 26 of 60.
@@ -611,5 +611,7 @@ cured, and their rows stand open with their figures.
      - The same draw gave 31.3 us of start-up settling at 1.5 V into 24 kohm.
      - minor
      - The lock holds a mismatch twin of the settling row at the low input and the light load.
-     - ``spec:startup_settle_us_mc``, missed on the schematic with 30.65 us at sample 16 (same
-       run). The fresh draw finds 7 points over 30 us, up to 34.40 us at sample 92.
+       The steering pair of bf01bdf holds it.
+     - ``spec:startup_settle_us_mc``, met on the schematic with 17.49 to 20.97 us (same run as
+       finding 40); it read 30.65 us at sample 16 on the cells of d2b766c. The start-up part of
+       studies/share_loop gives the earlier attempts' figures.

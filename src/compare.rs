@@ -21,19 +21,12 @@ pub const FIGURES: [&str; 14] = [
     "startup_peak_mv",
     "startup_settle_us",
 ];
-/// Excursions of VOUT from its target, in mV. Two excursions this close agree whatever their
-/// ratio, because a ratio of a few millivolts says nothing, and an excursion may be zero or
-/// negative on either side.
-pub const EXCURSIONS: [&str; 8] = [
-    "undershoot_mv",
-    "release_peak_mv",
-    "release_min_mv",
-    "ramp_peak_mv",
-    "ramp_min_mv",
-    "line_step_peak_mv",
-    "line_step_dip_mv",
-    "startup_peak_mv",
-];
+/// Excursions of VOUT from its target are the figures in mV but the dropout. Two excursions this
+/// close agree whatever their ratio, because a ratio of a few millivolts says nothing, and an
+/// excursion may be zero or negative on either side.
+pub fn is_excursion(figure: &str) -> bool {
+    figure.ends_with("_mv") && figure != "dropout_mv"
+}
 pub const EXCURSION_FLOOR_MV: f64 = 5.0;
 /// The least phase below the first crossing, negated, must stay under half a turn in every run.
 pub const PHASE_LAG_MAX_DEG: f64 = 180.0;
@@ -397,7 +390,7 @@ pub fn judge(pairs: Vec<(Point, f64, f64, String)>, rows: &[String]) -> (Vec<Pai
             let listed = || listing(rows, point.figure).map_or(Verdict::Beyond, Verdict::Open);
             let verdict = if point.figure == "phase_lag_deg" && simulated >= PHASE_LAG_MAX_DEG {
                 Verdict::Unstable
-            } else if EXCURSIONS.contains(&point.figure) {
+            } else if is_excursion(point.figure) {
                 match (predicted.is_finite() && simulated.is_finite(), ratio(predicted, simulated)) {
                     (false, _) => Verdict::Invalid,
                     _ if (predicted - simulated).abs() <= EXCURSION_FLOOR_MV => Verdict::Within,

@@ -435,18 +435,17 @@ fn share_loop_of_a_wider_sink() -> (f64, f64) {
     (simulated, predicted)
 }
 
-/// The solver predicts this share loop 1.88 times the bench's (13.05 against 6.94). The band
-/// holds that reading and fails a model that halves or doubles it.
+/// With the steering pair the solver predicts this share loop 1.38 times the bench's (3.43
+/// against 2.49). The band holds that reading and fails a model that halves or doubles it.
 #[test]
 fn share_loop_of_a_wider_sink_beside_the_prediction() {
     let (simulated, predicted) = share_loop_of_a_wider_sink();
     assert!(simulated > 0.0, "a wider output-side sink must close a positive loop, read {simulated}");
     let ratio = predicted / simulated;
-    assert!((1.0..=3.0).contains(&ratio), "{predicted} predicted against {simulated} simulated, {ratio:.2} times");
+    assert!((0.9..=2.5).contains(&ratio), "{predicted} predicted against {simulated} simulated, {ratio:.2} times");
 }
 
 #[test]
-#[ignore = "listed miss: the solver predicts the share loop 1.88 times the bench at typical, 1.5 V, 50 uA"]
 fn share_loop_of_a_wider_sink_within_the_factor() {
     let (simulated, predicted) = share_loop_of_a_wider_sink();
     let ratio = predicted / simulated;

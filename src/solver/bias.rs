@@ -12,7 +12,7 @@ pub const SINK_RATIOS: [f64; 3] = [1.25, 1.4, 1.6];
 
 /// The steering pair's sink copies the sinks' gate at this share of the tail. A tenth covers
 /// the mismatch of the tail's branches at 3 sigma, and a pair held at one end of its range while
-/// the control section comes back from its clamp costs the fast pair only a fifth of its tail.
+/// the control section comes back from its clamp costs the fast pair a tenth of its tail.
 pub const STEERING_SHARE: f64 = 0.1;
 
 /// The pull-down's standing current and its reference.

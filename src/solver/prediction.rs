@@ -316,7 +316,7 @@ pub fn quiescent_items(bias: &Bias, divider_a: f64, pass_width_um: f64, vin: f64
         ("control section", 2.0 * bias.control),
         ("references of the pull-down and the share cap", 2.0 * bias::PULLDOWN_REFERENCE_A),
         ("pull-down replica", bias::PULLDOWN_STANDING_A),
-        ("clamp bias", 2.0 * bias::CLAMP_REFERENCE_A),
+        ("steering reference and clamp bias", 2.0 * bias::CLAMP_REFERENCE_A),
     ])
 }
 

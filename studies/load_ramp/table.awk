@@ -2,7 +2,7 @@ BEGIN {
   split("5e-6 9e-4 1e-3 1.01e-3 1.02e-3 1.05e-3 1.08e-3 1.2e-3", wanted, " ")
   count = length(wanted)
   next_index = 1
-  printf "%9s %7s %6s %6s %6s %8s %9s %8s %8s %9s %9s\n", "time_us", "vout", "vg", "ctrl", "o1", "mnx_na", "pulldown", "tail_na", "sinks", "steering", "pass_ua"
+  printf "%9s %7s %6s %6s %6s %8s %9s %8s %8s %9s %9s\n", "time_us", "vout", "vg", "ctrl", "o1", "mnx-mny", "pd-copy", "tail_na", "sinks", "steering", "pass_ua"
 }
 
 # wrdata writes each vector's time beside it, so the values sit in the even columns

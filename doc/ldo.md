@@ -7,8 +7,9 @@ load. Two paths drive its gate VG.
 - The fast path is a folded cascode with a PMOS input pair. Its cascoded mirror load delivers
   the full gm of the pair at VG. Cc runs from VOUT into F2, the source of the NMOS output
   cascode, so VG carries only the pass's own capacitance and follows VIN on an input edge.
-- The slow path is a two-stage Miller control section. It adds current into the mirror's diode
-  through MNX and sets the output's accuracy and its line and load regulation at DC.
+- The slow path is a two-stage Miller control section. Its output CTRL drives a steering pair,
+  MNX against MNY, which turns a sink that follows the tail between the two sides of the PMOS
+  mirror. It sets the output's accuracy and its line and load regulation at DC.
 
 A sense finger beside the pass copies a share of the load current into the bias, so that the
 tail and both folding sinks follow the load. The two sinks are equal. The control section runs
@@ -24,10 +25,10 @@ sg13_hv_nmos, sg13_hv_pmos, rhigh or cap_cmim, and no cell holds an ideal elemen
 | ldo | VIN VSS VOUT VSENSE VREF IBIAS | ldo_core and ldo_cout |
 | ldo_core | VIN VSS VOUT VSENSE VREF IBIAS | the six cells below and nothing else |
 | ldo_pass | VIN VG VOUT SENSE | the pass MP and the sense finger MS, drawn |
-| ldo_amp | VIN VSS VG FB VREF VOUT D1 PB NB NBC PBC PDB | tail MT, ldo_pair, the equal folding sinks MN1 and MN2, the equal NMOS cascodes MNC1 and MNC2, the cascoded PMOS mirror MP1 and MP2, Cc from VOUT into F2, and the transient pull-down MPD with its coupling capacitor and source resistor |
+| ldo_amp | VIN VSS VG FB VREF VOUT S1 S2 PB NB NBC PBC PDB | tail MT, ldo_pair, the equal folding sinks MN1 and MN2, the equal NMOS cascodes MNC1 and MNC2, the cascoded PMOS mirror MP1 and MP2 with its sources S1 and S2 as ports, Cc from VOUT into F2, the transient pull-down MPD with its coupling capacitor and source resistor, and its copy MPDD with RPDD at the mirror's diode |
 | ldo_pair | TAIL INN INP D1 D2 VSS | MD1 and MD2 in common centroid with dummies, drawn |
-| ldo_ctrl | VIN VSS FB VREF D1 PC NB IBIAS CLB | the two-stage Miller control section with Cm, MNX and its current limit, and the clamp MCLP of the control output |
-| ldo_bias | VIN VSS IBIAS SENSE PB NB NBC PBC PC PDB PDB2 CLB | the IBIAS diode, the sense diode and the load-tracking share with its cap, the tail and cascode biases, the control section's bias, the pull-down's replica and the clamp's bias |
+| ldo_ctrl | VIN VSS FB VREF S1 S2 PC NB IBIAS CLB SREF | the two-stage Miller control section with Cm, the steering pair MNX (gate CTRL, drain S1) and MNY (gate SREF, drain S2) on the shared sink MNXL and MNXF, and the clamp MCLP of the control output |
+| ldo_bias | VIN VSS IBIAS SENSE PB NB NBC PBC PC PDB PDB2 CLB SREF | the IBIAS diode, the sense diode and the load-tracking share with its cap, the tail and cascode biases, the control section's bias, the pull-down's replica, and the stack of MCB1 over MCB2 that sets the steering pair's reference SREF and the clamp's gate CLB |
 | ldo_hold | VIN VSS VREF VREFS PDB2 | the ramp source MSP and its capacitor CSS, the switch MSS from VREF to VREFS, and CRF at VREFS |
 | ldo_div | VSENSE FB VSS | seven rhigh units from VSENSE to FB, five to VSS, a dummy at each end, and the capacitor across R1, drawn |
 | ldo_cout | VOUT VSS | 13 cap_cmim units, drawn as placements of one unit cell |
@@ -42,7 +43,10 @@ cells/ldo_core.spice.
 ![ldo_core at block level](ldo_core.svg)
 
 FB drives MD1, whose branch feeds the mirror's diode, so a rise of VOUT raises VG. The control
-section's non-inverting input is FB, and MNX adds current into the same diode. A rise of VOUT
+section's non-inverting input is FB. A rise of CTRL turns the steering pair's current into MNX,
+which draws it from S1 and so through the mirror's input, and out of MNY, which draws from S2
+below VG's PMOS cascode, so both halves raise VG. The solver refuses a pair whose two drains do
+not land on opposite sides of the mirror. A rise of VOUT
 pushes current through Cc into the source of MNC2, which then draws less from VG. The
 pull-down's source is coupled to VOUT. The solver reads these signs from the subcircuits before
 it writes anything and refuses a positive one by the name of its path. It also refuses folding
@@ -68,33 +72,53 @@ from the corner with the least margin.
   cascodes at 15 for the largest current each carries, on the typical tables. The NMOS cascodes
   are drawn at twice their unit, because in dropout the output cascode and its sink are both in
   triode and at the unit width VG stood at 0.14 V at slow_cold.
-- **Floors.** The tail floor (0.05, 0.1 or 0.2 uA) and the sinks against the tail (1.25, 1.4 or
-  1.6) are tried in the order of their quiescent current, least first. The first pair that holds
+- **Floors.** The tail floor (0.1 or 0.2 uA) and the sinks against the tail (1.25, 1.4 or 1.6)
+  are tried in the order of their quiescent current, least first. The first pair that holds
   every loop bound below is taken. The tail takes 1/50 of the pass current on top of its floor.
+  A floor of 0.05 uA held every bound of the loop model with the steering pair, but its slow load
+  ramp left the window in 12 of 60 mismatch samples (`signoff run signoff/ldo.toml --only spec`
+  on a copy of the solver's cells before the floor was dropped), so it is no longer tried.
 - **Loop.** The loop model solves the node equations of VG, F2, VOUT and the pull-down's source,
   with the mirror's diode, the folding node's pole and the control section's two stages with
   Cm, at each frequency. Cc is the least on a 0.05 pF step from 0.2 pF that holds 55 degrees at
   every corner, input and load, a least phase below the crossing above -179 degrees, and 45
   degrees in the local loop that Cc closes through the output cascode. Cm puts the doublet five
   times below the unity-gain frequency at no load, where that frequency is lowest.
-- **Control section.** 50 nA from the bias current alone.
+- **Control section.** 50 nA from the bias current alone, inputs of 32 um2 each at L = 2 um and
+  a first-stage mirror of 8 um by 8 um, so that its offset, which the input pair turns into a
+  current that follows the tail, stays small.
+- **Steering pair.** MNX and MNY share a sink of 40 nA from the bias current and 0.1 of the tail.
+  A tenth covers the mismatch of the tail's branches, and a pair held at one end while the
+  control section comes back from its clamp costs the fast pair a tenth of its tail. The 40 nA
+  cover the pull-down against its copy at 3 sigma at no load. The pair is 20 um by 8 um, near
+  strong inversion at its largest current. SREF comes from a diode of 0.65 um by 8 um at 200 nA,
+  sized so that the pair's common source stands 0.15 V above ground at half its largest current
+  at typical. The clamp MCLP (0.5 um by 1 um) follows CLB, which stands one diode 100 times wider
+  above SREF, so it carries a hundredth of the stack's current at balance and holds CTRL a little
+  below SREF once it conducts.
 - **Transients.** A macro model of VOUT, VG, F2, the mirror's output, the pull-down's source,
-  the load share, MNX and the start-up ramp, with the pass from the tables, predicts the load
+  the load share, the steering pair's correction and the start-up ramp, with the pass from the
+  tables, predicts the load
   step, the line step, the start-up and the slow load ramp at each corner. The start-up must
   settle within the specification's 30 us. The model's devices match, so its ramp holds none of
   the mismatch current that drives the ramp's excursions.
 - **Share loop.** The spread of the loop through the load share at every corner, input and
   load, from the kit's mismatch of the sinks, the mirror, the pair and the control section's
-  inputs and mirror, with VG's resistance from the loop model and the pull-down. The refusal of
-  a design whose gain reaches unity at 3 sigma is written and tested, but the solver does not
-  apply it, because the present design would be refused.
+  inputs and mirror, with VG's resistance from the loop model and the pull-down. The steering
+  pair leaves F / (s tail + F) of each imbalance that grows with the tail, with F its fixed sink
+  and s its share, and the pull-down against its copy adds s times their difference over the
+  pair's current. The refusal of a design whose gain reaches unity at 3 sigma is written and
+  tested, but the solver does not apply it, because the present design predicts 45.8 at 3 sigma
+  (ss -20 C, 3.3 V, 50 uA) and would be refused.
 - **Dropout.** The report also prints the greatest dropout of any corner of the tables, 168.7 mV
-  at ss and 85 C (`mesquite size` at d2b766c). The dropout bench on the same cells at ss, wcs
-  and 85 C, which the specification's corners do not hold, gives 186.96 mV
-  (`make -C studies/dropout` at d2b766c).
-- **Checks.** The no-load balance of VG with the pull-down's standing sink at every corner, the
-  pull-down on a line step from 1.3 to 3.3 V at fast_hot, and a predicted worst-corner quiescent
-  current of at most 12 uA.
+  at ss and 85 C (`mesquite size` at bf01bdf). The dropout bench at ss, wcs and 85 C, which the
+  specification's corners do not hold, gives 168.69 mV on the cells of bf01bdf and gave
+  186.96 mV on those of d2b766c (`make -C studies/dropout` at each). In dropout CTRL sits on its
+  clamp, where MNY carries the whole steering current out of S2 and pulls VG further down.
+- **Checks.** The no-load balance at every corner, where the steering pair's current must
+  cover the pull-down against its copy at 3 sigma (38.6 nA against 52.1 nA at typical and
+  1.5 V), the pull-down on a line step from 1.3 to 3.3 V at fast_hot, and a predicted
+  worst-corner quiescent current of at most 12 uA.
 
 The start-up hold charges the gate GSS of its switch MSS from the pull-down's 100 nA reference
 into 1 pF. While the input comes up, GSS starts at VSS, so MSS is off and CRF holds VREFS at
@@ -113,17 +137,19 @@ point failed at slow_cold.
 | folding sinks | 1.25 times the tail each, 57 um by 2 um |
 | NMOS cascodes | 97 um by 1 um each |
 | tail | 0.1 uA floor plus 1/50 of the pass current |
-| control section | 50 nA, inputs of 2 fingers of 4 um, L = 1 um |
+| control section | 50 nA, inputs of 2 fingers of 8 um, L = 2 um, mirror of 2 fingers of 4 um, L = 8 um |
+| steering pair | MNX and MNY of 20 um by 8 um, sink of 40 nA plus 0.1 of the tail |
+| steering reference and clamp | 200 nA through MCB1 (50 um by 1 um) over MCB2 (0.65 um by 8 um), clamp 0.5 um by 1 um |
 | divider | 12 units of 1 um by 64.4 um, 1.144 Mohm at the typical corner |
-| Cc, Cm | 0.55 pF, 9.22 pF |
-| capacitor across R1 | 159 fF |
-| pull-down | 80 nA standing, 1 pF coupling, about 500 kohm to VSS |
+| Cc, Cm | 0.55 pF, 3.41 pF |
+| capacitor across R1 | 187 fF |
+| pull-down | 80 nA standing, 1 pF coupling, about 500 kohm to VSS, and a copy at the mirror's diode |
 | start-up hold | 100 nA into 1 pF, 2 pF at VREFS, switch 1 um by 1 um |
 | output capacitor | 13 units of 7.69 pF |
 
-These come from `mesquite size spec/ldo.toml` at commit c5b6d11. The report prints the
+These come from `mesquite size spec/ldo.toml` at commit bf01bdf. The report prints the
 quiescent current item by item at each corner's worst input. At fast_hot and 3.3 V, the worst,
-it gives 3.88 uA.
+it gives 4.23 uA.
 
 | item | fast_hot, 3.3 V (uA) |
 | --- | --- |
@@ -132,13 +158,14 @@ it gives 3.88 uA.
 | sense finger | 0.025 |
 | tail | 0.132 |
 | mirror branches | 0.198 |
-| MNX and the pull-down | 0.213 |
+| pull-down and its copy at the diode | 0.213 |
+| steering pair | 0.053 |
 | tail diode and three bias branches | 0.231 |
 | control section | 0.100 |
 | references of the pull-down and the share cap | 0.200 |
 | pull-down replica | 0.080 |
-| clamp bias | 0.100 |
-| total, against a budget of 12 uA and a limit of 15 uA | 3.88 |
+| steering reference and clamp bias | 0.400 |
+| total, against a budget of 12 uA and a limit of 15 uA | 4.23 |
 
 ## Simulation set-up
 
@@ -151,83 +178,70 @@ solved operating point.
 
 ## Measured on the schematic
 
-`make signoff` at commit c5b6d11 (`signoff run signoff/ldo.toml`) gave these figures on the
-schematic. Two values in a cell are at 1.5 and 3.3 V, or at 50 uA and 1 mA for the line step and
-the PSRR. The mismatch column is 30 fixed-seed samples at the typical corner and its 1.8 V.
+`signoff run signoff/ldo.toml` on a clone at commit 18d68b4, whose cells are those of bf01bdf,
+gave these figures on the schematic. Two values in a cell are at 1.5 and 3.3 V, or at 50 uA and
+1 mA for the line step and the PSRR. The mismatch column is the 30 locked samples at typical, at
+1.5 and 3.3 V where the row asks for both.
 
 | figure | typical | slow_cold | fast_hot | over mismatch | limit |
 | --- | --- | --- | --- | --- | --- |
-| VOUT at 50 uA and 1 mA, 1.5 and 3.3 V (V) | 1.2000 | 1.2000 | 1.1999 to 1.2001 | 1.1728 to 1.2170 | 1.15 to 1.25 |
-| VOUT at no load (V) | 1.2000 | 1.2000 to 1.2001 | 1.2000 | | 1.15 to 1.25 |
-| dropout at 1 mA (mV) | 146.7 | 177.2 | 128.3 | 137.5 to 160.1 | at most 200 |
-| quiescent current (uA) | 3.27, 3.41 | 2.90, 3.04 | 3.95, 4.08 | 3.29 to 3.53 at 3.3 V | at most 15 |
-| line regulation at 1 mA (mV/V) | 0.015 | 0.027 | 0.014 | 0.0048 to 0.53 | at most 15 |
-| undershoot (mV) | 32.8, 34.9 | 36.7, 37.7 | 37.4, 32.3 | 27.9 to 43.8 | at most 200 |
-| peak after the release (V) | 1.233, 1.233 | 1.235, 1.236 | 1.230, 1.230 | 1.214 to 1.242 | at most 1.32 |
-| least VOUT after the release (V) | 1.199, 1.199 | 1.198, 1.199 | 1.196, 1.198 | 1.170 to 1.202 | at least 1.15 |
-| line-step peak (V) | 1.217, 1.216 | 1.216, 1.210 | 1.219, 1.250 | | at most 1.32 |
-| line-step dip (V) | 1.178, 1.151 | 1.181, 1.105 | 1.175, 1.154 | | at least 1.05 |
-| phase margin, 50 uA to 1 mA (deg) | 68.1 to 103.2 | 66.3 to 108.3 | 68.7 to 95.4 | 64.4 to 106.5 | at least 45 |
-| phase margin, no load (deg) | 65.1, 65.1 | 59.3, 60.7 | 72.4, 72.3 | | at least 45 |
-| start-up peak, 1.2 kohm (V) | 1.194, 1.193 | 1.193, 1.194 | 1.191, 1.191 | | at most 1.32 |
-| start-up peak, 24 kohm (V) | 1.185, 1.185 | 1.184, 1.186 | 1.202, 1.184 | | at most 1.32 |
-| start-up settling, 1.2 kohm (us) | 19.0, 17.9 | 21.8, 20.2 | 16.4, 15.7 | | at most 30 |
-| start-up settling, 24 kohm (us) | 20.0, 18.5 | 23.4, 21.4 | 17.6, 16.5 | | at most 30 |
-| PSRR at 20 MHz (dB) | 35.4, 13.8 | 35.5, 11.6 | 35.9, 14.6 | | at least 20, stretch, missed |
+| VOUT at 50 uA and 1 mA, 1.5 and 3.3 V (V) | 1.1998 to 1.1998 | 1.1998 to 1.1999 | 1.1996 to 1.1996 | 1.1909 to 1.2087 | 1.15 to 1.25 |
+| VOUT at no load (V) | 1.1998, 1.1998 | 1.1999, 1.1998 | 1.1996, 1.1996 |  | 1.15 to 1.25 |
+| dropout at 1 mA (mV) | 135.1 | 169.4 | 116.6 | 129.3 to 143.7 | at most 200 |
+| quiescent current (uA) | 3.56, 3.77 | 3.08, 3.39 | 4.30, 4.45 | 3.63 to 3.87 | at most 15 |
+| line regulation at 1 mA (mV/V) | 0.0086 | 0.0102 | 0.0076 | 0.0027 to 0.0572 | at most 15 |
+| undershoot (mV) | 31.4, 33.5 | 34.9, 35.4 | 36.6, 31.9 | 28.8 to 38.5 | at most 200 |
+| peak after the release (V) | 1.229, 1.232 | 1.233, 1.234 | 1.228, 1.228 |  | at most 1.32 |
+| least VOUT after the release (V) | 1.199, 1.199 | 1.199, 1.199 | 1.194, 1.199 |  | at least 1.15 |
+| line-step peak (V) | 1.216, 1.220 | 1.229, 1.241 | 1.214, 1.241 |  | at most 1.32 |
+| line-step dip (V) | 1.168, 1.136 | 1.174, 1.098 | 1.179, 1.157 |  | at least 1.05 |
+| phase margin, 50 uA to 1 mA (deg) | 65.9 to 102.1 | 64.1 to 108.0 | 66.4 to 92.9 | 64.2 to 106.6 | at least 45 |
+| phase margin, no load (deg) | 66.9, 68.2 | 64.1, 66.6 | 69.5, 70.4 | 59.4 to 77.8 | at least 45 |
+| start-up peak, 1.2 kohm (V) | 1.224, 1.217 | 1.214, 1.218 | 1.228, 1.220 |  | at most 1.32 |
+| start-up peak, 24 kohm (V) | 1.223, 1.219 | 1.213, 1.219 | 1.225, 1.220 |  | at most 1.32 |
+| start-up settling, 1.2 kohm (us) | 18.8, 17.7 | 21.6, 20.0 | 16.1, 15.5 |  | at most 30 |
+| start-up settling, 24 kohm (us) | 18.9, 17.9 | 21.8, 20.1 | 16.2, 15.6 | 17.5 to 21.0 | at most 30 |
+| load ramp, highest VOUT (V) | 1.2053, 1.2050 | 1.2052, 1.2046 | 1.2050, 1.2050 | 1.1982 to 1.2436 | at most 1.25 |
+| load ramp, least VOUT (V) | 1.1941, 1.1949 | 1.1947, 1.1954 | 1.1939, 1.1946 | 1.1707 to 1.2016 | at least 1.15 |
+| PSRR at 20 MHz (dB) | 34.5, 13.6 | 34.7, 11.6 | 35.0, 14.4 |  | at least 20, stretch, missed |
 
 Every row of the specification is met on the schematic at the three corners and over mismatch
-but the stretch row of the PSRR at 1 mA. The dropout at ss and 85 C, which is not a corner of
-the specification, reads 187.0 mV on the cells of c5b6d11, in the dropout bench with the ss
-models, wcs resistors and capacitors and 85 C, run in ngspice from a deck of our own outside
-signoff.
+but the stretch row of the PSRR at 1 mA. The dropout at ss, wcs and 85 C, which is not a corner
+of the specification, reads 168.7 mV (`make -C studies/dropout` at bf01bdf).
 
 - Every loop point at the corners has one unity-gain crossing and a positive T(0), with the
-  phase at 0.1 Hz between -0.3 and -1.4 degrees. Over mismatch, 26 of the 60 samples read a
-  negative T(0), because a mismatch of the sinks or of the pair turns the load share into a
-  current at VG whose loop exceeds unity at DC. The outer loop holds these samples, and all 60
-  still cross once with at least 64.4 degrees.
-- The least phase below the first crossing is -169.7 degrees at worst (slow_cold, no load) and
-  -157.8 degrees over mismatch, so it stays above -180 degrees wherever the loop gain exceeds
-  one.
-- The gain margin, where the phase first reaches -180 degrees above the crossing, is 6.3 dB at
-  worst (slow_cold, 200 uA, 3.3 V) and 5.2 dB over mismatch. The local loop through Cc and the
-  output cascode resonates there, near 2 to 4 MHz at 50 and 200 uA, and the load step rings at
-  about 8 MHz for a few periods.
-- The PSRR at 1 mA is 11.6 to 14.6 dB. The three attempts at the stretch row and their figures
+  phase at 0.1 Hz between -1.2 and -15.1 degrees, where the control section now integrates.
+  Over mismatch, T(0) is negative in 53 of the 120 samples at 50 uA and 1 mA and in none of the
+  60 at no load. A mismatch of the sinks, the pair, the control section or the pull-down against
+  its copy still turns the load share into a current at VG whose loop exceeds unity at DC. The
+  outer loop holds these samples, and every one crosses once with at least 64.2 degrees.
+- The least phase below the first crossing is -174.4 degrees at worst at the corners
+  (slow_cold, no load, 1.5 V), so it stays above -180 degrees wherever the loop gain exceeds
+  one there. The samples with a negative T(0) start from -180 degrees, and their phase falls to
+  -264.9 degrees at worst (sample 13, 50 uA, 1.5 V) before it comes back above -180 degrees
+  ahead of the crossing.
+- The gain margin is 3.1 dB at worst at the corners (slow_cold, 50 uA, 3.3 V), against 4.3 dB on
+  the cells of 8ebd8a2 in the same bench (a run of our own), and 4.4 dB at worst over mismatch.
+  The larger control inputs load FB, and the local loop through Cc and the output cascode
+  resonates there, near 2 to 3 MHz.
+- The PSRR at 1 mA is 11.6 to 14.4 dB. The three attempts at the stretch row and their figures
   stand in signoff/pending.
 
-The table above predates the rows that the specification's latest lock added. The mismatch rows
-of the undershoot and of the phase margin now hold at 1.5 and 3.3 V, and new rows ask for the
-phase margin at no load and the start-up settling over mismatch, and for the slow load ramp.
-`signoff run signoff/ldo.toml --only spec` at d2b766c, on the same cells, gave these.
-
-| row | typical | slow_cold | fast_hot | over mismatch | limit |
-| --- | --- | --- | --- | --- | --- |
-| phase margin, 50 uA and 1 mA, 1.5 and 3.3 V (deg) | | | | 66.0 to 107.5 | at least 45 |
-| phase margin, no load, 1.5 and 3.3 V (deg) | | | | 47.7 to 79.0 | at least 45 |
-| undershoot, 1.5 and 3.3 V (mV) | | | | 26.4 to 45.1 | at most 200 |
-| start-up settling, 1.5 V, 24 kohm (us) | | | | 17.26 to 30.65, missed | at most 30 |
-| load ramp, highest VOUT (V) | 1.2415, 1.2442 | 1.2403, 1.2387 | 1.2428, 1.2493 | 1.1791 to 1.5019, missed | at most 1.25 |
-| load ramp, least VOUT (V) | 1.1921, 1.1900 | 1.1928, 1.1913 | 1.1914, 1.1886 | 1.0704 to 1.1986, missed | at least 1.15 |
-
-The start-up settling misses at sample 16 only. The slow load ramp misses over mismatch in 28
-of 60 runs above the window and 9 below, as the next section explains. All three stand in
-signoff/pending.
-
-The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent current of 3.24,
-2.90 and 3.88 uA at the three corners, each at the corner's own input. Its dropout takes VG at
-0.1 V. At 1 mA the input gives 70 to 96 uA beside the load over mismatch, most of it to the
-load-tracking bias, which no row limits.
+The solver predicted a dropout of 138.5, 165.2 and 117.8 mV and a quiescent current of 3.59,
+3.25 and 4.23 uA at the three corners, each at the corner's own input. Its dropout takes VG at
+0.1 V.
 
 ## Slow load ramp and the loop through the load share
 
 The load ramp rows take the load from 1 mA to nothing in 1 ms, hold it there for 1.5 ms and take
-it back in 1 ms. On the nominal cells VOUT stays within 1.1886 to 1.2493 V at the three corners.
-Over the locked samples it reaches 1.0704 to 1.5019 V, with 28 of 60 runs over the window and 9
-under (`signoff run signoff/ldo.toml --only spec` at d2b766c). Both rows over mismatch stand open
-in signoff/pending.
+it back in 1 ms. On the cells of d2b766c, which 8ebd8a2 kept, VOUT stayed within 1.1886 to
+1.2493 V at the three corners, but over the locked samples it reached 1.0704 to 1.5019 V, with 28
+of 60 runs over the window and 9 under (`signoff run signoff/ldo.toml --only spec` at d2b766c).
+The steering pair of bf01bdf holds both rows. Over the locked samples VOUT now stays within
+1.1707 to 1.2436 V, and at the corners within 1.1939 to 1.2053 V (`signoff run
+signoff/ldo.toml --only spec` on the cells of bf01bdf).
 
-### Cause
+### Cause, before the steering pair
 
 At VG the currents add up as (MN1 - MN2) + (MD2 - MD1) + MNX - the pull-down's standing sink.
 The first two terms are the sinks' mismatch and the pair's steering, and both grow with the tail.
@@ -238,7 +252,7 @@ exponential in CTRL, so most of that swing falls in the last few tens of microam
 where the tail is near its floor of about 0.12 uA. The control section does not follow it there,
 and the pair, with only its floor tail, cannot make up the difference.
 
-`make -C studies/load_ramp` at d2b766c prints the node currents in nA at typical, with the pass
+`make -C studies/load_ramp` at d2b766c printed the node currents in nA at typical, with the pass
 current in uA.
 
 | sample, input | time (us) | VOUT (V) | CTRL (V) | O1 (V) | MNX | pull-down | tail | MN1 - MN2 | MD2 - MD1 | pass (uA) |
@@ -285,13 +299,63 @@ spread of L that each group brings.
 These came from runs of our own outside the study, on the same cells and samples. The solver's
 model of the spread takes the same four groups and reads them in the same order.
 
+### The steering pair
+
+The correction that the slow path must give grows with the tail, so we made the slow path's
+current grow with it. MNX and MNY share one sink, 40 nA from the bias current plus a tenth of the
+tail, and CTRL against SREF decides how it splits. MNX draws its part from S1, so the mirror
+copies it into VG, and MNY draws its part from S2, below VG's PMOS cascode, so it leaves VG. A
+split that balances an imbalance of a fixed fraction of the tail is then the same split at every
+load, and CTRL no longer has to travel as the load ramps down. The pull-down's standing sink,
+which MNX used to balance, is now balanced by a copy of the pull-down at the mirror's diode, so
+the pair only covers their difference.
+
+- The pair draws from S1 and S2 because they stand within 0.15 V of VIN. On VG itself the pair's
+  common source would have to stay below VG, which falls to 0.35 V at 1 mA, 1.5 V and slow_cold.
+- SREF is a diode of the pair's length at 200 nA, so the pair's common source stays about 0.15 V
+  above ground at typical and its sink stays saturated. With SREF taken from CLB instead, CTRL
+  sat 0.55 V below balance on the clamp during start-up, and into 1.2 kohm VOUT was still at
+  1.2503 V at 50 us.
+- The clamp follows CLB, one wide diode above SREF, so it lets go of CTRL at balance and holds it
+  a little below SREF. In dropout CTRL rests there, and MNY pulls VG down with the whole
+  steering current.
+
+`make -C studies/load_ramp` at bf01bdf prints the node currents of the new cells in nA at
+typical, with the pass current in uA. The pair's column is MNX - MNY and the pull-down's is the
+pull-down less its copy. At VG they add up as (MN1 - MN2) + (MD2 - MD1) + (MNX - MNY) -
+(pull-down - copy).
+
+| sample, input | time (us) | VOUT (V) | CTRL (V) | O1 (V) | MNX - MNY | pull-down - copy | tail | MN1 - MN2 | MD2 - MD1 | pass (uA) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| nominal, 3.3 V | 5 | 1.1997 | 0.828 | 0.611 | -15.5 | -2.0 | 13447 | 12.7 | -9.2 | 1001 |
+| | 1010 | 1.2046 | 0.830 | 0.609 | 0.2 | -0.7 | 147.1 | -0.3 | 3.2 | 1.29 |
+| | 1050 | 1.1997 | 0.831 | 0.610 | 1.3 | 0.5 | 136.4 | -0.1 | -0.2 | 1.05 |
+| 18, 3.3 V | 5 | 1.2051 | 0.823 | 0.605 | -184.5 | -7.3 | 13210 | 140.4 | 31.8 | 1001 |
+| | 1010 | 1.2102 | 0.824 | 0.603 | -11.2 | -5.9 | 156.3 | 2.8 | 4.3 | 1.29 |
+| | 1050 | 1.2051 | 0.826 | 0.604 | -9.2 | -4.6 | 144.5 | 2.7 | 0.5 | 1.05 |
+| 22, 1.5 V | 5 | 1.2018 | 0.723 | 0.610 | -502.8 | 20.6 | 12470 | 305.0 | 30.1 | 1001 |
+| | 1010 | 1.2370 | 0.748 | 0.592 | -16.5 | 21.8 | 141.7 | 4.5 | 26.1 | 1.65 |
+| | 1050 | 1.2034 | 0.802 | 0.596 | 15.8 | 25.2 | 121.2 | 5.3 | 1.8 | 1.03 |
+| 14, 1.5 V | 5 | 1.1979 | 0.813 | 0.593 | 331.9 | -17.3 | 11129 | -167.7 | -229.2 | 1001 |
+| | 1010 | 1.1816 | 0.798 | 0.599 | 13.4 | -13.4 | 129.2 | -3.7 | -17.0 | 1.08 |
+| | 1050 | 1.1975 | 0.770 | 0.597 | -5.8 | -13.4 | 124.4 | -4.0 | -6.1 | 1.05 |
+
+- Sample 18, the worst before, now holds within 5 mV. Its sinks still differ by 140 nA at 1 mA,
+  and the pair returns 185 nA at a CTRL that moves by 3 mV over the whole ramp.
+- Sample 22 is now the highest, 1.2436 V over the locked samples. Its pull-down stands 25 nA
+  above its copy, a fixed current that the pair must hold where the tail share is least, so CTRL
+  still moves by 80 mV as the load falls, and the input pair steers 26 nA of its 142 nA while it
+  does.
+- Sample 14 is the least, 1.1707 V, the same lag with the other sign.
+
 ### Attempts
 
-We tried eight changes on copies of the cells. Each holds something and loses something else.
+Before the steering pair we tried eight changes on copies of the cells of 8ebd8a2. Each held
+something and lost something else.
 
 | attempt | change on a copy of the cells | L at 50 uA, 1.8 V | least margin at 50 uA, 1.8 V (deg) | ramps outside, 1.5 V and 3.3 V | ramp's highest and least VOUT (V) |
 | --- | --- | --- | --- | --- | --- |
-| committed | | -58.9 to 50.9 | 86.8 | 20, 16 | 1.5019, 1.0704 |
+| cells of 8ebd8a2 | | -58.9 to 50.9 | 86.8 | 20, 16 | 1.5019, 1.0704 |
 | v1 | control inputs 16 um by 2 um, control mirror 8 um by 8 um | -48.0 to 30.4 | 92.6 | 18, 17 | 1.4348, 1.1366 |
 | v2 | v1 with the pull-down's standing sink and MNX's fixed range four times larger | -40.1 to 14.4 | 102.2 | 16, 10, and 34 runs stopped | limit cycle |
 | v3 | v1 with the PMOS cascodes of the mirror fully on | -23.2 to 15.0 | 24.4 | 19, 23 | 1.4400, 1.1108 |
@@ -315,12 +379,28 @@ others stopped with too small a time step after the output had already left it.
 - v5 keeps L under unity in every locked sample at 50 uA, though not at 1 mA, and MNX never
   winds up, but its slow ramp goes into a limit cycle near no load.
 
-None of them holds L under unity at 3 sigma or the ramp rows with every other row met, so we
-keep the committed cells. The rule on L and the ramp rows stand open in signoff/pending with
-their best figures. The changes that remove the wind-up, a higher MNX working point and a
-steering pair, both go into a slow limit cycle near no load, so the slow path's compensation
-would have to be sized again with them. A tail floor high enough to absorb the control
-section's lag costs no-load margin, as v7 shows.
+None of them held L under unity at 3 sigma or the ramp rows with every other row met. v5 pointed
+the way, and its limit cycle came from the pull-down's standing sink, which its pair had to
+balance at one end of its range near no load. From v5 to the committed cells we took these
+steps, each on a copy of the cells with `signoff run signoff/ldo.toml --only spec` in a scratch
+clone, or in decks of our own where the step says so.
+
+- MNY on VG with an ideal gate at 0.7 V, the copy of the pull-down and the sink of v5: the
+  no-load margin fell to -36.7 degrees at typical in a deck of our own, because the sink's 0.23
+  uA at no load made the slow path stronger than the fast one.
+- The same with the gate at 0.85 V and a fixed sink of 28 nA: every ramp stayed in the window
+  and the least no-load margin over the locked samples was 52.9 degrees at 1.5 V (decks of our
+  own), but MNY on VG needs VG above its common source, and VG falls to 0.35 V at 1 mA.
+- MNX and MNY on S1 and S2, with MNY's gate on CLB and no ideal source: every row but the
+  start-up into 1.2 kohm, where VOUT was still at 1.2503 V at 50 us at typical and 3.3 V,
+  because CTRL started 0.55 V below balance on the clamp.
+- A share of 0.07 instead of 0.1: the start-up passed, but the ramp reached 1.2505 V and the
+  margin at slow_cold, 50 uA and 3.3 V read 31.9 degrees with a gain margin of 2.1 dB, and two
+  operating points at sample 13 did not converge.
+- The control inputs back at 8 um2: 9 ramps over the window and 4 under.
+- SREF from its own diode and the clamp one wide diode above it, as committed: every row met.
+  The solver then chose a tail floor of 0.05 uA, which left 12 ramps outside, so we took that
+  floor out of its list.
 
 ### Fresh draw
 
@@ -414,50 +494,43 @@ A pair beyond the factor fails, unless a row `build:part:compare` or
 `build:part:compare:FIGURE` of signoff/pending lists it, and a listing row with no miss under it
 fails too. A missing or garbled input is an error that no row excuses.
 
-`mesquite compare` after `make signoff` at commit 07ce06f, whose cells are those of c5b6d11,
-with the prediction of `make size` at e5c8daa, gave these ratios of simulated over predicted.
+`mesquite compare` after `signoff run signoff/ldo.toml` on a clone at commit 18d68b4, whose cells
+are those of bf01bdf, with the prediction of `make size` at the same commit, gave these ratios of
+simulated over predicted.
 
 | figure | pairs | least ratio | greatest ratio | beyond the rule |
 | --- | --- | --- | --- | --- |
-| dropout | 3 | 1.059 | 1.090 | none |
-| quiescent current | 6 | 0.999 | 1.053 | none |
-| phase margin | 24 | 0.992 | 1.442 | none |
-| unity-gain frequency | 24 | 0.610 | 1.313 | 4, listed |
-| least phase below the crossing | 24 | 0.769 | 0.958 | none |
-| undershoot | 6 | 0.889 | 1.325 | none |
-| peak after the release | 6 | 1.098 | 1.182 | none |
-| least VOUT after the release | 6 | 0.440 | 1.678 | none, all within 5 mV |
-| line-step peak | 6 | 0.542 | 2.185 | 4, listed |
-| line-step dip | 6 | 0.586 | 2.171 | 4, listed |
-| start-up peak | 12 | | | 12, listed |
-| start-up settling | 12 | 1.133 | 1.335 | none |
+| dropout | 3 | 0.975 | 1.026 | none |
+| quiescent current | 6 | 0.947 | 1.051 | none |
+| phase margin | 24 | 0.976 | 1.429 | none |
+| unity-gain frequency | 24 | 0.682 | 1.386 | none |
+| least phase below the crossing | 24 | 0.935 | 0.992 | none |
+| undershoot | 6 | 0.886 | 1.260 | none |
+| peak after the release | 6 | 1.052 | 1.135 | none |
+| least VOUT after the release | 6 | 0.316 | 1.503 | none, all within 5 mV |
+| slow load ramp, highest VOUT | 6 | 0.864 | 1.008 | none |
+| slow load ramp, least VOUT | 6 | 0.508 | 0.767 | none, all within 5 mV |
+| line-step peak | 6 | 0.468 | 2.560 | 4, listed |
+| line-step dip | 6 | 0.554 | 2.038 | 2, listed |
+| start-up peak | 12 | 0.900 | 14.245 | 11, listed |
+| start-up settling | 12 | 1.115 | 1.247 | none |
 
-The loop model holds every phase margin within the factor, so it sees the crossing that the
-bench sees. Its unity-gain frequency is 1.51 to 1.64 times too high at slow_cold at no load and
-at 50 uA. The macro model of the transients holds the load step, its release and the start-up's
-settling within the rule. The release peak came within it once the macro model took FB as a
-node of its own: as the load share falls, the tail's common source falls with it and pulls FB
-down through the gate of MD1, by about 13 mV at typical, so the loop lifts VOUT by 2.4 times
-that. The macro model reads the line-step peak and dip at 50 uA about 1.7 times the bench's and
-half of them at fast_hot and 1 mA, and it ends the start-up into 24 kohm 12 to 15 mV over the
-target where the bench ends 14 to 16 mV under it. In the bench the control output comes up high
-with the bias, at 0.64 V against 0.54 V in operation, and at 50 us the control section is still
-slewing MNX down with FB 7 mV under VREFS. The macro model starts MNX at nothing. Each miss
-stands in signoff/pending with its figures.
-
-`mesquite compare` after `signoff run --only spec` at d2b766c adds the slow load ramp. Its least
-VOUT agrees at all six points within the 5 mV floor. Its highest VOUT does not at any of them:
-the macro model reads 6 to 7 mV over the target where the bench reads 38.7 to 49.3 mV. In the
-bench the control section lags MNX's swing near no load and the pair steers about a fifth of its
-floor tail, as the section on the slow load ramp shows. signoff/pending lists the six points.
+The loop model holds every phase margin and now every unity-gain frequency within the factor.
+The macro model holds the load step, its release, the slow load ramp and the start-up's settling
+within the rule. With the steering pair the ramp's highest VOUT in the bench came down to 4.6 to
+5.3 mV over the target at the corners, beside the model's 5 to 6 mV, where before the pair the
+bench read 38.7 to 49.3 mV. The model still holds none of the mismatch that sets the ramp over
+the locked samples. It reads the line-step peak at 50 uA about twice the bench's and under half
+of it at 1 mA at slow_cold and fast_hot, and the dip at fast_hot likewise. In the bench the
+start-up now overshoots by 12.6 to 27.9 mV, because CTRL starts on its clamp below SREF and the
+steering pair holds VG down until the control section comes back, and the model ends within a
+few millivolts of the target. Each miss stands in signoff/pending with its figures.
 
 The share loop's spread has no bench that signoff runs, so compare holds no pair of it. We put it
 beside the simulation at one point instead. An output-side sink 1 % wider at typical, 1.5 V and
-50 uA adds 6.94 to the share loop's gain in the loop bench, and the solver predicts 13.05, 1.88
-times more (tests/circuit_benches.rs). The solver's 1-sigma spread at that point is 67.5, where
-the locked samples spread by 27.4 (`make -C studies/share_loop`). Part of the difference lies in
-VG's resistance, which the solver reads 71 Mohm at 1.5 V and a run of our own on the
-share-opened copy reads 55 Mohm at 1.8 V. We have not traced the rest.
+50 uA adds 2.49 to the share loop's gain in the loop bench on the cells of bf01bdf, and the
+solver predicts 3.43, 1.38 times more (tests/circuit_benches.rs). Before the steering pair the
+same case read 6.94 in the bench, and the solver, without the pair's cancellation, 13.05.
 
 ## Run times
 
