@@ -604,9 +604,11 @@ under unity at 3 sigma, and its row stands open with its figures.
      - serious
      - The lock holds mismatch twins at both input ends and at no load.
      - ``spec:pm_deg_mc`` at 1.5 and 3.3 V and ``spec:pm_noload_deg_mc``, met on the schematic
-       as above. A fresh draw of 100 samples with seeds 7001 to 7100 (studies/fresh_draw at
-       8e9097e) finds 7 no-load points under 45 degrees, down to 8.4 degrees at sample 32,
-       listed in signoff/pending.
+       with 64.2 and 59.4 degrees at least (the run of finding 40). A fresh draw of 100 samples
+       with seeds 7001 to 7100 (studies/fresh_draw at 18d68b4, the cells of bf01bdf) keeps 59.7
+       degrees at no load and misses one point of 1200, a start-up into 1.2 kohm at 37.53 us,
+       listed in signoff/pending. At 8e9097e the same draw had found 7 no-load points under 45
+       degrees.
    * - 44
      - The same draw gave 31.3 us of start-up settling at 1.5 V into 24 kohm.
      - minor

@@ -211,10 +211,11 @@ of the specification, reads 168.7 mV (`make -C studies/dropout` at bf01bdf).
 
 - Every loop point at the corners has one unity-gain crossing and a positive T(0), with the
   phase at 0.1 Hz between -1.2 and -15.1 degrees, where the control section now integrates.
-  Over mismatch, T(0) is negative in 53 of the 120 samples at 50 uA and 1 mA and in none of the
-  60 at no load. A mismatch of the sinks, the pair, the control section or the pull-down against
-  its copy still turns the load share into a current at VG whose loop exceeds unity at DC. The
-  outer loop holds these samples, and every one crosses once with at least 64.2 degrees.
+  Over mismatch, T(0) is negative at 53 of the 180 points, 22 of 60 at no load, 26 of 60 at
+  50 uA and 5 of 60 at 1 mA. A mismatch of the sinks, the pair, the control section or the
+  pull-down against its copy still turns the load share into a current at VG whose loop
+  exceeds unity at DC. The outer loop holds these samples, and every one crosses once with at
+  least 59.4 degrees.
 - The least phase below the first crossing is -174.4 degrees at worst at the corners
   (slow_cold, no load, 1.5 V), so it stays above -180 degrees wherever the loop gain exceeds
   one there. The samples with a negative T(0) start from -180 degrees, and their phase falls to
@@ -404,30 +405,31 @@ clone, or in decks of our own where the step says so.
 
 ### Fresh draw
 
-`make -C studies/fresh_draw` at 8e9097e ran 100 samples with seeds 7001 to 7100, typical, at
-1.5 and 3.3 V. It is a score, and it gates nothing. Every point outside a row stands in
-signoff/pending under `build:study:design_review:draw_`.
+`make -C studies/fresh_draw all JOBS=3` at 18d68b4, whose cells are those of bf01bdf, ran 100
+samples with seeds 7001 to 7100, typical, at 1.5 and 3.3 V, 1200 runs in 1099 s, none of which
+failed. It is a score, and it gates nothing. The one point outside a row stands in
+signoff/pending under `build:study:design_review:draw_`. The same draw on the cells before the
+steering pair, at 8e9097e, missed 156 points.
 
 | figure | input | case | least | greatest | points outside |
 | --- | --- | --- | --- | --- | --- |
-| phase margin (deg) | 1.5 V | no load | 8.4 | 78.5 | 4 |
-| phase margin (deg) | 3.3 V | no load | 22.7 | 78.5 | 3 |
-| phase margin (deg) | both | 50 uA | 54.1 | 110.4 | 0 |
-| phase margin (deg) | both | 1 mA | 64.7 | 72.6 | 0 |
-| load ramp, highest VOUT (V) | 1.5 V | | 1.1763 | 1.4462 | 57 |
-| load ramp, highest VOUT (V) | 3.3 V | | 1.1698 | 1.4752 | 57 |
-| load ramp, least VOUT (V) | 1.5 V | | 1.0020 | 1.2150 | 18 |
-| load ramp, least VOUT (V) | 3.3 V | | 1.0648 | 1.2135 | 10 |
-| start-up settling (us) | 1.5 V | 24 kohm | 17.87 | 34.40 | 6 |
-| start-up settling (us) | 1.5 V | 1.2 kohm | 17.53 | 31.23 | 1 |
-| start-up settling (us) | 3.3 V | both | 16.45 | 29.50 | 0 |
-| start-up peak (V) | both | both | 1.1650 | 1.2153 | 0 |
+| phase margin (deg) | 1.5 V | no load | 59.7 | 77.7 | 0 |
+| phase margin (deg) | 3.3 V | no load | 60.0 | 78.5 | 0 |
+| phase margin (deg) | both | 50 uA | 67.2 | 108.0 | 0 |
+| phase margin (deg) | both | 1 mA | 63.5 | 69.3 | 0 |
+| load ramp, highest VOUT (V) | 1.5 V | | 1.1913 | 1.2473 | 0 |
+| load ramp, highest VOUT (V) | 3.3 V | | 1.1911 | 1.2448 | 0 |
+| load ramp, least VOUT (V) | 1.5 V | | 1.1508 | 1.2040 | 0 |
+| load ramp, least VOUT (V) | 3.3 V | | 1.1549 | 1.2043 | 0 |
+| start-up settling (us) | 1.5 V | 24 kohm | 17.29 | 21.77 | 0 |
+| start-up settling (us) | 1.5 V | 1.2 kohm | 17.13 | 37.53 | 1 |
+| start-up settling (us) | 3.3 V | both | 16.01 | 25.01 | 0 |
+| start-up peak (V) | both | both | 1.1921 | 1.2565 | 0 |
 
-Sample 32 reads a negative T(0) even at no load and crosses at 32 kHz with 8.4 degrees at 1.5 V.
-A step of the load from nothing to 5 uA and back on that sample, in a deck of our own, still rang
-with 3.2 mV peak to peak 200 us after the release, where on the nominal cells it had died out.
-Every ramp sample that dips under the window starts its loop near +180 degrees at 50 uA, and
-every one that rises over it starts near 0 degrees.
+- The slow ramp holds in every sample, but with 2.7 mV to spare above and 0.8 mV below.
+- Sample 54 peaks at 1.2565 V on the start-up into 1.2 kohm at 1.5 V, over the window that the
+  settling is judged in, and settles at 37.53 us. We have not traced its cause.
+- The least gain margin is 3.9 dB, at 3.3 V and 50 uA in sample 93. No row limits it.
 
 ## Benches
 

@@ -27,89 +27,101 @@ the cells file and the kit's .spiceinit with two lines of the tool's own init ad
 by transient off, as signoff/ldo.toml asks, and print figures to ten digits.
 
 A run that fails, prints no figure or prints a garbled one counts as a miss of its limited
-figures. None of the 1200 runs did any of these.
+figures. None of the 1200 runs did any of these. Every run ended with status 0 and printed every
+figure of its bench.
 
-We ran it at commit 8e9097e. The whole of `make all`, with three ngspice processes at a time and
-other simulation work sharing the machine, took 1296 s of wall time. Commit d2b766c came in after
-the run. It leaves cells/, benches/ and signoff/ as they were, so its decks would be the same.
+We ran it with the checkout at 18d68b4, whose cells/ and benches/ are those of commit bf01bdf, the
+cells of the steering pair in the slow path. The whole of `make -C studies/fresh_draw all JOBS=3`,
+with three ngspice processes at a time and one thread each, took 1099 s of wall time.
+
+The earlier draw at 8e9097e, on the cells before the steering pair, missed 156 points.
 
 ## Seed 1 against the sign-off tool
 
-We ran seed 1 through the same script. build/signoff holds no run of the loop bench at 1.5 V and
-50 uA for seed 1. It holds one at 1.8 V and 50 uA, made with an earlier version of the loop bench,
-and one of the load ramp at 3.3 V, made with the committed bench. We ran both points as well.
+We ran seed 1 through the same script at the three reference points and set it against a sign-off
+run on the same cells, `signoff run signoff/ldo.toml` on a clone at commit 18d68b4, whose cells
+are those of bf01bdf: `./compare.sh build/studies/fresh_draw/reference reference.points
+<clone>/build/signoff`.
 
 | Point | Figure | Ours | Sign-off tool |
 | --- | --- | --- | --- |
-| loop at 1.8 V, 50 uA | gain_db | 102.14666163 | 102.14666163 |
-| loop at 1.8 V, 50 uA | dc_phase_deg | -0.7369413253 | -0.7369413253 |
-| loop at 1.8 V, 50 uA | pm_deg | 102.38073482 | 102.38073482 |
-| loop at 1.8 V, 50 uA | ugf_hz | 851238.86735 | 851238.86735 |
-| loop at 1.8 V, 50 uA | crossings | 1 | 1 |
-| loop at 1.8 V, 50 uA | phase_min_deg | -103.1877943 | -103.1877943 |
-| loop at 1.8 V, 50 uA | gain_margin_db | 8.0083012008 | 9.9337166118 |
-| load_ramp at 3.3 V | peak_v | 1.452701 | 1.452701 |
-| load_ramp at 3.3 V | min_v | 1.174973 | 1.174973 |
+| loop at 1.5 V, 50 uA | gain_db | 124.48895091 | 124.48895091 |
+| loop at 1.5 V, 50 uA | dc_phase_deg | -1.853931852 | -1.853931852 |
+| loop at 1.5 V, 50 uA | pm_deg | 101.2666513 | 101.2666513 |
+| loop at 1.5 V, 50 uA | ugf_hz | 953132.00682 | 953132.00682 |
+| loop at 1.5 V, 50 uA | crossings | 1 | 1 |
+| loop at 1.5 V, 50 uA | phase_min_deg | -142.4502554 | -142.4502554 |
+| loop at 1.5 V, 50 uA | gain_margin_db | 6.6479432906 | 6.6479432906 |
+| load_ramp at 3.3 V | peak_v | 1.236196 | 1.236196 |
+| load_ramp at 3.3 V | min_v | 1.197711 | 1.197711 |
 
-Every figure agrees to the last printed digit except the gain margin. The committed loop bench
-interpolates the gain at the first pass through -180 degrees, where the earlier one took the gain
-at the first point past it, so that figure is not expected to agree. The tool's deck also includes
+Every figure that both print agrees to the last printed digit. The sign-off run holds no loop at
+1.8 V, because the locked loop rows now run at 1.5 and 3.3 V, so our run of that point, pm_deg
+102.07 degrees and gain_db 125.5 dB, has nothing to set against. The tool's deck also includes
 sg13g2_bondpad.lib, which defines only a bond pad subcircuit that no bench uses. We leave it out.
-
-Seed 1 at 1.5 V and 50 uA reads pm_deg 102.1 deg and gain_db 97.4 dB in our run, with nothing of
-the tool's to set them against. The comparison is in build/studies/fresh_draw/reference.txt.
 
 ## Results
 
 | Figure | Input | Case | Least | Greatest | Worst sample (seed) | Outside the limit | Limit |
 | --- | --- | --- | --- | --- | --- | --- | --- |
-| pm_deg | 1.5 V | no load | 8.4 deg | 78.5 deg | 32 (7032) | 4 | at least 45 deg |
-| pm_deg | 1.5 V | 50 uA | 54.1 deg | 109.5 deg | 9 (7009) | 0 | at least 45 deg |
-| pm_deg | 1.5 V | 1 mA | 64.7 deg | 69.6 deg | 46 (7046) | 0 | at least 45 deg |
-| pm_deg | 3.3 V | no load | 22.7 deg | 78.5 deg | 32 (7032) | 3 | at least 45 deg |
-| pm_deg | 3.3 V | 50 uA | 71.4 deg | 110.4 deg | 9 (7009) | 0 | at least 45 deg |
-| pm_deg | 3.3 V | 1 mA | 65.7 deg | 72.6 deg | 46 (7046) | 0 | at least 45 deg |
-| load_ramp peak_v | 1.5 V | slow ramp | 1.1763 V | 1.4462 V | 100 (7100) | 57 | at most 1.25 V |
-| load_ramp peak_v | 3.3 V | slow ramp | 1.1698 V | 1.4752 V | 100 (7100) | 57 | at most 1.25 V |
-| load_ramp min_v | 1.5 V | slow ramp | 1.0020 V | 1.2150 V | 46 (7046) | 18 | at least 1.15 V |
-| load_ramp min_v | 3.3 V | slow ramp | 1.0648 V | 1.2135 V | 46 (7046) | 10 | at least 1.15 V |
-| startup peak_v | 1.5 V | 24 kohm | 1.1706 V | 1.2109 V | 18 (7018) | 0 | at most 1.32 V |
-| startup peak_v | 1.5 V | 1.2 kohm | 1.1739 V | 1.2153 V | 36 (7036) | 0 | at most 1.32 V |
-| startup peak_v | 3.3 V | 24 kohm | 1.1650 V | 1.2082 V | 79 (7079) | 0 | at most 1.32 V |
-| startup peak_v | 3.3 V | 1.2 kohm | 1.1734 V | 1.2132 V | 54 (7054) | 0 | at most 1.32 V |
-| startup settle_us | 1.5 V | 24 kohm | 17.87 us | 34.40 us | 92 (7092) | 6 | at most 30 us |
-| startup settle_us | 1.5 V | 1.2 kohm | 17.53 us | 31.23 us | 92 (7092) | 1 | at most 30 us |
-| startup settle_us | 3.3 V | 24 kohm | 16.79 us | 29.50 us | 92 (7092) | 0 | at most 30 us |
-| startup settle_us | 3.3 V | 1.2 kohm | 16.45 us | 26.48 us | 92 (7092) | 0 | at most 30 us |
+| pm_deg | 1.5 V | no load | 59.7 deg | 77.7 deg | 3 (7003) | 0 | at least 45 deg |
+| pm_deg | 1.5 V | 50 uA | 67.2 deg | 107.3 deg | 41 (7041) | 0 | at least 45 deg |
+| pm_deg | 1.5 V | 1 mA | 63.5 deg | 67.7 deg | 98 (7098) | 0 | at least 45 deg |
+| pm_deg | 3.3 V | no load | 60.0 deg | 78.5 deg | 3 (7003) | 0 | at least 45 deg |
+| pm_deg | 3.3 V | 50 uA | 92.5 deg | 108.0 deg | 41 (7041) | 0 | at least 45 deg |
+| pm_deg | 3.3 V | 1 mA | 63.6 deg | 69.3 deg | 41 (7041) | 0 | at least 45 deg |
+| load_ramp peak_v | 1.5 V | slow ramp | 1.1913 V | 1.2473 V | 99 (7099) | 0 | at most 1.25 V |
+| load_ramp peak_v | 3.3 V | slow ramp | 1.1911 V | 1.2448 V | 99 (7099) | 0 | at most 1.25 V |
+| load_ramp min_v | 1.5 V | slow ramp | 1.1508 V | 1.2040 V | 41 (7041) | 0 | at least 1.15 V |
+| load_ramp min_v | 3.3 V | slow ramp | 1.1549 V | 1.2043 V | 41 (7041) | 0 | at least 1.15 V |
+| startup peak_v | 1.5 V | 24 kohm | 1.1976 V | 1.2455 V | 54 (7054) | 0 | at most 1.32 V |
+| startup peak_v | 1.5 V | 1.2 kohm | 1.1972 V | 1.2565 V | 54 (7054) | 0 | at most 1.32 V |
+| startup peak_v | 3.3 V | 24 kohm | 1.1939 V | 1.2437 V | 54 (7054) | 0 | at most 1.32 V |
+| startup peak_v | 3.3 V | 1.2 kohm | 1.1921 V | 1.2525 V | 54 (7054) | 0 | at most 1.32 V |
+| startup settle_us | 1.5 V | 24 kohm | 17.29 us | 21.77 us | 7 (7007) | 0 | at most 30 us |
+| startup settle_us | 1.5 V | 1.2 kohm | 17.13 us | 37.53 us | 54 (7054) | 1 | at most 30 us |
+| startup settle_us | 3.3 V | 24 kohm | 16.17 us | 20.69 us | 7 (7007) | 0 | at most 30 us |
+| startup settle_us | 3.3 V | 1.2 kohm | 16.01 us | 25.01 us | 54 (7054) | 0 | at most 30 us |
 
-156 points miss a limit, and 78 of the 100 samples miss at least one.
+One point misses a limit, and 99 of the 100 samples miss none.
 
-| Row | Misses | Samples |
-| --- | --- | --- |
-| pm_noload_deg at 1.5 V | 4 | 9, 20, 32, 53 |
-| pm_noload_deg at 3.3 V | 3 | 9, 32, 53 |
-| pm_deg | 0 | |
-| load_ramp_peak_v at 1.5 V | 57 | listed in summary.txt |
-| load_ramp_peak_v at 3.3 V | 57 | listed in summary.txt |
-| load_ramp_min_v at 1.5 V | 18 | 9, 16, 18, 20, 29, 32, 35, 36, 40, 43, 46, 54, 57, 61, 64, 73, 85, 96 |
-| load_ramp_min_v at 3.3 V | 10 | 9, 16, 32, 40, 43, 46, 57, 61, 64, 85 |
-| startup_settle_us at 1.5 V, 24 kohm | 6 | 7, 18, 20, 28, 49, 92 |
-| startup_settle_us at 1.5 V, 1.2 kohm | 1 | 92 |
-| startup_peak_v | 0 | |
+| Row | Misses at 8e9097e | Misses at bf01bdf | Samples at bf01bdf |
+| --- | --- | --- | --- |
+| pm_noload_deg at 1.5 V | 4 | 0 | |
+| pm_noload_deg at 3.3 V | 3 | 0 | |
+| pm_deg | 0 | 0 | |
+| load_ramp_peak_v at 1.5 V | 57 | 0 | |
+| load_ramp_peak_v at 3.3 V | 57 | 0 | |
+| load_ramp_min_v at 1.5 V | 18 | 0 | |
+| load_ramp_min_v at 3.3 V | 10 | 0 | |
+| startup_settle_us at 1.5 V, 24 kohm | 6 | 0 | |
+| startup_settle_us at 1.5 V, 1.2 kohm | 1 | 1 | 54 |
+| startup_peak_v | 0 | 0 | |
 
-The loop figures without a limit read as follows. Every loop crosses unity once. The least gain
-margin is 4.1 dB, at 3.3 V and 50 uA in sample 99.
+Of the loop figures without a limit, every loop crosses unity once, and the least gain margin is
+3.9 dB, at 3.3 V and 50 uA in sample 93.
 
 ## What the draw shows
 
-- The slow load ramp is the row that fails most. More than half the samples rise above 1.25 V at
-  either input, up to 1.475 V.
-- The no-load phase margin falls below 45 degrees in four samples, down to 8.4 degrees in sample
-  32 at 1.5 V. The loaded margins keep at least 54 degrees.
-- Start-up settles late at 1.5 V into the light load in six samples, by up to 4.4 us. Its peak
-  stays below 1.22 V everywhere.
+- The slow load ramp stays inside both limits in every sample. The highest peak is 1.2473 V and the
+  lowest dip 1.1508 V, both at 1.5 V, so the margins are 2.7 mV and 0.8 mV.
+- The no-load phase margin keeps at least 59.7 degrees, and the loaded margins keep at least
+  63.5 degrees.
+- Start-up misses once. Sample 54 at 1.5 V into 1.2 kohm peaks at 1.2565 V, above the 1.25 V top
+  of the band that the settling time is judged in, and settles at 37.53 us. The same sample
+  has the highest start-up peak at every input and load.
 
-The draw falls into two groups by the loop's phase at 0.1 Hz. In 37 samples at 1.5 V and 50 uA,
-and 32 at 3.3 V, the loop starts near +180 or -180 degrees, that is with a negative loop gain at
-0.1 Hz, where the rest start near 0 degrees. Every load_ramp_min_v miss lies in the first group
-and every load_ramp_peak_v miss in the second. We have not looked further into the cause.
+The loop's phase at 0.1 Hz still splits most of the draw in two. It starts near 0 degrees, or
+near +180 or -180 degrees, which is a negative loop gain at 0.1 Hz. The table counts the samples by
+how far that phase lies from 0 degrees.
+
+| Input | Load | Within 20 deg of 0 | 20 to 160 deg | Within 20 deg of 180 |
+| --- | --- | --- | --- | --- |
+| 1.5 V | no load | 62 | 1 | 37 |
+| 1.5 V | 50 uA | 46 | 3 | 51 |
+| 1.5 V | 1 mA | 100 | 0 | 0 |
+| 3.3 V | no load | 63 | 1 | 36 |
+| 3.3 V | 50 uA | 46 | 0 | 54 |
+| 3.3 V | 1 mA | 83 | 2 | 15 |
+
+No sample misses the ramp limits in either group. We have not looked further into the cause.
