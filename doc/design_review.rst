@@ -574,19 +574,19 @@ under unity at 3 sigma, and its row stands open with its figures.
      - The loop through the load share has a gain L of -5.5 at nominal and 50 uA and spreads
        from -59 to +51 over the locked samples. T(0) is negative in 26 of 60.
      - serious
-     - Not cured. The solver now predicts L's spread at every corner, input and load from the
-       mismatch of the sinks, the mirror, the pair and the control section's offset. Its
-       refusal of L at 3 sigma at or over unity is written and tested but not applied, because
-       the present design would be refused. Of eight changes on copies of the cells, a steering
-       pair beside MNX (v5) kept L under unity in every locked sample at 50 uA, but not at 1 mA,
-       and its slow ramp went into a limit cycle near no load. None holds L under unity at
-       3 sigma with every other row met.
-     - studies/share_loop (``make -C studies/share_loop``), its ``gain`` and ``stability``
-       parts. The sweeps of the load and the input up and down agree within 0.07 mV in all 30
-       samples, and 235 of 240 forced starts come back within 0.3 mV of the operating point. The
-       other 5 stopped in ngspice with too small a time step, so 5 samples are not shown in full. ``spec:pm_deg_mc`` (66.0 degrees at least) and ``spec:pm_noload_deg_mc`` (47.7
-       degrees at least) on the schematic at d2b766c. The solver's tests
-       ``share_loop_just_under_and_at_unity`` and ``share_loop_of_a_wider_sink_beside_the_prediction``.
+     - Smaller, not cured. The steering pair of bf01bdf cancels the part of each imbalance that
+       grows with the tail, and L now spans -17.3 to 16.6 at typical, 1.8 V and 50 uA over the
+       locked samples (sd 8.38, T(0) negative in 13 of 30) and -1.00 to 1.55 at 1 mA, against
+       -58.9 to 50.9 and -3.6 to 11.0 before. The solver predicts L's spread at every corner,
+       input and load with the pair's cancellation and the pull-down against its copy, 45.8 at
+       3 sigma at worst. Its refusal of L at 3 sigma at or over unity is written and tested but
+       not applied, because the present design would be refused.
+     - studies/share_loop (``make -C studies/share_loop gain stability VARIANTS="committed
+       before"`` at bf01bdf). Every locked sample keeps one DC state, with the sweeps of the load
+       and the input up and down within 0.007 mV and all 240 forced starts back within
+       0.007 mV. ``spec:pm_deg_mc`` and ``spec:pm_noload_deg_mc`` on the schematic (the run of
+       finding 40). The solver's tests ``share_loop_just_under_and_at_unity`` and
+       ``share_loop_of_a_wider_sink_within_the_factor``.
    * - 42
      - Where T(0) is negative the loop bench printed the gain at 1 GHz as the gain margin,
        87.7 dB where the waveform showed about 8 dB.

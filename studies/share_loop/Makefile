@@ -2,6 +2,7 @@ PDK_ROOT ?= /opt/pdk
 RUNS := ../../build/studies/share_loop
 JOBS ?= 3
 SAMPLES ?= 30
+VARIANTS ?= committed before v1 v2 v3 v4 v5 v6 v7 v8
 
 .PHONY: all gain stability windup startup clean
 
@@ -11,16 +12,16 @@ SAMPLES ?= 30
 all: gain stability windup startup
 
 gain:
-	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) SAMPLES=$(SAMPLES) ./gain.sh $(RUNS)
+	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) SAMPLES=$(SAMPLES) VARIANTS="$(VARIANTS)" ./gain.sh $(RUNS)
 
 stability:
-	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) SAMPLES=$(SAMPLES) ./stability.sh $(RUNS)
+	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) SAMPLES=$(SAMPLES) VARIANTS="$(VARIANTS)" ./stability.sh $(RUNS)
 
 windup:
-	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) SAMPLES=$(SAMPLES) ./windup.sh $(RUNS)
+	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) SAMPLES=$(SAMPLES) VARIANTS="$(VARIANTS)" ./windup.sh $(RUNS)
 
 startup:
-	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) SAMPLES=$(SAMPLES) ./startup.sh $(RUNS)
+	PDK_ROOT=$(PDK_ROOT) JOBS=$(JOBS) SAMPLES=$(SAMPLES) VARIANTS="$(VARIANTS)" ./startup.sh $(RUNS)
 
 clean:
 	rm -rf $(RUNS)

@@ -4,21 +4,41 @@ models=$pdk_root/ihp-sg13g2/libs.tech/ngspice/models
 spiceinit=$pdk_root/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 jobs=${JOBS:-3}
 samples=${SAMPLES:-30}
-variants="committed v1 v2 v3 v4 v5 v6 v7 v8"
+variants=${VARIANTS:-committed before v1 v2 v3 v4 v5 v6 v7 v8}
+before=8ebd8a2
 cell_order="ldo_pass ldo_div ldo_pair ldo_amp ldo_ctrl ldo_bias ldo_hold ldo_core ldo_cout ldo"
 mkdir -p "$runs"
 runs=$(cd "$runs" && pwd)
 
 # CELLS
+# The variant before and the attempts take the cells of commit $before from git, because the
+# attempts edit the cells from before the steering pair. A clone without that commit stops here.
+cell_text() {
+  if [ "$1" = committed ]; then
+    cat "../../cells/$2.spice"
+  else
+    git show "$before:cells/$2.spice"
+  fi
+}
+
 # Each line of an edit must change the netlist by itself. An attempt whose line no longer
-# matches the committed cells would otherwise run as the committed cells under its own name.
+# matches its cells would otherwise run as those cells under its own name.
 build_cells() {
   local variant=$1 state=$2
   local file=$runs/cells/${variant}_$state.spice
-  local edits=() edit line
+  local edits=() edit line cell
   mkdir -p "$runs/cells"
-  for cell in $cell_order; do cat "../../cells/$cell.spice"; done > "$file"
-  if [ "$variant" != committed ]; then edits+=("attempts/$variant.sed"); fi
+  case $variant in
+    committed | before) ;;
+    *)
+      if [ ! -f "attempts/$variant.sed" ]; then
+        echo "no variant $variant" >&2
+        exit 1
+      fi
+      edits+=("attempts/$variant.sed")
+      ;;
+  esac
+  for cell in $cell_order; do cell_text "$variant" "$cell" || exit 1; done > "$file"
   if [ "$state" = open ]; then edits+=(open.sed); fi
   for edit in "${edits[@]}"; do
     while IFS= read -r line; do

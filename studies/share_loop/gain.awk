@@ -16,6 +16,14 @@ function loop_gain(key) {
     return (value[key, "dc_phase_deg"] > 90 || value[key, "dc_phase_deg"] < -90) ? -gain : gain
 }
 
+# L from the complex T(0) and T_open(0), to check the reading by sign
+function complex_share(closed_key, open_key,    ratio, turn) {
+    ratio = 10 ^ ((value[open_key, "gain_db"] - value[closed_key, "gain_db"]) / 20)
+    turn = (value[open_key, "dc_phase_deg"] - value[closed_key, "dc_phase_deg"]) * atan2(0, -1) / 180
+    share_real = 1 - ratio * cos(turn)
+    share_imaginary = -ratio * sin(turn)
+}
+
 # RUNS
 {
     point = $1 " " $2 " " $3
@@ -25,15 +33,16 @@ function loop_gain(key) {
     }
     if (!(($1, $4) in sample_seen)) {
         sample_seen[$1, $4] = 1
-        if ($1 == "committed") sample_list[++sample_count] = $4
+        if (first_variant == "") first_variant = $1
+        if ($1 == first_variant) sample_list[++sample_count] = $4
     }
     read_run($6, point " " $4 " " $5)
 }
 
 # TABLE
 END {
-    printf "%-9s %4s %5s %7s %11s %11s %8s %7s\n", "variant", "VIN", "load", "sample", "T(0)",
-        "T_open(0)", "L", "pm" > detail
+    printf "%-9s %4s %5s %7s %11s %11s %8s %7s %8s %8s %8s %8s\n", "variant", "VIN", "load", "sample", "T(0)",
+        "T_open(0)", "L", "pm", "T ph", "To ph", "re L", "im L" > detail
     printf "%-9s %4s %5s %8s %8s %8s %8s %8s %9s %7s %6s\n", "variant", "VIN", "load", "L nom", "L min",
         "L max", "L mean", "L sd", "T(0)<0", "pm min", "failed"
     for (p = 1; p <= points; p++) {
@@ -52,8 +61,10 @@ END {
             share = 1 - opened / closed
             pm = value[pm_key, "pm_deg"]
             if (pm_least == "" || pm + 0 < pm_least + 0) pm_least = pm
-            printf "%-9s %4s %5s %7s %11.4g %11.4g %8.3f %7.2f\n", field[1], field[2],
-                field[3], sample, closed, opened, share, pm > detail
+            complex_share(order[p] " " sample " closed", order[p] " " sample " open")
+            printf "%-9s %4s %5s %7s %11.4g %11.4g %8.3f %7.2f %8.1f %8.1f %8.3f %8.3f\n", field[1], field[2],
+                field[3], sample, closed, opened, share, pm, value[pm_key, "dc_phase_deg"],
+                value[order[p] " " sample " open", "dc_phase_deg"], share_real, share_imaginary > detail
             if (sample == "nominal") {
                 nominal = sprintf("%.2f", share)
                 continue

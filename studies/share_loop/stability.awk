@@ -48,21 +48,26 @@ function shown(name, key) {
 }
 
 # RUNS
+# A sample is named by its variant and its seed.
 {
-    sample = $1
+    sample = $1 " " $2
     if (!(sample in seen)) {
         seen[sample] = 1
         order[++samples] = sample
     }
-    read_run($4)
-    if ($2 == "load_sweep") sweep("load", sample, 101)
-    if ($2 == "point") {
-        sweep("vin", sample " " $3, 181)
-        if ("vout_op" in value) vout_op[sample, $3] = value["vout_op"]
+    if (!($1 in variant_seen)) {
+        variant_seen[$1] = 1
+        variant_order[++variants] = $1
     }
-    if ($2 == "start") {
-        key = sample " " $3
-        start = $3 " " $5 " " $6
+    read_run($5)
+    if ($3 == "load_sweep") sweep("load", sample, 101)
+    if ($3 == "point") {
+        sweep("vin", sample " " $4, 181)
+        if ("vout_op" in value) vout_op[sample, $4] = value["vout_op"]
+    }
+    if ($3 == "start") {
+        key = sample " " $4
+        start = $1 " " $4 " " $6 " " $7
         if (!(start in start_seen)) {
             start_seen[start] = 1
             start_order[++starts] = start
@@ -81,7 +86,7 @@ function shown(name, key) {
             next
         }
         # The hold must have taken its node to the level
-        if (magnitude(value["held"] - $6) > 0.1) {
+        if (magnitude(value["held"] - $7) > 0.1) {
             break_check("start", key, "not held")
             next
         }
@@ -98,33 +103,36 @@ function shown(name, key) {
 
 # TABLE
 END {
-    printf "%6s %8s %8s %8s %8s %8s %8s %8s %8s %6s\n", "", "VOUT op", "VOUT op", "start", "start", "load",
-        "VIN", "VIN", "drift", ""
-    printf "%6s %8s %8s %8s %8s %8s %8s %8s %8s %6s\n", "sample", "50u V", "1m V", "50u mV", "1m mV", "mV",
-        "50u mV", "1m mV", "mV", "result"
+    printf "%-9s %6s %8s %8s %8s %8s %8s %8s %8s %8s %6s\n", "", "", "VOUT op", "VOUT op", "start", "start",
+        "load", "VIN", "VIN", "drift", ""
+    printf "%-9s %6s %8s %8s %8s %8s %8s %8s %8s %8s %6s\n", "variant", "sample", "50u V", "1m V", "50u mV",
+        "1m mV", "mV", "50u mV", "1m mV", "mV", "result"
     checks = split("start 50u,start 1m,load,vin 50u,vin 1m", check, ",")
     for (s = 1; s <= samples; s++) {
         sample = order[s]
+        split(sample, name, " ")
         result = "pass"
         for (c = 1; c <= checks; c++) {
             split(check[c], part, " ")
             key = (part[1] == "load") ? sample : sample " " part[2]
             if (!((part[1], key) in worst) || worst[part[1], key] > 1e-3) result = "fail"
         }
-        if (result == "fail") failing++
-        printf "%6s %8s %8s %s %s %s %s %s %s %6s\n", sample,
+        counted[name[1]]++
+        if (result == "fail") failing[name[1]]++
+        printf "%-9s %6s %8s %8s %s %s %s %s %s %s %6s\n", name[1], name[2],
             ((sample, "50u") in vout_op) ? sprintf("%.4f", vout_op[sample, "50u"]) : "missing",
             ((sample, "1m") in vout_op) ? sprintf("%.4f", vout_op[sample, "1m"]) : "missing",
             shown("start", sample " 50u"), shown("start", sample " 1m"), shown("load", sample),
             shown("vin", sample " 50u"), shown("vin", sample " 1m"), shown("drift", sample), result
     }
-    printf "%d of %d samples fail\n", failing, samples
+    for (v = 1; v <= variants; v++)
+        printf "%s: %d of %d samples fail\n", variant_order[v], failing[variant_order[v]], counted[variant_order[v]]
     printf "\nForced starts, VOUT at 3 ms less VOUT of the operating point\n"
-    printf "%5s %9s %7s %7s %8s %7s %9s %9s\n", "load", "node", "held at", "within", "outside", "failed",
-        "least mV", "most mV"
+    printf "%-9s %5s %9s %7s %7s %8s %7s %9s %9s\n", "variant", "load", "node", "held at", "within", "outside",
+        "failed", "least mV", "most mV"
     for (s = 1; s <= starts; s++) {
         split(start_order[s], part, " ")
-        printf "%5s %9s %7s %7d %8d %7d %s %s\n", part[1], part[2], part[3], within[start_order[s]],
+        printf "%-9s %5s %9s %7s %7d %8d %7d %s %s\n", part[1], part[2], part[3], part[4], within[start_order[s]],
             outside[start_order[s]], lost[start_order[s]],
             (start_order[s] in low) ? sprintf("%9.1f", 1000 * low[start_order[s]]) : sprintf("%9s", "-"),
             (start_order[s] in high) ? sprintf("%9.1f", 1000 * high[start_order[s]]) : sprintf("%9s", "-")

@@ -6,8 +6,6 @@ started=$SECONDS
 vdd=1.8
 loads="50u 1m"
 manifest=$runs/stability/manifest
-build_cells committed closed
-cells=$(cells_of committed closed)
 
 # GAP BETWEEN THE SWEEPS UP AND DOWN
 # Plots dc1 and dc2 hold the sweep up and the sweep down of the same points. Nothing is printed
@@ -39,77 +37,84 @@ ramp() {
     'BEGIN { for (step = 1; step <= 20; step++) printf " %gu %g", start + step / 20, from + (to - from) * step / 20 }'
 }
 
+# CELLS
+for variant in $variants; do
+  build_cells "$variant" closed
+done
+
 # DECKS
 mkdir -p "$runs/stability"
 : > "$manifest"
-for sample in $(seq 1 "$samples"); do
+for variant in $variants; do
+  cells=$(cells_of "$variant" closed)
+  for sample in $(seq 1 "$samples"); do
 
-  # Load sweep
-  folder=$runs/stability/$sample/load_sweep
-  new_run "$folder"
-  {
-    header "Load swept up and down, sample $sample, $vdd V" "$sample" "$vdd" 0 "$cells"
-    circuit
-    echo ".control"
-    echo "set num_threads=1"
-    echo "dc iload 0 1m 10u"
-    echo "dc iload 1m 0 -10u"
-    gap load
-    echo ".endc"
-    echo ".end"
-  } > "$folder/deck.cir"
-  echo "$sample load_sweep - $folder" >> "$manifest"
-
-  for iload in $loads; do
-
-    # Operating point and input sweep
-    folder=$runs/stability/$sample/point_$iload
+    # Load sweep
+    folder=$runs/stability/$variant/$sample/load_sweep
     new_run "$folder"
     {
-      header "Operating point and input swept up and down, sample $sample, $vdd V, $iload" \
-        "$sample" "$vdd" "$iload" "$cells"
+      header "Load swept up and down, $variant, sample $sample, $vdd V" "$sample" "$vdd" 0 "$cells"
       circuit
       echo ".control"
       echo "set num_threads=1"
-      echo "op"
-      echo "let vout_op = v(vout)"
-      echo "print vout_op"
-      echo "dc vin 1.5 3.3 10m"
-      echo "dc vin 3.3 1.5 -10m"
-      gap vin
+      echo "dc iload 0 1m 10u"
+      echo "dc iload 1m 0 -10u"
+      gap load
       echo ".endc"
       echo ".end"
     } > "$folder/deck.cir"
-    echo "$sample point $iload $folder" >> "$manifest"
+    echo "$variant $sample load_sweep - $folder" >> "$manifest"
 
-    # Forced starts
-    # A B source holds VOUT or VG at VSS or at VIN from 10 to 30 us. Its conductance rises from 0
-    # to 1 S over 10 to 11 us, a decade every 77 ns, and falls back the same way over 30 to 31 us,
-    # since a switch of 1 ohm that let go within one step stopped runs with too small a time step
-    # at IBIAS. For the same reason the run integrates by Gear, and each ramp has 20 corners, at
-    # each of which ngspice takes a short step. The control of the hold is 0 at the operating
-    # point, because ngspice scales sources while it steps them up to the operating point, and a
-    # control in the exponent turned the hold on there.
-    # The run starts from the operating point, because .ic of a node inside the hold left ngspice
-    # with too small a time step at IBIAS in most samples, and it runs to 3 ms, because the
-    # control section takes up to a millisecond to come back from its clamp. The load is the
-    # resistor that draws the same current at 1.2 V, because the bench's ideal current source
-    # drives VOUT below VSS while the pass is held off, and ngspice then stops.
-    case $iload in 50u) rload=24k ;; 1m) rload=1.2k ;; *) echo "no load resistor for $iload" >&2; exit 1 ;; esac
-    for node in vout xdut.xcore.vg; do
-      for level in 0 $vdd; do
-        name=${node##*.}
-        folder=$runs/stability/$sample/start_${iload}_${name}_$level
-        new_run "$folder"
-        {
-          header "$name held at $level V from 10 to 30 us, sample $sample, $vdd V, $rload" \
-            "$sample" "$vdd" 0 "$cells"
-          circuit
-          echo "RLOAD vout 0 $rload"
-          echo ".option method=gear"
-          echo "VHOLD hold 0 pwl(0 0 10u 0$(ramp 0 1 10) 30u 1$(ramp 1 0 30))"
-          echo "BHOLD $node 0 i = 1e-13 * (exp(29.93 * v(hold)) - 1) * (v($node) - $level)"
-          cat <<CONTROL
+    for iload in $loads; do
+
+      # Operating point and input sweep
+      folder=$runs/stability/$variant/$sample/point_$iload
+      new_run "$folder"
+      {
+        header "Operating point and input swept up and down, $variant, sample $sample, $vdd V, $iload" \
+          "$sample" "$vdd" "$iload" "$cells"
+        circuit
+        echo ".control"
+        echo "set num_threads=1"
+        echo "op"
+        echo "let vout_op = v(vout)"
+        echo "print vout_op"
+        echo "dc vin 1.5 3.3 10m"
+        echo "dc vin 3.3 1.5 -10m"
+        gap vin
+        echo ".endc"
+        echo ".end"
+      } > "$folder/deck.cir"
+      echo "$variant $sample point $iload $folder" >> "$manifest"
+
+      # Forced starts
+      # A B source holds VOUT or VG at VSS or at VIN from 10 to 30 us. Its conductance rises from 0
+      # to 1 S over 10 to 11 us, a decade every 77 ns, and falls back the same way over 30 to 31 us,
+      # since a switch of 1 ohm that let go within one step stopped runs with too small a time step
+      # at IBIAS. For the same reason the run integrates by Gear, and each ramp has 20 corners, at
+      # each of which ngspice takes a short step. The control of the hold is 0 at the operating
+      # point, because ngspice scales sources while it steps them up to the operating point, and a
+      # control in the exponent turned the hold on there.
+      # The run starts from the operating point, because .ic of a node inside the hold left ngspice
+      # with too small a time step at IBIAS in most samples, and it runs to 3 ms, because the
+      # control section takes up to a millisecond to come back from its clamp. The load is the
+      # resistor that draws the same current at 1.2 V, because the bench's ideal current source
+      # drives VOUT below VSS while the pass is held off, and ngspice then stops.
+      case $iload in 50u) rload=24k ;; 1m) rload=1.2k ;; *) echo "no load resistor for $iload" >&2; exit 1 ;; esac
+      for node in vout xdut.xcore.vg; do
+        for level in 0 $vdd; do
+          name=${node##*.}
+          folder=$runs/stability/$variant/$sample/start_${iload}_${name}_$level
+          new_run "$folder"
+          {
+            header "$name held at $level V from 10 to 30 us, $variant, sample $sample, $vdd V, $rload" \
+              "$sample" "$vdd" 0 "$cells"
+            circuit
+            echo "RLOAD vout 0 $rload"
+            echo ".option method=gear"
+            echo "VHOLD hold 0 pwl(0 0 10u 0$(ramp 0 1 10) 30u 1$(ramp 1 0 30))"
+            echo "BHOLD $node 0 i = 1e-13 * (exp(29.93 * v(hold)) - 1) * (v($node) - $level)"
+            cat <<CONTROL
 .control
 set num_threads=1
 op
@@ -123,15 +128,16 @@ meas tran vout_3000u find v(vout) at=3m
 .endc
 .end
 CONTROL
-        } > "$folder/deck.cir"
-        echo "$sample start $iload $folder $name $level" >> "$manifest"
+          } > "$folder/deck.cir"
+          echo "$variant $sample start $iload $folder $name $level" >> "$manifest"
+        done
       done
     done
   done
 done
 
 # RUN
-cut -d' ' -f4 "$manifest" | run_decks
+cut -d' ' -f5 "$manifest" | run_decks
 
 # TABLE
 awk -v runs="$(wc -l < "$manifest")" -v seconds=$((SECONDS - started)) -f stability.awk "$manifest" \

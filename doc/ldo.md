@@ -349,6 +349,16 @@ pull-down less its copy. At VG they add up as (MN1 - MN2) + (MD2 - MD1) + (MNX -
   does.
 - Sample 14 is the least, 1.1707 V, the same lag with the other sign.
 
+The pair also shrinks the loop through the load share, because it cancels the part of each
+imbalance that grows with the tail. Over the locked samples at typical, 1.8 V and 50 uA, L now
+spans -17.3 to 16.6 (sd 8.38) against -58.9 to 50.9 (sd 29.6) before, and at 1 mA -1.00 to 1.55
+against -3.6 to 11.0 (`make -C studies/share_loop gain VARIANTS="committed before"` at bf01bdf).
+T(0) is still negative in 13 of 30 samples at 50 uA and 3 of 30 at 1 mA, so the rule that L
+stays under unity at 3 sigma stands open. What is left comes from the pair's fixed sink, which
+the imbalance still sees near no load, and from the pull-down against its copy. Every locked
+sample keeps one DC state: the sweeps of the load and the input up and down agree within
+0.007 mV, and all 240 forced starts come back within 0.007 mV (the stability part, same run).
+
 ### Attempts
 
 Before the steering pair we tried eight changes on copies of the cells of 8ebd8a2. Each held
