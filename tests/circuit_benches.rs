@@ -359,7 +359,7 @@ fn release_peak_prediction_beside_the_bench() {
 }
 
 #[test]
-#[ignore = "listed miss: the macro model reads no dip after the release where the bench dips 1.5 mV, which no factor can judge"]
+#[ignore = "listed miss: the macro model reads no dip after the release where the bench dips 1.0 mV, which no factor can judge"]
 fn release_minimum_prediction_beside_the_bench() {
     let vout = common::solved().prediction.vout_v;
     beside("least VOUT after the release below the target, mV", 1e3 * (vout - predicted_load_step().release_min_v), 1e3 * (vout - load_step_run("release_min_typical")["release_min_v"]));
@@ -384,7 +384,7 @@ fn predicted_startup() -> &'static mesquite::solver::prediction::StartupPredicti
 }
 
 #[test]
-#[ignore = "listed miss: the macro model ends the start-up 14 mV over the target where the bench ends 16 mV under it"]
+#[ignore = "listed miss: the macro model peaks 10 mV over the target on the start-up where the bench peaks 23 mV over it"]
 fn start_up_peak_prediction_beside_the_bench() {
     let vout = common::solved().prediction.vout_v;
     beside("start-up peak above the target, mV", 1e3 * (predicted_startup().peak_v - vout), 1e3 * (startup_run("startup_peak_typical")["peak_v"] - vout));
