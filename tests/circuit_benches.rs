@@ -384,7 +384,6 @@ fn predicted_startup() -> &'static mesquite::solver::prediction::StartupPredicti
 }
 
 #[test]
-#[ignore = "listed miss: the macro model peaks 10 mV over the target on the start-up where the bench peaks 23 mV over it"]
 fn start_up_peak_prediction_beside_the_bench() {
     let vout = common::solved().prediction.vout_v;
     beside("start-up peak above the target, mV", 1e3 * (predicted_startup().peak_v - vout), 1e3 * (startup_run("startup_peak_typical")["peak_v"] - vout));

@@ -1,9 +1,7 @@
 use super::bias::{Bias, CLAMP_REFERENCE_A, PULLDOWN_REFERENCE_A, PULLDOWN_STANDING_A, TAIL_SHARE};
-use super::device::at_current;
+use super::device::{at_current, scaled};
 use super::ldo_ctrl;
-use super::transistors::{width_for_vgs, SENSE_EXCESS};
-use super::device::scaled;
-use super::transistors::Units;
+use super::transistors::{width_for_vgs, Units, SENSE_EXCESS};
 use crate::inputs::lookup::Tables;
 use crate::sizing::MosSizing;
 use anyhow::Result;

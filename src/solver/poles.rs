@@ -171,8 +171,8 @@ impl Loop<'_> {
         let (_, x) = at_current(n, mnx.w_um, mnx.l_um, steering / 2.0, 0.5)?;
         let gm_mnx = x.gm_over_id * steering / 2.0;
 
-        // At balance CTRL stands at SREF, so the clamp sees the gate drive of its wide diode,
-        // and its subthreshold current loads the second stage
+        // At balance CTRL stands at SREF, near 0.8 V, so the clamp sees the gate drive of its
+        // wide diode, and its subthreshold current loads the second stage
         let (mcb1, mclp) = (device("MCB1")?, device("MCLP")?);
         let (clamp_vgs, _) = at_current(n, mcb1.w_um, mcb1.l_um, CLAMP_REFERENCE_A, 0.5)?;
         let clamp = n.at(clamp_vgs, (self.vin - 0.8).clamp(crate::inputs::tables::DRAIN_V[0], 3.3), mclp.l_um)?;

@@ -223,7 +223,8 @@ pub struct State {
     pub source: f64,
     /// The load share as the bias has followed it, or NaN until the first step sets it.
     pub share: f64,
-    /// The steering pair's correction at VG, or NaN until the first step sets it to balance.
+    /// The steering pair's split, MNX's current less MNY's over their sum, or NaN until the
+    /// first step sets it to balance.
     pub mnx: f64,
     /// FB against the divider's own output.
     pub fb: f64,
@@ -270,7 +271,7 @@ impl Macro<'_> {
     }
 
     /// VOUT and VG held by the loop at `vin` and `load_a`, or in dropout with VG at the floor
-    /// that the output cascode and its sink reach in triode.
+    /// that the output cascode and its sink reach in triode and CTRL on its clamp.
     pub fn settled(&self, vin: f64, load_a: f64) -> Result<State> {
         let demand = |vout: f64| load_a + vout / self.divider_ohm;
         if self.pass_current(vin, VG_FLOOR_V, self.vout)? >= demand(self.vout) {
@@ -286,7 +287,7 @@ impl Macro<'_> {
                 high = mid;
             }
         }
-        Ok(State { vout: low, vg: VG_FLOOR_V, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: f64::NAN, fb: 0.0, ramp: f64::INFINITY })
+        Ok(State { vout: low, vg: VG_FLOOR_V, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: -1.0, fb: 0.0, ramp: f64::INFINITY })
     }
 
     /// Integrates from `start` for `until` seconds. `vin` gives the input, `load` the load
@@ -354,8 +355,7 @@ impl Macro<'_> {
                 s.mnx = 0.0;
             }
             let steering = alive * b.steering(pass);
-            s.mnx = s.mnx.clamp(-steering, steering);
-            let drawn = (sink - diode_side).max(0.0) + standing + s.mnx;
+            let drawn = (sink - diode_side).max(0.0) + standing + s.mnx * steering;
             if s.mirror.is_nan() {
                 s.mirror = drawn;
             }
@@ -370,7 +370,9 @@ impl Macro<'_> {
             s.fold += slope_fold * dt;
             s.mirror += (drawn - s.mirror) * (dt / lag).min(1.0);
             let slow = (self.slow_a_per_vs * error).clamp(-self.slow_slew_a_per_s, self.slow_slew_a_per_s);
-            s.mnx = (s.mnx + slow * dt).clamp(-steering, steering);
+            if steering > 0.0 {
+                s.mnx = (s.mnx + slow * dt / steering).clamp(-1.0, 1.0);
+            }
             // The pull-down's current charges its own source back up
             s.source += (slope_out + (pulldown - standing - s.source / PULLDOWN_RESISTOR_OHM) / PULLDOWN_COUPLING_F) * dt;
             s.vg = (s.vg + slope_gate * dt).clamp(VG_FLOOR_V.min(v.max(0.0)), v.max(0.0));
@@ -414,7 +416,7 @@ pub fn line_step_figures(m: &Macro, load_a: f64) -> Result<(f64, f64)> {
 /// into `rload`. Returns the peak and the last time VOUT stood outside the output window, or
 /// infinity where it is still outside at 50 us.
 pub fn startup(m: &Macro, vdd: f64, rload: f64, window: (f64, f64)) -> Result<(f64, f64)> {
-    let start = State { vout: 0.0, vg: 0.0, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: f64::NEG_INFINITY, fb: 0.0, ramp: 0.0 };
+    let start = State { vout: 0.0, vg: 0.0, fold: 0.0, mirror: f64::NAN, source: 0.0, share: f64::NAN, mnx: -1.0, fb: 0.0, ramp: 0.0 };
     let vin = |t: f64| vdd * (t / 10e-6).clamp(0.0, 1.0);
     let trace = m.run(start, 50e-6, vin, |_, vout| vout / rload, |t| (t / 10e-6).clamp(0.0, 1.0))?;
     let outside = |v: f64| v < window.0 || v > window.1;

@@ -115,9 +115,9 @@ CI prints the list after its tests.
 A test of ours that fails today stays in with `#[ignore = "listed miss: ..."]`, the reason
 after the colon. `make test` runs these apart (`make misses`) and prints each as
 `listed miss: NAME ... FAILED`, and CI counts them beside the tests without failing on them. A
-listed miss that passes prints as `... ok`, and its ignore can then go. Four are listed today:
+listed miss that passes prints as `... ok`, and its ignore can then go. Three are listed today:
 two of the loop broken at FB, which crosses first and again at the local loop's resonance, and
-the macro model's dip after the release and its start-up peak.
+the macro model's dip after the release.
 
 ## One bench alone
 

@@ -507,8 +507,9 @@ A pair beyond the factor fails, unless a row `build:part:compare` or
 fails too. A missing or garbled input is an error that no row excuses.
 
 `mesquite compare` after `signoff run signoff/ldo.toml` on a clone at commit 18d68b4, whose cells
-are those of bf01bdf, with the prediction of `make size` at the same commit, gave these ratios of
-simulated over predicted.
+are those of bf01bdf, with the prediction of `make size` at d0bcce0 and the macro model's steering
+pair started on its clamp at start-up and in dropout, gave these ratios of simulated over
+predicted.
 
 | figure | pairs | least ratio | greatest ratio | beyond the rule |
 | --- | --- | --- | --- | --- |
@@ -517,26 +518,27 @@ simulated over predicted.
 | phase margin | 24 | 0.976 | 1.429 | none |
 | unity-gain frequency | 24 | 0.682 | 1.386 | none |
 | least phase below the crossing | 24 | 0.935 | 0.992 | none |
-| undershoot | 6 | 0.886 | 1.260 | none |
+| undershoot | 6 | 0.886 | 1.261 | none |
 | peak after the release | 6 | 1.052 | 1.135 | none |
 | least VOUT after the release | 6 | 0.316 | 1.503 | none, all within 5 mV |
-| slow load ramp, highest VOUT | 6 | 0.864 | 1.008 | none |
+| slow load ramp, highest VOUT | 6 | 0.771 | 1.008 | none |
 | slow load ramp, least VOUT | 6 | 0.508 | 0.767 | none, all within 5 mV |
-| line-step peak | 6 | 0.468 | 2.560 | 4, listed |
-| line-step dip | 6 | 0.554 | 2.038 | 2, listed |
-| start-up peak | 12 | 0.900 | 14.245 | 11, listed |
-| start-up settling | 12 | 1.115 | 1.247 | none |
+| line-step peak | 6 | 0.449 | 1.024 | 3, listed |
+| line-step dip | 6 | 0.554 | 2.140 | 2, listed |
+| start-up peak | 12 | 0.788 | 2.509 | 4, listed |
+| start-up settling | 12 | 1.118 | 1.249 | none |
 
 The loop model holds every phase margin and now every unity-gain frequency within the factor.
 The macro model holds the load step, its release, the slow load ramp and the start-up's settling
 within the rule. With the steering pair the ramp's highest VOUT in the bench came down to 4.6 to
 5.3 mV over the target at the corners, beside the model's 5 to 6 mV, where before the pair the
 bench read 38.7 to 49.3 mV. The model still holds none of the mismatch that sets the ramp over
-the locked samples. It reads the line-step peak at 50 uA about twice the bench's and under half
-of it at 1 mA at slow_cold and fast_hot, and the dip at fast_hot likewise. In the bench the
-start-up now overshoots by 12.6 to 27.9 mV, because CTRL starts on its clamp below SREF and the
-steering pair holds VG down until the control section comes back, and the model ends within a
-few millivolts of the target. Each miss stands in signoff/pending with its figures.
+the locked samples. It reads the line-step peak at 50 uA and at typical and 1 mA about twice the
+bench's, and the dip at fast_hot half or twice it. In the bench the start-up overshoots by 12.6
+to 27.9 mV, because CTRL starts on its clamp below SREF and the steering pair holds VG down until
+the control section comes back. The model starts the pair at that end too, at start-up and in
+the dropout that the line step starts from, and then holds the start-up peak within the factor
+at 8 of 12 points. Each miss stands in signoff/pending with its figures.
 
 The share loop's spread has no bench that signoff runs, so compare holds no pair of it. We put it
 beside the simulation at one point instead. An output-side sink 1 % wider at typical, 1.5 V and
