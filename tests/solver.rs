@@ -160,6 +160,44 @@ fn fb_and_vref_swapped_are_refused() {
     assert!(error.contains("slow path has a positive DC loop gain"), "{error}");
 }
 
+/// The solved ldo_ctrl with one device's drain moved to `drain`.
+fn drained(name: &str, drain: &str) -> Subcircuit {
+    let (_, mut ctrl, _) = loop_cells();
+    let device = ctrl.devices.iter_mut().find(|d| d.name == name).unwrap();
+    device.nets[0] = drain.to_string();
+    ctrl
+}
+
+#[test]
+fn steering_pair_on_swapped_sides_turns_the_slow_path_positive() {
+    let (amp, mut ctrl, bias) = loop_cells();
+    for device in ctrl.devices.iter_mut() {
+        swap(&mut device.nets, "S1", "S2");
+    }
+    let error = signs::check(&amp, &ctrl, &bias).unwrap_err().to_string();
+    assert!(error.contains("slow path has a positive DC loop gain"), "{error}");
+}
+
+#[test]
+fn steering_pair_on_one_side_is_refused() {
+    let (amp, _, bias) = loop_cells();
+    for (name, drain) in [("MNY", "S1"), ("MNX", "S2"), ("MNY", "D1"), ("MNX", "VG")] {
+        let error = signs::check(&amp, &drained(name, drain), &bias).unwrap_err().to_string();
+        assert!(error.contains("not opposite sides of VG"), "{name} on {drain}: {error}");
+    }
+}
+
+#[test]
+fn steering_pair_drawing_from_neither_side_or_without_a_twin_is_refused() {
+    let (amp, _, bias) = loop_cells();
+    let error = signs::check(&amp, &drained("MNX", "VIN"), &bias).unwrap_err().to_string();
+    assert!(error.contains("MNX drains from VIN, neither the mirror's diode nor VG"), "{error}");
+    let (_, mut ctrl, _) = loop_cells();
+    ctrl.devices.retain(|d| d.name != "MNY");
+    let error = signs::check(&amp, &ctrl, &bias).unwrap_err().to_string();
+    assert!(error.contains("no twin of MNX"), "{error}");
+}
+
 /// The solved ldo_amp with one folding sink or one cascode `ratio` times wider.
 fn widened(name: &str, ratio: f64) -> Subcircuit {
     let (mut amp, _, _) = loop_cells();
