@@ -107,3 +107,28 @@ run_decks() {
     'cd "$1" || exit 1; PDK_ROOT="$2" PDK=ihp-sg13g2 ngspice -b deck.cir > run.out 2>&1; echo $? > status' \
     sh {} "$pdk_root"
 }
+
+# PARTS
+# Builds the closed cells of every variant and empties the part's manifest.
+begin_part() {
+  local variant
+  for variant in $variants; do
+    build_cells "$variant" closed
+  done
+  mkdir -p "$runs/$1"
+  manifest=$runs/$1/manifest
+  : > "$manifest"
+}
+
+# Prints the part's table from its manifest through PART.awk, after any awk files given after
+# the part's name, with the figures of each run in PART_samples.txt.
+table() {
+  local part=$1 file programs=()
+  shift
+  for file in "$@" "$part.awk"; do
+    programs+=(-f "$file")
+  done
+  awk -v runs="$(wc -l < "$manifest")" -v seconds=$((SECONDS - started)) \
+    -v detail="$runs/${part}_samples.txt" "${programs[@]}" "$manifest" \
+    | tee "$runs/$part.txt"
+}

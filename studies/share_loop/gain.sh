@@ -4,17 +4,14 @@ runs=$1
 source ./common.sh
 started=$SECONDS
 cases="1.8:50u 1.8:1m 1.5:50u 3.3:50u"
-manifest=$runs/gain/manifest
 
 # CELLS
+begin_part gain
 for variant in $variants; do
-  build_cells "$variant" closed
   build_cells "$variant" open
 done
 
 # DECKS
-mkdir -p "$runs/gain"
-: > "$manifest"
 for variant in $variants; do
   for state in closed open; do
     for point in $cases; do
@@ -38,6 +35,4 @@ done
 cut -d' ' -f6 "$manifest" | run_decks
 
 # TABLE
-awk -v runs="$(wc -l < "$manifest")" -v seconds=$((SECONDS - started)) \
-  -v detail="$runs/gain_samples.txt" -f gain.awk "$manifest" \
-  | tee "$runs/gain.txt"
+table gain

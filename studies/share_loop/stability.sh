@@ -5,7 +5,6 @@ source ./common.sh
 started=$SECONDS
 vdd=1.8
 loads="50u 1m"
-manifest=$runs/stability/manifest
 
 # GAP BETWEEN THE SWEEPS UP AND DOWN
 # Plots dc1 and dc2 hold the sweep up and the sweep down of the same points. Nothing is printed
@@ -37,14 +36,8 @@ ramp() {
     'BEGIN { for (step = 1; step <= 20; step++) printf " %gu %g", start + step / 20, from + (to - from) * step / 20 }'
 }
 
-# CELLS
-for variant in $variants; do
-  build_cells "$variant" closed
-done
-
 # DECKS
-mkdir -p "$runs/stability"
-: > "$manifest"
+begin_part stability
 for variant in $variants; do
   cells=$(cells_of "$variant" closed)
   for sample in $(seq 1 "$samples"); do
@@ -140,5 +133,4 @@ done
 cut -d' ' -f5 "$manifest" | run_decks
 
 # TABLE
-awk -v runs="$(wc -l < "$manifest")" -v seconds=$((SECONDS - started)) -f stability.awk "$manifest" \
-  | tee "$runs/stability.txt"
+table stability

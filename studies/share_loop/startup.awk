@@ -1,17 +1,6 @@
-# A run that ngspice left with a status other than 0, or that stopped on too small a time step,
-# gives no figure, only the reason.
-function read_run(folder,    line, parts, status, finished) {
-    delete value
-    finished = (getline status < (folder "/status")) > 0 && status == 0
-    close(folder "/status")
-    while ((getline line < (folder "/run.out")) > 0) {
-        if (split(line, parts, " ") == 3 && parts[2] == "=") value[parts[1]] = parts[3]
-        if (line ~ /VOUT is outside 1.15 to 1.25 V at the end of the run/) value["failure"] = "outside at 50 us"
-        if (match(line, /Timestep too small; time = [^,]*/))
-            value["failure"] = "aborted at " substr(line, RSTART + 27, RLENGTH - 27) " s"
-    }
-    close(folder "/run.out")
-    if (!finished && !("failure" in value)) value["failure"] = "failed"
+# A start-up that printed no settling time gives no figure either.
+function read_startup(folder) {
+    read_run(folder)
     if (!("failure" in value) && !("settle_us" in value)) value["failure"] = "missing"
 }
 
@@ -22,7 +11,7 @@ function read_run(folder,    line, parts, status, finished) {
         seen[variant] = 1
         order[++variants] = variant
     }
-    read_run($3)
+    read_startup($3)
     if ("failure" in value) {
         failed[variant]++
         printf "%-9s %3s %s\n", variant, $2, value["failure"] > detail

@@ -5,19 +5,12 @@ source ./common.sh
 started=$SECONDS
 vdd=1.5
 rload=24k
-manifest=$runs/startup/manifest
-
-# CELLS
-for variant in $variants; do
-  build_cells "$variant" closed
-done
 
 # DECKS
 # Signoff's row startup_settle_us_mc runs the bench with its operating point by transient turned
 # off, so each run folder adds that to the kit's start-up file, and the committed cells give
 # signoff's own figures.
-mkdir -p "$runs/startup"
-: > "$manifest"
+begin_part startup
 for variant in $variants; do
   for sample in $(seq 1 "$samples"); do
     folder=$runs/startup/$variant/$sample
@@ -37,6 +30,4 @@ done
 cut -d' ' -f3 "$manifest" | run_decks
 
 # TABLE
-awk -v runs="$(wc -l < "$manifest")" -v seconds=$((SECONDS - started)) \
-  -v detail="$runs/startup_samples.txt" -f startup.awk "$manifest" \
-  | tee "$runs/startup.txt"
+table startup runs.awk

@@ -1,18 +1,3 @@
-# A run that ngspice left with a status other than 0 keeps what it printed, for the detail, with
-# the reason in value["failure"].
-function read_run(folder,    line, parts, status, finished) {
-    delete value
-    finished = (getline status < (folder "/status")) > 0 && status == 0
-    close(folder "/status")
-    while ((getline line < (folder "/run.out")) > 0) {
-        if (split(line, parts, " ") == 3 && parts[2] == "=") value[parts[1]] = parts[3]
-        if (match(line, /Timestep too small; time = [^,]*/))
-            value["failure"] = "aborted at " substr(line, RSTART + 27, RLENGTH - 27) " s"
-    }
-    close(folder "/run.out")
-    if (!finished && !("failure" in value)) value["failure"] = "failed"
-}
-
 function span(name, key, x) {
     if (!((name, key, "least") in range) || x < range[name, key, "least"]) range[name, key, "least"] = x
     if (!((name, key, "most") in range) || x > range[name, key, "most"]) range[name, key, "most"] = x

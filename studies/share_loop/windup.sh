@@ -4,16 +4,9 @@ runs=$1
 source ./common.sh
 started=$SECONDS
 supplies="1.5 3.3"
-manifest=$runs/windup/manifest
-
-# CELLS
-for variant in $variants; do
-  build_cells "$variant" closed
-done
 
 # DECKS
-mkdir -p "$runs/windup"
-: > "$manifest"
+begin_part windup
 for variant in $variants; do
   cells=$(cells_of "$variant" closed)
   for vdd in $supplies; do
@@ -59,6 +52,4 @@ done
 { grep ' ramp ' "$manifest"; grep ' op ' "$manifest"; } | cut -d' ' -f5 | run_decks
 
 # TABLES
-awk -v runs="$(wc -l < "$manifest")" -v seconds=$((SECONDS - started)) \
-  -v detail="$runs/windup_samples.txt" -f windup.awk "$manifest" \
-  | tee "$runs/windup.txt"
+table windup runs.awk
