@@ -58,6 +58,13 @@ pub fn gain_of_imbalance(gm_pass: f64, r_vg: f64, fraction: f64) -> f64 {
     gm_pass * TAIL_SHARE * fraction * r_vg
 }
 
+/// One standard deviation of the pull-down against its copy at the mirror's diode, as a fraction
+/// of `standing_a`. The source resistor divides the threshold's share of it by 1 + gm R.
+pub fn pulldown_spread(gm_over_id: f64, device: MosSizing, standing_a: f64) -> f64 {
+    let degenerated = gm_over_id / (1.0 + gm_over_id * standing_a * PULLDOWN_RESISTOR_OHM);
+    pair_spread(degenerated, device, NMOS_THRESHOLD_V_UM, NMOS_FACTOR_UM)
+}
+
 /// The spread of the share loop's gain from the mismatch of the folding sinks, the mirror, the
 /// input pair and the control section, whose offset steers the pair at DC, less what the
 /// steering pair cancels, and from the pull-down against its copy. The design's own systematic
@@ -111,8 +118,7 @@ pub fn at(l: &Loop, f: &Figures) -> Result<ShareLoop> {
     // copy, a fixed current, enters as s times its difference over the pair's current.
     let steering = l.bias.steering(pass_current);
     let left = l.bias.steering_fixed / steering;
-    let degenerated = pulldown.gm_over_id / (1.0 + gm_pulldown * PULLDOWN_RESISTOR_OHM);
-    let copy = STEERING_SHARE * pair_spread(degenerated, mpd, NMOS_THRESHOLD_V_UM, NMOS_FACTOR_UM) * PULLDOWN_STANDING_A / steering;
+    let copy = STEERING_SHARE * pulldown_spread(pulldown.gm_over_id, mpd, PULLDOWN_STANDING_A) * PULLDOWN_STANDING_A / steering;
 
     let terms = vec![
         ("folding sinks", sinks * left),

@@ -56,10 +56,8 @@ pub struct Balance {
 pub fn balance(tables: &Tables, corner: Corner, bias: &Bias, pulldown: &MosSizing, pass_width_um: f64, vin: f64, vout: f64, divider_a: f64) -> Result<Balance> {
     let vg = gate_at(tables, corner, pass_width_um, vin, vout, divider_a)?;
     let standing_a = standing_sink(tables, corner, pulldown, vg)?;
-    // The source resistor divides the threshold's share of the mismatch by 1 + gm R
     let (_, point) = super::device::at_current(corner.nmos(tables)?, pulldown.w_um, pulldown.l_um, standing_a, 0.5)?;
-    let degenerated = point.gm_over_id / (1.0 + point.gm_over_id * standing_a * PULLDOWN_RESISTOR_OHM);
-    let spread = share_loop::pair_spread(degenerated, *pulldown, share_loop::NMOS_THRESHOLD_V_UM, share_loop::NMOS_FACTOR_UM);
+    let spread = share_loop::pulldown_spread(point.gm_over_id, *pulldown, standing_a);
     Ok(Balance { corner, vin, vg, standing_a, needed_a: 3.0 * spread * standing_a, range_a: bias.steering(divider_a) })
 }
 
