@@ -135,7 +135,7 @@ Forced starts from `.ic` of 300 us, which an earlier form of this part ran, stop
 
 Counts are of 30 samples, and VOUT with no load spans both inputs. No sample of any row has MNX under 5 nA with no load. In W2 no run failed.
 
-The committed cells keep MNX out of wind-up at 1 mA in every sample, and every slow ramp stays inside 1.15 to 1.25 V. At 3.3 V their ramps reach 1.2417 V at most and 1.1734 V at least. At 1 mA and 1.5 V, CTRL stands at 0.723 to 0.814 V and O1 at 0.585 to 0.622 V in the committed cells, against 0.310 to 0.681 V and 0.588 to 0.985 V in the cells of before.
+In the committed cells MNX is one half of the steering pair, so the column reads the end of the pair's range where MNY carries the whole steering current. No sample reaches it at 1 mA, and every slow ramp stays inside 1.15 to 1.25 V. The part does not read MNY's current. At 3.3 V their ramps reach 1.2417 V at most and 1.1734 V at least. At 1 mA and 1.5 V, CTRL stands at 0.723 to 0.814 V and O1 at 0.585 to 0.622 V in the committed cells, against 0.310 to 0.681 V and 0.588 to 0.985 V in the cells of before.
 
 The 52 failed ramps of W1 (v2 and v5) stopped with "Timestep too small" between 1.05 and 2.63 ms. In windup_samples.txt of that run, every one of them had already left the band before it stopped. The negative minimum of v2 comes from the ideal current load. We reran v2 sample 25 at 1.5 V once with the trace written out. VG was 0.30 V below VIN when VOUT reached -19.7 V at 2.61 ms, so the load, about 0.1 mA by then, discharged the output capacitor while the pass device was nearly off.
 
