@@ -6,6 +6,7 @@ use mesquite::inputs::tables::{log_errors, read_columns};
 use std::collections::HashMap;
 use std::path::{Path, PathBuf};
 use std::process::Command;
+use std::sync::OnceLock;
 
 const ROOT: &str = env!("CARGO_MANIFEST_DIR");
 
@@ -415,7 +416,14 @@ fn share_loop_gain(name: &str, cells: &str) -> f64 {
 }
 
 /// The share loop's gain that an output-side sink 1 % wider adds, simulated and predicted.
+/// Two tests read it, so it runs once. Each run writes its own folder by name, and two
+/// threads running it at once would clear each other's folder.
 fn share_loop_of_a_wider_sink() -> (f64, f64) {
+    static WIDER: OnceLock<(f64, f64)> = OnceLock::new();
+    *WIDER.get_or_init(simulate_a_wider_sink)
+}
+
+fn simulate_a_wider_sink() -> (f64, f64) {
     let cells = committed_cells();
     let sink = cells.lines().find(|line| line.starts_with("XMN2 F2 NB VSS VSS")).expect("no MN2 in ldo_amp").to_string();
     let width: f64 = sink.split_whitespace().find_map(|word| word.strip_prefix("w=")?.strip_suffix('u')?.parse().ok()).unwrap();
