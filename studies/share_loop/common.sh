@@ -4,6 +4,7 @@ models=$pdk_root/ihp-sg13g2/libs.tech/ngspice/models
 spiceinit=$pdk_root/ihp-sg13g2/libs.tech/ngspice/.spiceinit
 jobs=${JOBS:-3}
 samples=${SAMPLES:-30}
+started=$SECONDS
 variants=${VARIANTS:-committed before v1 v2 v3 v4 v5 v6 v7 v8}
 before=8ebd8a2
 cell_order="ldo_pass ldo_div ldo_pair ldo_amp ldo_ctrl ldo_bias ldo_hold ldo_core ldo_cout ldo"

@@ -2,7 +2,6 @@
 set -euo pipefail
 runs=$1
 source ./common.sh
-started=$SECONDS
 cases="1.8:50u 1.8:1m 1.5:50u 3.3:50u"
 
 # CELLS

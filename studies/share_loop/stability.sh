@@ -2,7 +2,6 @@
 set -euo pipefail
 runs=$1
 source ./common.sh
-started=$SECONDS
 vdd=1.8
 loads="50u 1m"
 

@@ -2,7 +2,6 @@
 set -euo pipefail
 runs=$1
 source ./common.sh
-started=$SECONDS
 supplies="1.5 3.3"
 
 # DECKS
