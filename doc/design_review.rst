@@ -617,3 +617,28 @@ under unity at 3 sigma, and its row stands open with its figures.
      - ``spec:startup_settle_us_mc``, met on the schematic with 17.49 to 20.97 us (same run as
        finding 40); it read 30.65 us at sample 16 on the cells of d2b766c. The start-up part of
        studies/share_loop gives the earlier attempts' figures.
+
+Findings with the drawn cells extracted and at power-up
+-------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 36 9 29 22
+
+   * - #
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 45
+     - With ldo_pass, ldo_pair, ldo_div and ldo_cout extracted, the light-load loop crosses unity
+       again through Cc and the output cascode.
+     - serious
+     - None yet.
+     - No committed run. ``spec:pm_deg`` and ``spec:pm_deg_mc`` stand open in signoff/pending.
+   * - 46
+     - VIN rising much faster than 10 us, VREF held while VIN is off, or IBIAS arriving late
+       drives VOUT past 1.32 V at start-up.
+     - serious
+     - Stated as conditions at the pins.
+     - No bench holds them.

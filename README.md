@@ -28,6 +28,15 @@ VREF and IBIAS arrive on pins. The regulator holds no reference and no bias gene
 so the ideal sources of VREF and IBIAS stand only in the benches in benches/. spec/ldo.toml gives
 their values in its design inputs.
 
+The start-up rows hold only where the input and both pins come up as they do in the start-up
+bench.
+
+- The start-up is specified for VIN rising from 0 in 10 us or slower, as in the start-up row.
+  A much faster rise to 3.3 V overshoots VOUT past 1.32 V.
+- VREF must fall with VIN. A reference held at 0.5 V while VIN is off keeps the hold's capacitor
+  CRF charged, so the next rise of VIN skips the hold's ramp and VOUT overshoots past 1.32 V.
+- IBIAS must rise with VIN. Until it arrives nothing holds VG near VIN, and VOUT follows VIN.
+
 ## Build and check
 
 On this machine cargo is rustup's, and rustup looks for its toolchains under HOME. Where HOME is

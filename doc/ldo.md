@@ -124,11 +124,19 @@ The start-up hold charges the gate GSS of its switch MSS from the pull-down's 10
 into 1 pF. While the input comes up, GSS starts at VSS, so MSS is off and CRF holds VREFS at
 VSS. The amplifier then holds VOUT at 2.4 times VREFS, and VREFS follows GSS less the switch's
 threshold up to VREF. Once charged, GSS stands at VIN, MSS carries no current and VREFS equals
-VREF. An input that falls and rises again leaves GSS where it was. CRF is 2 pF, because at
-0.3 pF the pair's gate capacitance coupled the tail's rise into VREFS and the start-up at
-fast_hot peaked at 1.38 V. The load-tracking share is capped at 1.5 times its value at 1 mA,
-because with the pass fully on the uncapped share pulled the sum node to ground and the operating
-point failed at slow_cold.
+VREF. CRF is 2 pF, because at 0.3 pF the pair's gate capacitance coupled the tail's rise into
+VREFS and the start-up at fast_hot peaked at 1.38 V. The load-tracking share is capped at 1.5
+times its value at 1 mA, because with the pass fully on the uncapped share pulled the sum node
+to ground and the operating point failed at slow_cold.
+
+The hold meets the start-up rows only where the input and both pins come up as in the start-up
+bench.
+
+- The start-up is specified for VIN rising from 0 in 10 us or slower, as in the start-up row.
+  A much faster rise to 3.3 V overshoots VOUT past 1.32 V.
+- VREF must fall with VIN. A reference held at 0.5 V while VIN is off keeps CRF charged, so the
+  next rise of VIN skips the hold's ramp and VOUT overshoots past 1.32 V.
+- IBIAS must rise with VIN. Until it arrives nothing holds VG near VIN, and VOUT follows VIN.
 
 | item | solved value |
 | --- | --- |
@@ -225,6 +233,8 @@ of the specification, reads 168.7 mV (`make -C studies/dropout` at bf01bdf).
   the cells of 8ebd8a2 in the same bench (a run of our own), and 4.4 dB at worst over mismatch.
   The larger control inputs load FB, and the local loop through Cc and the output cascode
   resonates there, near 2 to 3 MHz.
+  With ldo_pass as extracted, whose devices take the kit's post-layout model, that margin is
+  gone, and pm_deg and pm_deg_mc fail at light load.
 - The PSRR at 1 mA is 11.6 to 14.4 dB. The three attempts at the stretch row and their figures
   stand in signoff/pending.
 
