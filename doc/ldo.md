@@ -233,8 +233,8 @@ of the specification, reads 168.7 mV (`make -C studies/dropout` at bf01bdf).
   the cells of 8ebd8a2 in the same bench (a run of our own), and 4.4 dB at worst over mismatch.
   The larger control inputs load FB, and the local loop through Cc and the output cascode
   resonates there, near 2 to 3 MHz.
-  With ldo_pass as extracted, whose devices take the kit's post-layout model, that margin is
-  gone, and pm_deg and pm_deg_mc fail at light load.
+  With the drawn cells as extracted, where the pass devices take the kit's post-layout model,
+  that margin is gone, and pm_deg and pm_deg_mc fail at light load.
 - The PSRR at 1 mA is 11.6 to 14.4 dB. The three attempts at the stretch row and their figures
   stand in signoff/pending.
 
